@@ -1,0 +1,27 @@
+# Serapha make targets; each one drives a Tcl script
+
+BENCH ?= loop
+CORNER ?= tt
+
+.PHONY: loop sim test signoff ci clean
+
+# the modulator loop at typical: bitstream mean and power
+loop:
+	tclsh scripts/sim.tcl loop tt
+
+# one bench at one corner, e.g. make sim BENCH=ota CORNER=slow
+sim:
+	tclsh scripts/sim.tcl $(BENCH) $(CORNER)
+
+# tests of the project's own measurements
+test:
+	tclsh tests/all.tcl
+
+# every configuration through signoff, then the open items
+signoff:
+	tclsh scripts/signoff.tcl
+
+ci: test signoff
+
+clean:
+	rm -rf build

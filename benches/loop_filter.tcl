@@ -1,0 +1,89 @@
+#!/usr/bin/env tclsh
+# Loop-filter check of the transistor loop against the specified loop equations
+
+namespace eval loop_filter {
+    variable a1 0.25
+    variable b1 0.25
+    variable a2 0.125
+    variable b2 0.125
+    variable first 1
+    variable count 32
+}
+
+# Reads the state table that benches/loop.sp writes: a header, then n d x1 x2 u vref.
+proc loop_filter::read_states {path} {
+    if {![file readable $path]} {
+        error "no state table at $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[lindex $lines 0] ne "n d x1 x2 u vref"} {
+        error "unexpected header in $path: [lindex $lines 0]"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != 6} {
+            error "unparsed line in $path: $line"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "unparsed value in $path: $line"
+            }
+        }
+        lassign $line n d x1 x2 u vref
+        if {$d != 1 && $d != -1} {
+            error "bit is not +-1 in $path: $line"
+        }
+        if {$vref <= 0} {
+            error "reference is not positive in $path: $line"
+        }
+        lappend rows [list $d [expr {$x1 / $vref}] [expr {$x2 / $vref}] [expr {$u / $vref}]]
+    }
+    return $rows
+}
+
+# Largest one-step residual, in units of the reference, of
+#   x2[n] = x2[n-1] + a2 x1[n-1] - b2 d[n]
+#   x1[n] = x1[n-1] + a1 u[n]    - b1 d[n]
+# over count periods starting at first. Each step starts from the measured
+# states, so settling and gain errors do not pile up.
+proc loop_filter::worst_residual {rows} {
+    variable a1
+    variable b1
+    variable a2
+    variable b2
+    variable first
+    variable count
+    if {$first < 1 || [llength $rows] < $first + $count} {
+        error "state table holds [llength $rows] periods, the check needs [expr {$first + $count}]"
+    }
+    set worst 0.0
+    for {set n $first} {$n < $first + $count} {incr n} {
+        lassign [lindex $rows [expr {$n - 1}]] d_prev x1_prev x2_prev u_prev
+        lassign [lindex $rows $n] d x1 x2 u
+        set r2 [expr {$x2 - $x2_prev - $a2 * $x1_prev + $b2 * $d}]
+        set r1 [expr {$x1 - $x1_prev - $a1 * $u + $b1 * $d}]
+        set worst [expr {max($worst, abs($r1), abs($r2))}]
+    }
+    return $worst
+}
+
+proc loop_filter::main {argv} {
+    if {[llength $argv] == 1} {
+        set path [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) loop_states.txt]
+    } else {
+        error "usage: loop_filter.tcl STATE_TABLE"
+    }
+    set worst [worst_residual [read_states $path]]
+    puts [format "filter_error = %.6g" $worst]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {loop_filter::main $::argv} message]} {
+        puts stderr "loop_filter: $message"
+        exit 1
+    }
+}

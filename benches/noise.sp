@@ -1,0 +1,136 @@
+* Serapha input-referred noise estimate from .noise of the OTA in both integrator configurations
+
+* This is an estimate. ngspice has no periodic noise analysis, so the OTA's
+* closed-loop noise is taken from .noise with the switches held in each
+* phase, and benches/noise_budget.tcl samples it.
+
+* array unit of the sampling network, and Cs1 = 4 units
+.param unit_w=9.075
+.param cu_f={cap_carea*unit_w*unit_w + 40e-18*4*unit_w}
+.csparam cs1_cs={4*cu_f}
+.csparam cf1_cs={16*cu_f}
+.csparam cs2_cs={cu_f}
+.csparam cf2_cs={8*cu_f}
+.csparam vddd_cs={vddd}
+
+* supplies, references and bias
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vrefp_src vrefp_src 0 0.9
+Vrefn_src vrefn_src 0 0.3
+Rrefp vrefp_src vrefp 100
+Rrefn vrefn_src vrefn 100
+Ibias vdda ibias 500n
+Vinp_src inp_src 0 dc 0.6 ac 1
+Vinn_src inn_src 0 0.6
+Rinp inp_src inp 1k
+Rinn inn_src inn 1k
+
+* switch controls, held in phase 2 with DOUT = 1
+Vp1 p1 0 0
+Vp1b p1b 0 {vddd}
+Vp2 p2 0 {vddd}
+Vp2b p2b 0 0
+Vp1e p1e 0 0
+Vp1eb p1eb 0 {vddd}
+Vp2e p2e 0 {vddd}
+Vp2eb p2eb 0 0
+Vd1p d1p 0 {vddd}
+Vd1pb d1pb 0 0
+Vd1n d1n 0 0
+Vd1nb d1nb 0 {vddd}
+Vd2p d2p 0 0
+Vd2pb d2pb 0 {vddd}
+Vd2n d2n 0 0
+Vd2nb d2nb 0 {vddd}
+Vrst rst 0 0
+Vrstb rstb 0 {vddd}
+Vstrobe strobe 0 0
+
+Xnet inp inn vrefp vrefn vrefn sump sumn outp outn p1 p1b p2 p2b p1e p1eb p2e p2eb
++ d1p d1pb d1n d1nb d2p d2pb d2n d2nb rst rstb vddd 0 sc_network
+Xota vdda 0 sump sumn outp outn ibias vrefp vrefn p1 p1b p2 p2b ota
+Xcomp vdda 0 outp outn strobe y yb comparator
+
+* operating point
+* Inductors close the differential loop and hold the CMFB control node at
+* their switched-capacitor steady state for the operating point only. At
+* 1e15 H they are open for every frequency of the analysis, and they add no
+* noise.
+Bshiftp shiftp 0 v=0.3 + (v(outp) - v(outn))/2
+Lshiftp shiftp sump 1e15
+Bshiftn shiftn 0 v=0.3 - (v(outp) - v(outn))/2
+Lshiftn shiftn sumn 1e15
+Bservo servo 0 v=max(0, min({vdd}, (v(outp) + v(outn) - v(vrefp) - v(vrefn))/2 + v(ibias)))
+Lservo servo xota.vcmc 1e15
+
+* The feedback capacitor of the idle integrator floats. Its plates follow the
+* nodes that they meet when switched in, so each phase has one operating point.
+Bf1sp f1sp_dc 0 v=v(sump)
+Lf1sp f1sp_dc xnet.f1sp 1e15
+Bf1op f1op_dc 0 v=v(outp)
+Lf1op f1op_dc xnet.f1op 1e15
+Bf1sn f1sn_dc 0 v=v(sumn)
+Lf1sn f1sn_dc xnet.f1sn 1e15
+Bf1on f1on_dc 0 v=v(outn)
+Lf1on f1on_dc xnet.f1on 1e15
+Bf2sp f2sp_dc 0 v=v(sump)
+Lf2sp f2sp_dc xnet.f2sp 1e15
+Bf2op f2op_dc 0 v=v(outp)
+Lf2op f2op_dc xnet.f2op 1e15
+Bf2sn f2sn_dc 0 v=v(sumn)
+Lf2sn f2sn_dc xnet.f2sn 1e15
+Bf2on f2on_dc 0 v=v(outn)
+Lf2on f2on_dc xnet.f2on 1e15
+
+* voltages across the feedback capacitors
+* Noiseless sources read each capacitor's differential voltage for .noise.
+Bcf1 cf1_diff 0 v=(v(xnet.f1op) - v(xnet.f1sp)) - (v(xnet.f1on) - v(xnet.f1sn))
+Rcf1 cf1_diff 0 1k
+Bcf2 cf2_diff 0 v=(v(xnet.f2op) - v(xnet.f2sp)) - (v(xnet.f2on) - v(xnet.f2sn))
+Rcf2 cf2_diff 0 1k
+
+* temperature as simulated
+Btemp temp_sense 0 v=temper
+Rtemp temp_sense 0 1k
+
+.control
+set num_threads=1
+op
+let temp_c = v(temp_sense)
+echo "temp_c $&temp_c" > noise_powers.txt
+echo "cs1 $&cs1_cs" >> noise_powers.txt
+echo "cf1 $&cf1_cs" >> noise_powers.txt
+echo "cs2 $&cs2_cs" >> noise_powers.txt
+echo "cf2 $&cf2_cs" >> noise_powers.txt
+echo "osr 128" >> noise_powers.txt
+
+* phase 2, first integrator closed
+noise v(cf1_diff) vinp_src dec 20 1k 1g
+let pcf1 = onoise_total^2
+echo "pcf1 $&pcf1" >> noise_powers.txt
+noise v(sump,sumn) vinp_src dec 20 0.5 390
+let pflicker = onoise_total^2
+echo "pflicker $&pflicker" >> noise_powers.txt
+
+* phase 1, second integrator closed
+alter vp1 dc = $&vddd_cs
+alter vp1b dc = 0
+alter vp2 dc = 0
+alter vp2b dc = $&vddd_cs
+alter vp1e dc = $&vddd_cs
+alter vp1eb dc = 0
+alter vp2e dc = 0
+alter vp2eb dc = $&vddd_cs
+alter vd1p dc = 0
+alter vd1pb dc = $&vddd_cs
+alter vd2p dc = $&vddd_cs
+alter vd2pb dc = 0
+noise v(sump,sumn) vinp_src dec 20 1k 1g
+let px1 = onoise_total^2
+echo "px1 $&px1" >> noise_powers.txt
+noise v(cf2_diff) vinp_src dec 20 1k 1g
+let pcf2 = onoise_total^2
+echo "pcf2 $&pcf2" >> noise_powers.txt
+.endc
+.end

@@ -1,0 +1,87 @@
+#!/usr/bin/env tclsh
+# Input-referred in-band noise of the modulator from the noise bench's integrated powers
+
+namespace eval noise_budget {
+    variable boltzmann 1.380649e-23
+    variable names {pcf1 pcf2 px1 pflicker cs1 cf1 cs2 cf2 temp_c osr}
+}
+
+# Reads name value lines that benches/noise.sp writes.
+proc noise_budget::read_powers {path} {
+    variable names
+    if {![file readable $path]} {
+        error "no power table at $path"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    set values [dict create]
+    foreach line [split $text "\n"] {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            error "unparsed line in $path: $line"
+        }
+        dict set values {*}$line
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$name missing from $path"
+        }
+    }
+    foreach name {pcf1 pcf2 px1 cs1 cf1 cs2 cf2 osr} {
+        if {[dict get $values $name] <= 0} {
+            error "$name is not positive in $path"
+        }
+    }
+    if {[dict get $values pflicker] < 0} {
+        error "pflicker is negative in $path"
+    }
+    return $values
+}
+
+# White noise is sampled: [(1 + Cp/Cs1)^2 P2 + (Cp/Cs1)^2 P1] / OSR, with P2
+# and P1 the closed-loop summing-node powers of phase 2 and phase 1. The first
+# term is the charge left on Cf1 as phase 2 ends, Cf1 (vout - vx), which the
+# bench integrates directly as the noise across Cf1, so that
+# (1 + Cp/Cs1)^2 P2 = (Cf1/Cs1)^2 Pcf1 with no separate Cp figure. The second
+# term is the charge that the shared summing node carries over from phase 1,
+# with Cp from the same balance on Cf2, Cp = Cf2 sqrt(Pcf2/P1) - Cs2. Neither
+# term is scaled by a feedback factor, because the closed-loop integrals
+# already hold it. Flicker is the in-band integral, and kT/C is 4kT/(Cs1 OSR).
+proc noise_budget::estimate {values} {
+    variable boltzmann
+    dict with values {}
+    set cp [expr {$cf2 * sqrt($pcf2 / $px1) - $cs2}]
+    if {$cp < 0} {
+        error "phase 1 noise gives a negative summing-node capacitance"
+    }
+    set cp_over_cs1 [expr {$cp / $cs1}]
+    set thermal [expr {(($cf1 / $cs1) ** 2 * $pcf1 + $cp_over_cs1 ** 2 * $px1) / $osr}]
+    set ktc [expr {4.0 * $boltzmann * ($temp_c + 273.15) / ($cs1 * $osr)}]
+    set total [expr {$thermal + $pflicker + $ktc}]
+    return [dict create \
+        inband_uvrms [expr {1e6 * sqrt($total)}] \
+        thermal_uvrms [expr {1e6 * sqrt($thermal)}] \
+        flicker_uvrms [expr {1e6 * sqrt($pflicker)}] \
+        ktc_uvrms [expr {1e6 * sqrt($ktc)}] \
+        cp_over_cs1 $cp_over_cs1]
+}
+
+proc noise_budget::main {argv} {
+    if {[llength $argv] == 1} {
+        set path [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) noise_powers.txt]
+    } else {
+        error "usage: noise_budget.tcl POWER_TABLE"
+    }
+    dict for {name value} [estimate [read_powers $path]] {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {noise_budget::main $::argv} message]} {
+        puts stderr "noise_budget: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,57 @@
+* Serapha integrator settling, the modulator at a DC input of 0.70 of the reference
+
+.include $ROOT/circuits/serapha.spice
+
+.param period=10u
+.param t_clock=1u
+.param t_release={t_clock + 8*period + 7.5u}
+.param t_first={t_clock + 9*period}
+.param periods=12
+.param t_stop={t_first + periods*period}
+.param vin_diff={0.70*0.6}
+.csparam first_v={t_first}
+.csparam stop_v={t_stop}
+
+* supplies, references and bias
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vrefp_src vrefp_src 0 0.9
+Vrefn_src vrefn_src 0 0.3
+Rrefp vrefp_src vrefp 100
+Rrefn vrefn_src vrefn 100
+Ibias vdda ibias 500n
+
+* input
+* At 0.70 of the reference the integrators take their largest steps.
+Vinp_src inp_src 0 {0.6 + vin_diff/2}
+Vinn_src inn_src 0 {0.6 - vin_diff/2}
+Rinp inp_src inp 1k
+Rinn inn_src inn 1k
+
+* clock and reset
+Vclk clk_src 0 pulse(0 {vddd} {t_clock} 5n 5n {period/2 - 5n} {period})
+Rclk clk_src clk 50
+Vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release + 5n} {vddd})
+Rrst rst_src rst_n 50
+
+Xdut vdda vddd 0 inp inn vrefp vrefn ibias clk rst_n dout serapha
+Cdout dout 0 100f
+
+.options method=gear reltol=1e-4 maxord=2
+.save v(xdut.outp) v(xdut.outn) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let t_stop = stop_v
+let t_first = first_v
+tran 5n $&t_stop $&t_first 5n
+let p1 = v(xdut.p1)
+let p2 = v(xdut.p2)
+let p1e = v(xdut.p1e)
+let p2e = v(xdut.p2e)
+let out = v(xdut.outp) - v(xdut.outn)
+wrdata settling_waves.txt p1 p2 p1e p2e out
+.endc
+.end

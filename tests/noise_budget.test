@@ -1,0 +1,84 @@
+# Tests of the noise estimate
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [info script]] .. benches noise_budget.tcl]
+source [file join [file dirname [info script]] helpers.tcl]
+
+# A table for Cs1 = 0.5 pF, Cf1 = 2 pF, Cs2 = 0.125 pF, Cf2 = 1 pF and an
+# ideal summing node of Cp. Given the summing-node powers P2 and P1, the
+# powers across Cf1 and Cf2 follow from the charge balance
+# Cf (vout - vx) = (Cs + Cp) vx.
+proc table {px2 px1 pflicker {cp 0.3e-12} {temp 70} {osr 128}} {
+    set pcf1 [expr {$px2 * ((0.5e-12 + $cp) / 2e-12) ** 2}]
+    set pcf2 [expr {$px1 * ((0.125e-12 + $cp) / 1e-12) ** 2}]
+    return [join [list "pcf1 $pcf1" "pcf2 $pcf2" "px1 $px1" "pflicker $pflicker" \
+        "cs1 0.5e-12" "cf1 2e-12" "cs2 0.125e-12" "cf2 1e-12" "temp_c $temp" "osr $osr"] "\n"]
+}
+
+proc estimate {text} {
+    noise_budget::estimate [noise_budget::read_powers [write_case $text]]
+}
+
+test hand-case {a hand-computed case} -body {
+    set result [estimate [table 1e-9 2e-9 4e-10]]
+    list [format %.3f [dict get $result cp_over_cs1]] \
+        [format %.3f [dict get $result thermal_uvrms]] \
+        [format %.2f [dict get $result ktc_uvrms]] \
+        [format %.2f [dict get $result flicker_uvrms]] \
+        [format %.2f [dict get $result inband_uvrms]]
+} -result {0.600 5.062 17.21 20.00 26.87}
+
+test feedback-counted-once {33 uV of thermal, 17.2 uV of kT/C and 20 uV of flicker miss 40 uV} -body {
+    # P2 sized so that (1 + Cp/Cs1)^2 P2 / OSR is (33 uV)^2, with no beta factor
+    set px2 [expr {(33e-6) ** 2 * 128 / 1.6 ** 2}]
+    set result [estimate [table $px2 1e-20 4e-10]]
+    list [format %.1f [dict get $result thermal_uvrms]] [format %.1f [dict get $result inband_uvrms]]
+} -result {33.0 42.3}
+
+test phase1-carry-over {the phase 1 term enters with (Cp/Cs1)^2} -body {
+    set result [estimate [table 1e-20 1e-9 0]]
+    format %.4f [expr {[dict get $result thermal_uvrms] ** 2}]
+} -result [format %.4f [expr {0.36 * 1e-9 / 128 * 1e12}]]
+
+test larger-cp {a larger summing-node capacitance raises the estimate} -body {
+    set small [estimate [table 1e-9 1e-9 0 0.1e-12]]
+    set large [estimate [table 1e-9 1e-9 0 0.5e-12]]
+    format %.4f [expr {([dict get $large thermal_uvrms] / [dict get $small thermal_uvrms]) ** 2}]
+} -result [format %.4f [expr {(4.0 + 1.0) / (1.44 + 0.04)}]]
+
+test oversampling {doubling OSR halves the sampled powers} -body {
+    set a [estimate [table 1e-9 2e-9 0 0.3e-12 70 128]]
+    set b [estimate [table 1e-9 2e-9 0 0.3e-12 70 256]]
+    format %.4f [expr {([dict get $a inband_uvrms] / [dict get $b inband_uvrms]) ** 2}]
+} -result 2.0000
+
+test temperature {kT/C follows absolute temperature} -body {
+    set cold [estimate [table 1e-20 1e-20 0 0.3e-12 0]]
+    set hot [estimate [table 1e-20 1e-20 0 0.3e-12 70]]
+    format %.4f [expr {([dict get $hot ktc_uvrms] / [dict get $cold ktc_uvrms]) ** 2}]
+} -result [format %.4f [expr {343.15 / 273.15}]]
+
+test missing-table {a missing table fails} -body {
+    noise_budget::read_powers [file join [temporaryDirectory] no_such_table.txt]
+} -returnCodes error -match glob -result {no power table*}
+
+test missing-figure {a table without px1 fails} -body {
+    set lines [lsearch -all -inline -not [split [table 1e-9 2e-9 0] "\n"] "px1 *"]
+    noise_budget::read_powers [write_case [join $lines "\n"]]
+} -returnCodes error -match glob -result {px1 missing*}
+
+test zero-power {a power of zero, as from a failed run, fails} -body {
+    noise_budget::read_powers [write_case [table 1e-9 0 4e-10]]
+} -returnCodes error -match glob -result {pcf2 is not positive*}
+
+test garbled-line {a garbled line fails} -body {
+    noise_budget::read_powers [write_case "pcf1 1e-9 extra\npx1 2e-9"]
+} -returnCodes error -match glob -result {unparsed line*}
+
+test impossible-cp {phase 1 powers that imply a negative Cp fail} -body {
+    estimate [join [list "pcf1 1e-9" "pcf2 1e-12" "px1 1e-9" "pflicker 0" "cs1 0.5e-12" \
+        "cf1 2e-12" "cs2 0.125e-12" "cf2 1e-12" "temp_c 70" "osr 128"] "\n"]
+} -returnCodes error -match glob -result {*negative summing-node capacitance*}
+
+cleanupTests
