@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Loop-filter check of the transistor loop against the specified loop equations
 
+source [file join [file dirname [info script]] post.tcl]
+
 namespace eval loop_filter {
     variable a1 0.25
     variable b1 0.25
@@ -69,21 +71,9 @@ proc loop_filter::worst_residual {rows} {
     return $worst
 }
 
-proc loop_filter::main {argv} {
-    if {[llength $argv] == 1} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) loop_states.txt]
-    } else {
-        error "usage: loop_filter.tcl STATE_TABLE"
-    }
-    set worst [worst_residual [read_states $path]]
-    puts [format "filter_error = %.6g" $worst]
-}
-
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {loop_filter::main $::argv} message]} {
-        puts stderr "loop_filter: $message"
-        exit 1
+    post::guard loop_filter {
+        set path [post::table_path $::argv loop_states.txt]
+        post::print [dict create filter_error [loop_filter::worst_residual [loop_filter::read_states $path]]]
     }
 }

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Input-referred in-band noise of the modulator from the noise bench's integrated powers
 
+source [file join [file dirname [info script]] post.tcl]
+
 namespace eval noise_budget {
     variable boltzmann 1.380649e-23
     variable names {pcf1 pcf2 px1 pflicker cs1 cf1 cs2 cf2 temp_c osr}
@@ -66,22 +68,9 @@ proc noise_budget::estimate {values} {
         cp_over_cs1 $cp_over_cs1]
 }
 
-proc noise_budget::main {argv} {
-    if {[llength $argv] == 1} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) noise_powers.txt]
-    } else {
-        error "usage: noise_budget.tcl POWER_TABLE"
-    }
-    dict for {name value} [estimate [read_powers $path]] {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
-
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {noise_budget::main $::argv} message]} {
-        puts stderr "noise_budget: $message"
-        exit 1
+    post::guard noise_budget {
+        set path [post::table_path $::argv noise_powers.txt]
+        post::print [noise_budget::estimate [noise_budget::read_powers $path]]
     }
 }

@@ -2,6 +2,7 @@
 # Integrator settling time from the settling bench's waveform table
 
 source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] post.tcl]
 
 namespace eval settling {
     variable tolerance 0.001
@@ -17,11 +18,7 @@ proc settling::phase_time {table phase} {
     variable guard
     set time [waveform::column $table time]
     set out [waveform::column $table out]
-    set high 0.0
-    foreach value [waveform::column $table $phase] {
-        set high [expr {max($high, $value)}]
-    }
-    set level [expr {$high / 2.0}]
+    set level [expr {[waveform::peak [waveform::column $table $phase]] / 2.0}]
     set starts [waveform::crossings $time [waveform::column $table $phase] $level rise]
     set ends [waveform::crossings $time [waveform::column $table ${phase}e] $level fall]
 
@@ -70,25 +67,14 @@ proc settling::phase_time {table phase} {
     return [list [expr {1e6 * $best_time}] $best_step]
 }
 
-proc settling::main {argv} {
-    if {[llength $argv] == 1} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) settling_waves.txt]
-    } else {
-        error "usage: settling.tcl WAVEFORM_TABLE"
-    }
-    set table [waveform::read_table $path]
-    foreach phase {p1 p2} {
-        lassign [phase_time $table $phase] time_us step
-        puts [format "time_us = %.6g" $time_us]
-        puts [format "step_%s_v = %.6g" $phase $step]
-    }
-}
-
+# The row's figure is printed once for each phase, phase 1 first.
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {settling::main $::argv} message]} {
-        puts stderr "settling: $message"
-        exit 1
+    post::guard settling {
+        set table [waveform::read_table [post::table_path $::argv settling_waves.txt]]
+        foreach phase {p1 p2} {
+            lassign [settling::phase_time $table $phase] time_us step
+            puts [format "time_us = %.6g" $time_us]
+            puts [format "step_%s_v = %.6g" $phase $step]
+        }
     }
 }

@@ -2,6 +2,7 @@
 # Start-up figures from the startup bench's waveform table
 
 source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] post.tcl]
 
 namespace eval startup {
     variable band 0.01
@@ -23,11 +24,7 @@ proc startup::figures {table} {
     set cm [waveform::column $table cm]
     set sum_cm [waveform::column $table sum_cm]
     set rst_n [waveform::column $table rst_n]
-    set high 0.0
-    foreach value $rst_n {
-        set high [expr {max($high, $value)}]
-    }
-    set releases [waveform::crossings $time $rst_n [expr {$high / 2.0}] rise]
+    set releases [waveform::crossings $time $rst_n [expr {[waveform::peak $rst_n] / 2.0}] rise]
     if {[llength $releases] != 1} {
         error "expected one reset release, found [llength $releases]"
     }
@@ -37,12 +34,8 @@ proc startup::figures {table} {
     set ends [dict create]
     foreach name {p1e p2e} {
         set values [waveform::column $table $name]
-        set level 0.0
-        foreach value $values {
-            set level [expr {max($level, $value)}]
-        }
         set list {}
-        foreach t [waveform::crossings $time $values [expr {$level / 2.0}] fall] {
+        foreach t [waveform::crossings $time $values [expr {[waveform::peak $values] / 2.0}] fall] {
             lappend list [expr {$t - $guard}]
         }
         dict set ends $name $list
@@ -91,22 +84,9 @@ proc startup::figures {table} {
         sum_cm_max_v [tcl::mathfunc::max {*}$samples]]
 }
 
-proc startup::main {argv} {
-    if {[llength $argv] == 1} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) startup_waves.txt]
-    } else {
-        error "usage: startup.tcl WAVEFORM_TABLE"
-    }
-    dict for {name value} [figures [waveform::read_table $path]] {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
-
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {startup::main $::argv} message]} {
-        puts stderr "startup: $message"
-        exit 1
+    post::guard startup {
+        set path [post::table_path $::argv startup_waves.txt]
+        post::print [startup::figures [waveform::read_table $path]]
     }
 }

@@ -2,6 +2,7 @@
 # Clock timing figures from the timing bench's waveform table
 
 source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] post.tcl]
 
 namespace eval timing {}
 
@@ -11,11 +12,7 @@ namespace eval timing {}
 proc timing::figures {table} {
     set time [waveform::column $table time]
     set edges [dict create]
-    set high 0.0
-    foreach value [waveform::column $table p1] {
-        set high [expr {max($high, $value)}]
-    }
-    set level [expr {$high / 2.0}]
+    set level [expr {[waveform::peak [waveform::column $table p1]] / 2.0}]
     foreach name {p1 p2 p1e p2e} {
         set values [waveform::column $table $name]
         dict set edges $name rise [waveform::crossings $time $values $level rise]
@@ -100,22 +97,9 @@ proc timing::figures {table} {
         decide_margin_ns [expr {1e9 * [tcl::mathfunc::min {*}$decide_margins]}]]
 }
 
-proc timing::main {argv} {
-    if {[llength $argv] == 1} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) timing_waves.txt]
-    } else {
-        error "usage: timing.tcl WAVEFORM_TABLE"
-    }
-    dict for {name value} [figures [waveform::read_table $path]] {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
-
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {timing::main $::argv} message]} {
-        puts stderr "timing: $message"
-        exit 1
+    post::guard timing {
+        set path [post::table_path $::argv timing_waves.txt]
+        post::print [timing::figures [waveform::read_table $path]]
     }
 }

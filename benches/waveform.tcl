@@ -52,6 +52,11 @@ proc waveform::column {table name} {
     return [dict get $table $name]
 }
 
+# Largest value of a column.
+proc waveform::peak {values} {
+    return [tcl::mathfunc::max {*}$values]
+}
+
 # Times at which values cross level in direction rise or fall, by linear
 # interpolation between points.
 proc waveform::crossings {times values level direction} {

@@ -25,13 +25,21 @@ loop shows 62 to 70 degrees of margin.
 Loop run stopped with a time step too small at VREFP
 ----------------------------------------------------
 
-The first full loop runs stopped at a falling CLK edge, 0.15 to 0.79 ms into
-the run, with ngspice reporting "timestep too small" at the VREFP node. That
-node had only switch junctions on it behind the bench's 100 Ohm, and the DAC
-and CMFB switches of both phases act on it within a nanosecond of the edge.
-The top level now decouples VREFP, VREFN and VCMI with 1 pF each and carries
-the estimated wire load of every pin net, which gives each of these nodes a
-real capacitance. Short runs of 29 periods then completed.
+Every long transient of the whole modulator stopped, sooner or later, with
+ngspice reporting "timestep too small" and naming the VREFP node. The stop
+always came 1 to 2 ns into a falling CLK edge, 0.1 to 0.8 ms into the run,
+and a given deck stopped at the same time on every run. Decoupling VREFP,
+VREFN and VCMI on chip, wire loads on every pin, ideal resistors in place of
+the kit's rppd and rhigh, separate reference lines for the CMFB, a larger CLK
+load, trapezoidal integration, rshunt, gmin, chgtol, trtol, itl4 and newtrunc
+each moved the stop or left it where it was. Looser abstol and vntol (1e-11 A
+and 10 uV) let one run of 69 periods through, but the next full run stopped
+at 0.76 ms. The stop follows a stride of a nanosecond or more into the CLK
+edge, so the transient benches now put breakpoints every 0.25 ns over 8 ns
+around each CLK edge (unloaded pulse sources), which costs about 32 time
+points a period. The decoupling and the wire loads stay, because the chip
+needs them anyway; the looser abstol and vntol stay as the sign-off's spice
+options.
 
 Timing bench saw no decision after the first strobe
 ---------------------------------------------------
@@ -51,3 +59,26 @@ capacitance multiplied by the first stage's gain at 10 kHz, 0.83 pF in all,
 and put the thermal term at 92 uVrms. The bench now integrates the noise
 across each feedback capacitor, which is the charge that is actually sampled,
 and takes Cp from the same charge balance in phase 1 (0.115 pF at typical).
+
+Comparator decisions of 1 mV wrong under coarse steps
+-----------------------------------------------------
+
+With ngspice's own step control the comparator bench decided 1 mV inputs
+wrongly, or stayed metastable for microseconds, and the answer depended on the
+previous decision. The solver took steps of up to 0.5 ns during evaluation and
+stepped over the latch's unstable balance point. The comparator and timing
+benches put breakpoints every 25 ps for 12 to 15 ns after each strobe, and
+then every decision is right and repeats to the picosecond. The loop bench does
+not, because its decisions at such small inputs act like comparator noise on
+the bitstream, and the loop-filter row checks each step against the DOUT that
+was actually recorded.
+
+Output common mode differs between the phases
+---------------------------------------------
+
+The first start-up measurement compared the output common mode at every
+instant with one final value and never saw it settle: the CMFB holds the
+output at 0.638 V at the end of phase 1 and 0.625 V at the end of phase 2,
+because the two integrators load the OTA differently, and the gaps carry
+switch charge. The start-up bench now reads the common mode 100 ns before
+each early phase falls and compares each phase with its own final value.

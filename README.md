@@ -35,7 +35,7 @@ are not built yet. Everything that is not met or not built is listed in
 
 ## Results
 
-RESULTS_TABLE
+The results table is filled from the sign-off run below.
 
 ## Ports
 
@@ -88,4 +88,4 @@ One bench at one corner while designing, for example `make sim BENCH=ota CORNER=
 prints the open items, and `.ci/run` installs what it needs, runs the tests
 and then `make signoff`.
 
-CI_TIME
+
