@@ -26,20 +26,26 @@ Loop run stopped with a time step too small at VREFP
 ----------------------------------------------------
 
 Every long transient of the whole modulator stopped, sooner or later, with
-ngspice reporting "timestep too small" and naming the VREFP node. The stop
-always came 1 to 2 ns into a falling CLK edge, 0.1 to 0.8 ms into the run,
-and a given deck stopped at the same time on every run. Decoupling VREFP,
+ngspice reporting "timestep too small" and naming the VREFP node. At tt the
+stop came 1 to 2 ns into a falling CLK edge, at slow as late phase 1 rose,
+0.1 to 0.8 ms into the run, and a given deck stopped at the same time on
+every run. Decoupling VREFP,
 VREFN and VCMI on chip, wire loads on every pin, ideal resistors in place of
 the kit's rppd and rhigh, separate reference lines for the CMFB, a larger CLK
 load, trapezoidal integration, rshunt, gmin, chgtol, trtol, itl4 and newtrunc
 each moved the stop or left it where it was. Looser abstol and vntol (1e-11 A
 and 10 uV) let one run of 69 periods through, but the next full run stopped
-at 0.76 ms. The stop follows a stride of a nanosecond or more into the CLK
-edge, so the transient benches now put breakpoints every 0.25 ns over 8 ns
-around each CLK edge (unloaded pulse sources), which costs about 32 time
-points a period. The decoupling and the wire loads stay, because the chip
-needs them anyway; the looser abstol and vntol stay as the sign-off's spice
-options.
+at 0.76 ms. The stop follows a stride of a nanosecond or more into a
+switching edge, so the transient benches now put breakpoints every 0.25 ns over 8 ns around each
+CLK edge (unloaded pulse sources), which costs about 32 time points a period.
+With them the loop ran through at tt, at fast and in four mismatch samples,
+and the settling and start-up runs at slow, which had stopped before, came
+through too. The loop at slow still stops, at 0.141 ms, as late phase 1 rises
+27 ns after the CLK edge and outside the grid, so that row is open. The same
+slow deck with the grid widened to 48 ns after each edge ran past that point
+in a scratch run, which makes it the next step. The decoupling and the wire
+loads stay, because the chip needs them anyway, and the looser abstol and
+vntol stay as the sign-off's spice options.
 
 Timing bench saw no decision after the first strobe
 ---------------------------------------------------

@@ -35,7 +35,51 @@ are not built yet. Everything that is not met or not built is listed in
 
 ## Results
 
-The results table is filled from the sign-off run below.
+Every figure below comes from one run of `.ci/run` on a clean clone (the
+`signoff run` of `signoff/serapha.toml` inside it), on the schematic with
+estimated wire loads, at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
+res and cap wcs) and fast (ff, 1.32 V, 70 C, res and cap bcs). No block is
+drawn yet, so no figure comes from an extracted layout, and the model does not
+exist yet. The worst corner is the one that sets the figure.
+
+| row | limit | figure | worst corner | from |
+|---|---|---|---|---|
+| SNDR on the model | at least 64 dB | not built | | model |
+| OTA DC gain | at least 60 dB | 70.5 dB | fast | schematic (row is for the extracted layout) |
+| OTA phase margin, phase 1 | at least 60 deg | 74.7 deg | fast | schematic (row is for the extracted layout) |
+| OTA phase margin, phase 2 | at least 60 deg | 65.1 deg | fast | schematic (row is for the extracted layout) |
+| CMFB phase margin | at least 45 deg | 62.0 deg | fast | schematic (row is for the extracted layout) |
+| integrator settling to 0.1 percent | at most 4 us | 1.44 us | slow | schematic (row is for the extracted layout) |
+| OTA start-up, output common mode within 10 mV | at most 200 us | 54.9 us | slow | schematic |
+| in-band input-referred noise at 70 C, an estimate from .noise | at most 40 uVrms | **46.1 uVrms, unmet** (35.2 slow, 37.5 tt) | fast | schematic (row is for the extracted OTA) |
+| bitstream mean at 0.25, typical | 0.23 to 0.27 | 0.250 | tt | schematic |
+| bitstream mean at 0.25, every corner | 0.23 to 0.27 | 0.242 fast, 0.250 tt; **no figure at slow** | slow | schematic |
+| bitstream mean under mismatch, 4 samples | 0.23 to 0.27 | 0.242 to 0.250 | tt | schematic |
+| total power at 1.2 V, 27 C | at most 20 uW | 3.60 uW | tt | schematic |
+| model against transistors | at most 0.01 | not built | | model and schematic |
+| sinc3 bench, reset test and flow | as locked | not built | | |
+| SNDR on the model, stretch | at least 68 dB | not built | | model |
+| OTA current, stretch | at most 3 uA | 2.92 uA | fast | schematic |
+
+The project's own rows hold the clocking, the loop filter and the reset
+behaviour that the design review asked for.
+
+| row | limit | figure | worst corner |
+|---|---|---|---|
+| non-overlap gap | 5 to 100 ns | 8.51 ns (14.5 ns at slow) | fast |
+| early-phase lead | at least 3 ns | 8.49 ns | fast |
+| DAC margin before late phase 1 | at least 0 ns | 8.14 ns | fast |
+| decision margin before early phase 2, 1 mV input | at least 0 ns | 16.7 ns | fast |
+| comparator wrong decisions at 1 mV | 0 | 0 | every corner |
+| loop filter against the loop equations, in units of the reference | at most 0.02 | 0.00068 (0.00026 tt); **no figure at slow** | fast |
+| summing-node common mode after reset release | 0.25 to 0.35 V | 0.292 to 0.318 V | slow and fast |
+
+The two open transistor items at slow come from one stopped run: the 256-cycle
+loop transient stops 0.14 ms in with ngspice's "timestep too small". It is
+described with the other failures in `doc/design_failures.rst`. The planted
+fault (the Miller capacitor of one side returned to the other side's
+first-stage output) drives the CMFB phase margin to about -56 deg at every
+corner and is caught.
 
 ## Ports
 
@@ -88,4 +132,8 @@ One bench at one corner while designing, for example `make sim BENCH=ota CORNER=
 prints the open items, and `.ci/run` installs what it needs, runs the tests
 and then `make signoff`.
 
-
+The whole of `.ci/run` took 50 minutes of wall time on an 8-core machine, most
+of it in the seven loop transients (three corners and four mismatch samples),
+each about 45 minutes long when they run side by side. Shorter runs of the loop
+transient made here went at 7 to 8 seconds a period on one thread, about 30 to
+35 minutes for the whole loop, against the plan's 15.
