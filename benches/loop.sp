@@ -45,7 +45,7 @@ Rrst rst_src rst_n 50
 
 * time grid on the CLK edges
 * Breakpoints every 0.25 ns for 8 ns around each CLK edge. Without them the
-* solver steps into the falling edge in one stride and, a few hundred periods
+* solver steps into the falling edge in one stride and, some tens of periods
 * in, stops with a time step too small.
 Vgrid_rise0 grid_rise0 0 pulse(0 1 {t_clock - 1n + 0*1n} 0.25n 0.25n 0.25n {period})
 Vgrid_rise1 grid_rise1 0 pulse(0 1 {t_clock - 1n + 1*1n} 0.25n 0.25n 0.25n {period})
