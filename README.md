@@ -132,7 +132,7 @@ One bench at one corner while designing, for example `make sim BENCH=ota CORNER=
 prints the open items, and `.ci/run` installs what it needs, runs the tests
 and then `make signoff`.
 
-The whole of `.ci/run` took 50 minutes of wall time on an 8-core machine, most
+The whole of `.ci/run` took 53 minutes of wall time on an 8-core machine, most
 of it in the seven loop transients (three corners and four mismatch samples),
 each about 45 minutes long when they run side by side. Shorter runs of the loop
 transient made here went at 7 to 8 seconds a period on one thread, about 30 to
