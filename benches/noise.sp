@@ -4,11 +4,11 @@
 * closed-loop noise is taken from .noise with the switches held in each
 * phase, and benches/noise_budget.tcl samples it.
 
-* array unit of the sampling network, and Cs1 = 4 units
+* array unit of the sampling network, Cs1 = 6 units and Cf1 = 24 units
 .param unit_w=9.075
 .param cu_f={cap_carea*unit_w*unit_w + 40e-18*4*unit_w}
-.csparam cs1_cs={4*cu_f}
-.csparam cf1_cs={16*cu_f}
+.csparam cs1_cs={6*cu_f}
+.csparam cf1_cs={24*cu_f}
 .csparam cs2_cs={cu_f}
 .csparam cf2_cs={8*cu_f}
 .csparam vddd_cs={vddd}
@@ -49,7 +49,14 @@ Vstrobe strobe 0 0
 
 Xnet inp inn vrefp vrefn vrefn sump sumn outp outn p1 p1b p2 p2b p1e p1eb p2e p2eb
 + d1p d1pb d1n d1nb d2p d2pb d2n d2nb rst rstb vddd 0 sc_network
-Xota vdda 0 sump sumn outp outn ibias vrefp vrefn p1 p1b p2 p2b ota
+Xota vdda 0 sump sumn outp outn ibias vrefp vrefn ota_p1 ota_p1b ota_p2 ota_p2b ota
+
+* CMFB switch controls, apart from the network's so that the CMFB keeps its
+* phase 1 state while the network's switches are all open
+Vota_p1 ota_p1 0 0
+Vota_p1b ota_p1b 0 {vddd}
+Vota_p2 ota_p2 0 {vddd}
+Vota_p2b ota_p2b 0 0
 Xcomp vdda 0 outp outn strobe y yb comparator
 
 * operating point
@@ -87,8 +94,26 @@ Lf2on f2on_dc xnet.f2on 1e15
 * Noiseless sources read each capacitor's differential voltage for .noise.
 Bcf1 cf1_diff 0 v=(v(xnet.f1op) - v(xnet.f1sp)) - (v(xnet.f1on) - v(xnet.f1sn))
 Rcf1 cf1_diff 0 1k
-Bcf2 cf2_diff 0 v=(v(xnet.f2op) - v(xnet.f2sp)) - (v(xnet.f2on) - v(xnet.f2sn))
-Rcf2 cf2_diff 0 1k
+
+* Capacitor plates that float with every switch open. Without a DC path the
+* operating point of the capacitance run fails. The resistors are noiseless
+* and move no node by more than a few microvolts.
+Rhold_c1tp xnet.c1tp vrefn 1g noisy=0
+Rhold_c1bp xnet.c1bp vrefn 1g noisy=0
+Rhold_c2tp xnet.c2tp vrefn 1g noisy=0
+Rhold_c2bp xnet.c2bp vrefn 1g noisy=0
+Rhold_c1tn xnet.c1tn vrefn 1g noisy=0
+Rhold_c1bn xnet.c1bn vrefn 1g noisy=0
+Rhold_c2tn xnet.c2tn vrefn 1g noisy=0
+Rhold_c2bn xnet.c2bn vrefn 1g noisy=0
+
+* summing-node capacitance probes
+* Open for the noise runs. For the capacitance run the current sources drive
+* both summing nodes in antiphase and the 1 F capacitors hold the outputs.
+Icpp 0 sump dc 0 ac 0
+Icpn 0 sumn dc 0 ac 0
+Choldp outp 0 1e-18
+Choldn outn 0 1e-18
 
 * temperature as simulated
 Btemp temp_sense 0 v=temper
@@ -106,7 +131,10 @@ echo "cf2 $&cf2_cs" >> noise_powers.txt
 echo "osr 128" >> noise_powers.txt
 
 * phase 2, first integrator closed
-noise v(cf1_diff) vinp_src dec 20 1k 1g
+* The white noise is taken from fs/2 up. Below it the spectrum across Cf1
+* rises as 1/f^2 from gate-leakage shot noise and flicker integrated on Cf1,
+* which is no sampled white noise, and the in-band flicker is counted apart.
+noise v(cf1_diff) vinp_src dec 20 50k 1g
 let pcf1 = onoise_total^2
 echo "pcf1 $&pcf1" >> noise_powers.txt
 noise v(sump,sumn) vinp_src dec 20 0.5 390
@@ -126,11 +154,32 @@ alter vd1p dc = 0
 alter vd1pb dc = $&vddd_cs
 alter vd2p dc = $&vddd_cs
 alter vd2pb dc = 0
-noise v(sump,sumn) vinp_src dec 20 1k 1g
+alter vota_p1 dc = $&vddd_cs
+alter vota_p1b dc = 0
+alter vota_p2 dc = 0
+alter vota_p2b dc = $&vddd_cs
+noise v(sump,sumn) vinp_src dec 20 50k 1g
 let px1 = onoise_total^2
 echo "px1 $&px1" >> noise_powers.txt
-noise v(cf2_diff) vinp_src dec 20 1k 1g
-let pcf2 = onoise_total^2
-echo "pcf2 $&pcf2" >> noise_powers.txt
+
+* summing-node capacitance, every switch open and the outputs held
+* At 10 MHz the first stage's gain to its own output is about 0.1, so the
+* input pair's drain overlap is not multiplied up.
+alter vp1 dc = 0
+alter vp1b dc = $&vddd_cs
+alter vp1e dc = 0
+alter vp1eb dc = $&vddd_cs
+alter vd2p dc = 0
+alter vd2pb dc = $&vddd_cs
+alter choldp capacitance = 1
+alter choldn capacitance = 1
+alter icpp acmag = 1
+alter icpn acmag = 1
+alter icpn acphase = 180
+ac lin 1 10meg 10meg
+let cp_p = imag(1/v(sump))/(2*pi*frequency)
+let cp_n = imag(-1/v(sumn))/(2*pi*frequency)
+let cp = (cp_p + cp_n)/2
+echo "cp $&cp" >> noise_powers.txt
 .endc
 .end

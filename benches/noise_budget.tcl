@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] post.tcl]
 
 namespace eval noise_budget {
     variable boltzmann 1.380649e-23
-    variable names {pcf1 pcf2 px1 pflicker cs1 cf1 cs2 cf2 temp_c osr}
+    variable names {pcf1 px1 pflicker cs1 cf1 cs2 cf2 cp temp_c osr}
 }
 
 # Reads name value lines that benches/noise.sp writes.
@@ -29,7 +29,7 @@ proc noise_budget::read_powers {path} {
             error "$name missing from $path"
         }
     }
-    foreach name {pcf1 pcf2 px1 cs1 cf1 cs2 cf2 osr} {
+    foreach name {pcf1 px1 cs1 cf1 cs2 cf2 cp osr} {
         if {[dict get $values $name] <= 0} {
             error "$name is not positive in $path"
         }
@@ -41,21 +41,17 @@ proc noise_budget::read_powers {path} {
 }
 
 # White noise is sampled: [(1 + Cp/Cs1)^2 P2 + (Cp/Cs1)^2 P1] / OSR, with P2
-# and P1 the closed-loop summing-node powers of phase 2 and phase 1. The first
-# term is the charge left on Cf1 as phase 2 ends, Cf1 (vout - vx), which the
-# bench integrates directly as the noise across Cf1, so that
-# (1 + Cp/Cs1)^2 P2 = (Cf1/Cs1)^2 Pcf1 with no separate Cp figure. The second
-# term is the charge that the shared summing node carries over from phase 1,
-# with Cp from the same balance on Cf2, Cp = Cf2 sqrt(Pcf2/P1) - Cs2. Neither
-# term is scaled by a feedback factor, because the closed-loop integrals
-# already hold it. Flicker is the in-band integral, and kT/C is 4kT/(Cs1 OSR).
+# and P1 the closed-loop summing-node powers of phase 2 and phase 1 from fs/2
+# up. The first term is the charge left on Cf1 as phase 2 ends, Cf1 (vout -
+# vx), which the bench integrates directly as the noise across Cf1, so that
+# (1 + Cp/Cs1)^2 P2 = (Cf1/Cs1)^2 Pcf1. The second term is the charge that the
+# shared summing node carries over from phase 1, with Cp measured on the
+# summing node itself with every switch open. Neither term is scaled by a
+# feedback factor, because the closed-loop integrals already hold it. Flicker
+# is the in-band integral, and kT/C is 4kT/(Cs1 OSR).
 proc noise_budget::estimate {values} {
     variable boltzmann
     dict with values {}
-    set cp [expr {$cf2 * sqrt($pcf2 / $px1) - $cs2}]
-    if {$cp < 0} {
-        error "phase 1 noise gives a negative summing-node capacitance"
-    }
     set cp_over_cs1 [expr {$cp / $cs1}]
     set thermal [expr {(($cf1 / $cs1) ** 2 * $pcf1 + $cp_over_cs1 ** 2 * $px1) / $osr}]
     set ktc [expr {4.0 * $boltzmann * ($temp_c + 273.15) / ($cs1 * $osr)}]
@@ -65,6 +61,7 @@ proc noise_budget::estimate {values} {
         thermal_uvrms [expr {1e6 * sqrt($thermal)}] \
         flicker_uvrms [expr {1e6 * sqrt($pflicker)}] \
         ktc_uvrms [expr {1e6 * sqrt($ktc)}] \
+        cp_ff [expr {1e15 * $cp}] \
         cp_over_cs1 $cp_over_cs1]
 }
 

@@ -8,7 +8,7 @@ OTA open-loop gain, phase margins and supply current
 .csparam vdd_dc={vdd}
 
 * unit widths of cap_cmim for the integrator capacitors
-.param w_cu=9.075u w_cf2=25.77u w_cs1=18.2u w_cf1=36.46u
+.param w_cu=9.075u w_cf2=25.77u w_cs1=22.23u w_cf1=44.46u
 
 * Small-signal copies. Each closes its differential loop at DC only, through
 * an inductor from a source at VCMI plus half the output difference, so the

@@ -17,7 +17,7 @@ XMpbias vbp vbp VDDA VDDA sg13_lv_pmos w=2u l=1u ; diode for the output-stage so
 XMcm tailgate vcmc cmmid VSS sg13_lv_nmos w=1.6u l=1u ; 0.2 of the reference, about 100 nA with vcmc at the reference gate voltage
 XMcmb cmmid vcmc VSS VSS sg13_lv_nmos w=0.8u l=8u ; same ratio as its top device
 XMtaildiode tailgate tailgate VDDA VDDA sg13_lv_pmos w=1u l=2u ; inverts the CMFB sense so the loop is negative
-XMtail tail tailgate VDDA VDDA sg13_lv_pmos w=3u l=2u ; 300 nA tail, x3 of the diode
+XMtail tail tailgate VDDA VDDA sg13_lv_pmos w=6u l=2u ; 600 nA tail, x6 of the diode
 
 * input pair
 * SUMP rising lowers firstn, which drives OUTN, so OUTP falls.
@@ -25,22 +25,22 @@ XMinp firstn SUMP tail tail sg13_lv_pmos w=18u l=2u ; 36 um2 per device for flic
 XMinn firstp SUMN tail tail sg13_lv_pmos w=18u l=2u ; matched to XMinp
 
 * first-stage loads
-XMloadp firstp IBIAS loadmidp VSS sg13_lv_nmos w=3.2u l=1u ; 0.4 of the reference drawn, 160 nA at its low drain voltage, half the tail
-XMloadpb loadmidp IBIAS VSS VSS sg13_lv_nmos w=1.6u l=8u ; 13 um2, its flicker noise adds directly to the pair's
-XMloadn firstn IBIAS loadmidn VSS sg13_lv_nmos w=3.2u l=1u ; matched to XMloadp
-XMloadnb loadmidn IBIAS VSS VSS sg13_lv_nmos w=1.6u l=8u ; matched to XMloadpb
+XMloadp firstp IBIAS loadmidp VSS sg13_lv_nmos w=6.4u l=1u ; 0.8 of the reference drawn, 320 nA at its low drain voltage, half the tail
+XMloadpb loadmidp IBIAS VSS VSS sg13_lv_nmos w=3.2u l=8u ; 26 um2, its flicker noise adds directly to the pair's
+XMloadn firstn IBIAS loadmidn VSS sg13_lv_nmos w=6.4u l=1u ; matched to XMloadp
+XMloadnb loadmidn IBIAS VSS VSS sg13_lv_nmos w=3.2u l=8u ; matched to XMloadpb
 
 * output stage
-XMdrvp OUTP firstp VSS VSS sg13_lv_nmos w=0.6u l=0.5u ; 800 nA, narrow so that its VGS keeps the cascoded loads saturated
-XMdrvn OUTN firstn VSS VSS sg13_lv_nmos w=0.6u l=0.5u ; matched to XMdrvp
-XMsrcp OUTP vbp VDDA VDDA sg13_lv_pmos w=8u l=1u ; 800 nA, x4 of the bias diode
-XMsrcn OUTN vbp VDDA VDDA sg13_lv_pmos w=8u l=1u ; matched to XMsrcp
+XMdrvp OUTP firstp VSS VSS sg13_lv_nmos w=0.9u l=0.5u ; 1.2 uA, narrow so that its VGS keeps the cascoded loads saturated
+XMdrvn OUTN firstn VSS VSS sg13_lv_nmos w=0.9u l=0.5u ; matched to XMdrvp
+XMsrcp OUTP vbp VDDA VDDA sg13_lv_pmos w=12u l=1u ; 1.2 uA, x6 of the bias diode, keeps the output pole above the 3 pF Cf1 load
+XMsrcn OUTN vbp VDDA VDDA sg13_lv_pmos w=12u l=1u ; matched to XMsrcp
 
 * Miller compensation
-XRzp OUTP millerp VSS rhigh w=0.5u l=20u ; about 60 kOhm, near 1/gm of the driver
-XRzn OUTN millern VSS rhigh w=0.5u l=20u ; matched to XRzp
-XCcp firstp millerp cap_cmim w=18u l=18u ; 0.49 pF, sets the unity-gain frequency and the sampled thermal noise
-XCcn firstn millern cap_cmim w=18u l=18u ; matched to XCcp
+XRzp OUTP millerp VSS rhigh w=0.5u l=25u ; about 75 kOhm, above 1/gm of the driver, so the zero sits in the left half-plane
+XRzn OUTN millern VSS rhigh w=0.5u l=25u ; matched to XRzp
+XCcp firstp millerp cap_cmim w=25.5u l=25.5u ; 0.98 pF, sets the unity-gain frequency and the sampled thermal noise
+XCcn firstn millern cap_cmim w=25.5u l=25.5u ; matched to XCcp
 
 * CMFB sense capacitors
 XCsensep OUTP vcmc cap_cmim w=5.7u l=5.7u ; 50 fF, holds the output common mode between refreshes

@@ -3,26 +3,36 @@
 + D1P D1PB D1N D1NB D2P D2PB D2N D2NB RST RSTB VDDD VSS
 
 * P side capacitors
-xcs1p0 c1tp c1bp cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 4 Cu
-xcs1p1 c1tp c1bp cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 4 Cu
-xcs1p2 c1tp c1bp cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 4 Cu
-xcs1p3 c1tp c1bp cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 4 Cu
-xcf1p0 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1p1 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1p2 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1p3 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1p4 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1p5 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1p6 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1p7 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1p8 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1p9 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1p10 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1p11 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1p12 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1p13 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1p14 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1p15 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
+xcs1p0 c1tp c1bp cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 6 Cu
+xcs1p1 c1tp c1bp cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 6 Cu
+xcs1p2 c1tp c1bp cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 6 Cu
+xcs1p3 c1tp c1bp cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 6 Cu
+xcs1p4 c1tp c1bp cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 6 Cu
+xcs1p5 c1tp c1bp cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 6 Cu
+xcf1p0 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p1 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p2 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p3 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p4 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p5 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p6 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p7 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p8 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p9 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p10 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p11 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p12 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p13 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p14 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p15 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p16 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p17 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p18 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p19 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p20 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p21 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p22 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1p23 f1sp f1op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
 xcs2p0 c2tp c2bp cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs2 = 1 Cu
 xcf2p0 f2sp f2op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
 xcf2p1 f2sp f2op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
@@ -34,8 +44,8 @@ xcf2p6 f2sp f2op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
 xcf2p7 f2sp f2op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
 
 * P side first integrator
-xninp c1bp P1 INP VSS sg13_lv_nmos w=1u l=0.3u ; mid-rail TG, 14k at 0.6 V slow, tau 8 ns on Cs1
-xpinp c1bp P1B INP VDDD sg13_lv_pmos w=2u l=0.3u ; mid-rail TG, 14k at 0.6 V slow, tau 8 ns on Cs1
+xninp c1bp P1 INP VSS sg13_lv_nmos w=1u l=0.3u ; mid-rail TG, 14k at 0.6 V slow, tau 11 ns on Cs1
+xpinp c1bp P1B INP VDDD sg13_lv_pmos w=2u l=0.3u ; mid-rail TG, 14k at 0.6 V slow, tau 11 ns on Cs1
 xns1cmp c1tp P1E VCMI VSS sg13_lv_nmos w=1u l=0.3u ; sum-node TG, 2.6k at 0.3 V slow, least charge
 xps1cmp c1tp P1EB VCMI VDDD sg13_lv_pmos w=1u l=0.3u ; sum-node TG, 2.6k at 0.3 V slow, least charge
 xnd1hp c1bp D1P VREFP VSS sg13_lv_nmos w=1u l=0.3u ; reference TG, under 4k at 0.3 and 0.9 V slow
@@ -46,8 +56,8 @@ xns1sp c1tp P2E SUMP VSS sg13_lv_nmos w=1u l=0.3u ; sum-node TG, 2.6k at 0.3 V s
 xps1sp c1tp P2EB SUMP VDDD sg13_lv_pmos w=1u l=0.3u ; sum-node TG, 2.6k at 0.3 V slow, least charge
 xnf1sp f1sp P2E SUMP VSS sg13_lv_nmos w=1u l=0.3u ; sum-node TG, 2.6k at 0.3 V slow, least charge
 xpf1sp f1sp P2EB SUMP VDDD sg13_lv_pmos w=1u l=0.3u ; sum-node TG, 2.6k at 0.3 V slow, least charge
-xnf1op f1op P2 OUTP VSS sg13_lv_nmos w=3u l=0.3u ; in series with 2 pF, 4.8k at 0.6 V slow
-xpf1op f1op P2B OUTP VDDD sg13_lv_pmos w=6u l=0.3u ; in series with 2 pF, 4.8k at 0.6 V slow
+xnf1op f1op P2 OUTP VSS sg13_lv_nmos w=3u l=0.3u ; in series with 3 pF, 4.8k at 0.6 V slow
+xpf1op f1op P2B OUTP VDDD sg13_lv_pmos w=6u l=0.3u ; in series with 3 pF, 4.8k at 0.6 V slow
 
 * P side second integrator
 xns2op c2bp P2 OUTP VSS sg13_lv_nmos w=1u l=0.3u ; loads OTA with 125 fF only
@@ -78,26 +88,36 @@ xnrcmp SUMP RST VCMI VSS sg13_lv_nmos w=1u l=0.3u ; sum-node TG, 2.6k at 0.3 V s
 xprcmp SUMP RSTB VCMI VDDD sg13_lv_pmos w=1u l=0.3u ; sum-node TG, 2.6k at 0.3 V slow, least charge
 
 * N side capacitors
-xcs1n0 c1tn c1bn cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 4 Cu
-xcs1n1 c1tn c1bn cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 4 Cu
-xcs1n2 c1tn c1bn cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 4 Cu
-xcs1n3 c1tn c1bn cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 4 Cu
-xcf1n0 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1n1 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1n2 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1n3 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1n4 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1n5 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1n6 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1n7 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1n8 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1n9 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1n10 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1n11 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1n12 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1n13 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1n14 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
-xcf1n15 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 16 Cu
+xcs1n0 c1tn c1bn cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 6 Cu
+xcs1n1 c1tn c1bn cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 6 Cu
+xcs1n2 c1tn c1bn cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 6 Cu
+xcs1n3 c1tn c1bn cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 6 Cu
+xcs1n4 c1tn c1bn cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 6 Cu
+xcs1n5 c1tn c1bn cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 6 Cu
+xcf1n0 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n1 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n2 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n3 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n4 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n5 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n6 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n7 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n8 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n9 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n10 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n11 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n12 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n13 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n14 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n15 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n16 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n17 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n18 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n19 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n20 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n21 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n22 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
+xcf1n23 f1sn f1on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf1 = 24 Cu
 xcs2n0 c2tn c2bn cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs2 = 1 Cu
 xcf2n0 f2sn f2on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
 xcf2n1 f2sn f2on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
@@ -109,8 +129,8 @@ xcf2n6 f2sn f2on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
 xcf2n7 f2sn f2on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
 
 * N side first integrator
-xninn c1bn P1 INN VSS sg13_lv_nmos w=1u l=0.3u ; mid-rail TG, 14k at 0.6 V slow, tau 8 ns on Cs1
-xpinn c1bn P1B INN VDDD sg13_lv_pmos w=2u l=0.3u ; mid-rail TG, 14k at 0.6 V slow, tau 8 ns on Cs1
+xninn c1bn P1 INN VSS sg13_lv_nmos w=1u l=0.3u ; mid-rail TG, 14k at 0.6 V slow, tau 11 ns on Cs1
+xpinn c1bn P1B INN VDDD sg13_lv_pmos w=2u l=0.3u ; mid-rail TG, 14k at 0.6 V slow, tau 11 ns on Cs1
 xns1cmn c1tn P1E VCMI VSS sg13_lv_nmos w=1u l=0.3u ; sum-node TG, 2.6k at 0.3 V slow, least charge
 xps1cmn c1tn P1EB VCMI VDDD sg13_lv_pmos w=1u l=0.3u ; sum-node TG, 2.6k at 0.3 V slow, least charge
 xnd1hn c1bn D1P VREFN VSS sg13_lv_nmos w=1u l=0.3u ; reference TG, under 4k at 0.3 and 0.9 V slow
@@ -121,8 +141,8 @@ xns1sn c1tn P2E SUMN VSS sg13_lv_nmos w=1u l=0.3u ; sum-node TG, 2.6k at 0.3 V s
 xps1sn c1tn P2EB SUMN VDDD sg13_lv_pmos w=1u l=0.3u ; sum-node TG, 2.6k at 0.3 V slow, least charge
 xnf1sn f1sn P2E SUMN VSS sg13_lv_nmos w=1u l=0.3u ; sum-node TG, 2.6k at 0.3 V slow, least charge
 xpf1sn f1sn P2EB SUMN VDDD sg13_lv_pmos w=1u l=0.3u ; sum-node TG, 2.6k at 0.3 V slow, least charge
-xnf1on f1on P2 OUTN VSS sg13_lv_nmos w=3u l=0.3u ; in series with 2 pF, 4.8k at 0.6 V slow
-xpf1on f1on P2B OUTN VDDD sg13_lv_pmos w=6u l=0.3u ; in series with 2 pF, 4.8k at 0.6 V slow
+xnf1on f1on P2 OUTN VSS sg13_lv_nmos w=3u l=0.3u ; in series with 3 pF, 4.8k at 0.6 V slow
+xpf1on f1on P2B OUTN VDDD sg13_lv_pmos w=6u l=0.3u ; in series with 3 pF, 4.8k at 0.6 V slow
 
 * N side second integrator
 xns2on c2bn P2 OUTN VSS sg13_lv_nmos w=1u l=0.3u ; loads OTA with 125 fF only
