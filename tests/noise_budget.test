@@ -6,13 +6,11 @@ source [file join [file dirname [info script]] .. benches noise_budget.tcl]
 source [file join [file dirname [info script]] helpers.tcl]
 
 # A table for Cs1 = 0.5 pF, Cf1 = 2 pF, Cs2 = 0.125 pF, Cf2 = 1 pF and an
-# ideal summing node of Cp. Given the summing-node powers P2 and P1, the
-# powers across Cf1 and Cf2 follow from the charge balance
-# Cf (vout - vx) = (Cs + Cp) vx.
+# ideal summing node of Cp. Given the summing-node power P2, the power across
+# Cf1 follows from the charge balance Cf1 (vout - vx) = (Cs1 + Cp) vx.
 proc table {px2 px1 pflicker {cp 0.3e-12} {temp 70} {osr 128}} {
     set pcf1 [expr {$px2 * ((0.5e-12 + $cp) / 2e-12) ** 2}]
-    set pcf2 [expr {$px1 * ((0.125e-12 + $cp) / 1e-12) ** 2}]
-    return [join [list "pcf1 $pcf1" "pcf2 $pcf2" "px1 $px1" "pflicker $pflicker" \
+    return [join [list "pcf1 $pcf1" "px1 $px1" "pflicker $pflicker" "cp $cp" \
         "cs1 0.5e-12" "cf1 2e-12" "cs2 0.125e-12" "cf2 1e-12" "temp_c $temp" "osr $osr"] "\n"]
 }
 
@@ -70,15 +68,20 @@ test missing-figure {a table without px1 fails} -body {
 
 test zero-power {a power of zero, as from a failed run, fails} -body {
     noise_budget::read_powers [write_case [table 1e-9 0 4e-10]]
-} -returnCodes error -match glob -result {pcf2 is not positive*}
+} -returnCodes error -match glob -result {px1 is not positive*}
+
+test cp-printed {Cp is printed in fF as measured} -body {
+    set result [estimate [table 1e-9 2e-9 0 0.16e-12]]
+    list [format %.1f [dict get $result cp_ff]] [format %.3f [dict get $result cp_over_cs1]]
+} -result {160.0 0.320}
 
 test garbled-line {a garbled line fails} -body {
     noise_budget::read_powers [write_case "pcf1 1e-9 extra\npx1 2e-9"]
 } -returnCodes error -match glob -result {unparsed line*}
 
-test impossible-cp {phase 1 powers that imply a negative Cp fail} -body {
-    estimate [join [list "pcf1 1e-9" "pcf2 1e-12" "px1 1e-9" "pflicker 0" "cs1 0.5e-12" \
-        "cf1 2e-12" "cs2 0.125e-12" "cf2 1e-12" "temp_c 70" "osr 128"] "\n"]
-} -returnCodes error -match glob -result {*negative summing-node capacitance*}
+test empty-cp {an empty Cp, as from a failed capacitance run, fails} -body {
+    set lines [lsearch -all -inline -not [split [table 1e-9 2e-9 0] "\n"] "cp *"]
+    noise_budget::read_powers [write_case [join [concat $lines [list "cp "]] "\n"]]
+} -returnCodes error -match glob -result {unparsed line*}
 
 cleanupTests
