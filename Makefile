@@ -3,7 +3,7 @@
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: loop sim test signoff ci clean
+.PHONY: loop sim test signoff crossings ci clean
 
 # the modulator loop at typical: bitstream mean and power
 loop:
@@ -20,6 +20,10 @@ test:
 # every configuration through signoff, then the open items
 signoff:
 	tclsh scripts/signoff.tcl
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings:
+	tclsh scripts/crossings.tcl 2
 
 ci: test signoff
 

@@ -9,6 +9,7 @@
 .param periods=12
 .param t_stop={t_first + periods*period}
 .param vin_diff={0.70*0.6}
+.param vin_cm=0.6
 .csparam first_v={t_first}
 .csparam stop_v={t_stop}
 
@@ -23,8 +24,8 @@ Ibias vdda ibias 500n
 
 * input
 * At 0.70 of the reference the integrators take their largest steps.
-Vinp_src inp_src 0 {0.6 + vin_diff/2}
-Vinn_src inn_src 0 {0.6 - vin_diff/2}
+Vinp_src inp_src 0 {vin_cm + vin_diff/2}
+Vinn_src inn_src 0 {vin_cm - vin_diff/2}
 Rinp inp_src inp 1k
 Rinn inn_src inn 1k
 

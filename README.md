@@ -112,9 +112,8 @@ and the failures met while building the blocks are in
 
 ## Running it
 
-The project needs `signoff`, the sign-off command of this workplace, which
-runs every bench at every corner and judges each figure against the
-specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed
+The project needs `signoff`, its sign-off command, which runs every bench at
+every corner and judges each figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`. It also needs ngspice with the IHP SG13G2 kit under
 `$PDK_ROOT`, Tcl 8.6 and GNU make.
