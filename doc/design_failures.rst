@@ -89,3 +89,49 @@ output at 0.638 V at the end of phase 1 and 0.625 V at the end of phase 2,
 because the two integrators load the OTA differently, and the gaps carry
 switch charge. The start-up bench now reads the common mode 100 ns before
 each early phase falls and compares each phase with its own final value.
+
+Noise estimate over the limit at the fast corner
+------------------------------------------------
+
+The first cut read 46.1 uVrms at fast and 70 C against at most 40, with
+37.5 at tt and 35.2 at slow. Its sampled thermal term was 38.7 uVrms at
+fast. Two things were behind it. First, the noise across Cf1 was integrated
+from 1 kHz. Below fs/2 that spectrum rises as 1/f^2, because the summing node
+integrates the gate-leakage shot noise of the summing-node switches and of the
+input pair, and the OTA's flicker noise. None of it is sampled white noise,
+and the in-band flicker is counted on its own. The estimate now integrates the
+white noise from fs/2 = 50 kHz to 1 GHz, which took the term across Cf1 at fast
+from 34.8 to 28.2 uVrms on the old sizes, and loses under 2 percent of the
+flat white part. Second, the capacitors and the OTA were too small for the
+noise budget. Cs1 is now 6 Cu (0.75 pF) and Cf1 24 Cu (3 pF), the Miller
+capacitors are 1 pF, and the first stage runs at 640 nA. With
+`signoff sim signoff/serapha.toml noise --corner CORNER` on the schematic the
+estimate now reads 30.9 uVrms at fast, 29.8 at tt and 29.1 at slow, all at
+70 C (thermal 21.9, flicker 16.0 and kT/C 14.8 uVrms at fast).
+
+Phase 2 margin lost to the larger Cf1
+-------------------------------------
+
+With Cf1 at 3 pF the OTA's load in phase 2 grew from about 0.7 to 0.95 pF,
+and the phase 2 margin at fast fell to 56.7 deg against at least 60. The
+output stage now runs at 1.2 uA a side, and the nulling resistors went from
+about 60 to 75 kOhm, which puts the zero in the left half-plane near the
+output pole. The ota bench on the schematic then read 74.6 deg at fast and 97
+deg at slow for phase 2, and settling took at most 1.64 us. The OTA now draws
+about 4.0 uA at tt, so the stretch row on its current (at most 3 uA) is
+missed.
+
+Summing-node capacitance read from a ratio of noise integrals
+--------------------------------------------------------------
+
+Cp for the phase 1 carry-over term was taken as Cf2 sqrt(Pcf2/P1) - Cs2,
+which read Cp/Cs1 = 0.14, 0.24 and 0.54 at slow, tt and fast. Above the loop
+bandwidth the noise across Cf2 is not the summing-node noise scaled by
+capacitors, so the ratio read the OTA's own output noise as capacitance. The
+noise bench now measures Cp on the summing node itself: every switch of the
+network open, both outputs held by 1 F, and the summing nodes driven in
+antiphase at 10 MHz, where the first stage's gain to its own output is about
+0.1 and the input pair's overlap capacitance is not multiplied up. With every
+switch open the capacitor plates float and the operating point failed, so
+noiseless 1 GOhm resistors tie them to VREFN. The run reads 160 to 162 fF at
+the three corners.
