@@ -141,6 +141,15 @@ noise v(sump,sumn) vinp_src dec 20 0.5 390
 let pflicker = onoise_total^2
 echo "pflicker $&pflicker" >> noise_powers.txt
 
+* Leakage shot noise on the summing node. At 1 kHz the spectrum across Cf1
+* is the white leakage current integrated on Cf1, so its spot density gives
+* that current's own density.
+noise v(cf1_diff) vinp_src lin 1 1k 1k
+let scf1 = onoise_spectrum^2
+echo "scf1_1k $&scf1" >> noise_powers.txt
+echo "phase_s 5e-6" >> noise_powers.txt
+echo "band_hz 389.5" >> noise_powers.txt
+
 * phase 1, second integrator closed
 alter vp1 dc = $&vddd_cs
 alter vp1b dc = 0

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] post.tcl]
 
 namespace eval noise_budget {
     variable boltzmann 1.380649e-23
-    variable names {pcf1 px1 pflicker cs1 cf1 cs2 cf2 cp temp_c osr}
+    variable names {pcf1 px1 pflicker scf1_1k phase_s band_hz cs1 cf1 cs2 cf2 cp temp_c osr}
 }
 
 # Reads name value lines that benches/noise.sp writes.
@@ -29,7 +29,7 @@ proc noise_budget::read_powers {path} {
             error "$name missing from $path"
         }
     }
-    foreach name {pcf1 px1 cs1 cf1 cs2 cf2 cp osr} {
+    foreach name {pcf1 px1 scf1_1k phase_s band_hz cs1 cf1 cs2 cf2 cp osr} {
         if {[dict get $values $name] <= 0} {
             error "$name is not positive in $path"
         }
@@ -49,16 +49,24 @@ proc noise_budget::read_powers {path} {
 # summing node itself with every switch open. Neither term is scaled by a
 # feedback factor, because the closed-loop integrals already hold it. Flicker
 # is the in-band integral, and kT/C is 4kT/(Cs1 OSR).
+#
+# Below fs/2 the spectrum across Cf1 is leakage shot noise integrated on Cf1,
+# S(f) = Si / (2 pi f Cf1)^2 for the differential current density Si. In the
+# loop that current lands on Cf1 for one phase, Tw, a period, which is an
+# input of Si (Tw/Cs1)^2 over the band, so
+# leakage = S(1 kHz) (2 pi 1 kHz Tw Cf1/Cs1)^2 band.
 proc noise_budget::estimate {values} {
     variable boltzmann
     dict with values {}
     set cp_over_cs1 [expr {$cp / $cs1}]
     set thermal [expr {(($cf1 / $cs1) ** 2 * $pcf1 + $cp_over_cs1 ** 2 * $px1) / $osr}]
+    set leakage [expr {$scf1_1k * (2 * acos(-1) * 1e3 * $phase_s * $cf1 / $cs1) ** 2 * $band_hz}]
     set ktc [expr {4.0 * $boltzmann * ($temp_c + 273.15) / ($cs1 * $osr)}]
-    set total [expr {$thermal + $pflicker + $ktc}]
+    set total [expr {$thermal + $leakage + $pflicker + $ktc}]
     return [dict create \
         inband_uvrms [expr {1e6 * sqrt($total)}] \
         thermal_uvrms [expr {1e6 * sqrt($thermal)}] \
+        leakage_uvrms [expr {1e6 * sqrt($leakage)}] \
         flicker_uvrms [expr {1e6 * sqrt($pflicker)}] \
         ktc_uvrms [expr {1e6 * sqrt($ktc)}] \
         cp_ff [expr {1e15 * $cp}] \

@@ -135,3 +135,16 @@ antiphase at 10 MHz, where the first stage's gain to its own output is about
 switch open the capacitor plates float and the operating point failed, so
 noiseless 1 GOhm resistors tie them to VREFN. The run reads 160 to 162 fF at
 the three corners.
+
+Leakage shot noise dropped with the 1 kHz band
+----------------------------------------------
+
+Moving the white-noise integral to fs/2 also dropped the gate-leakage shot
+noise of the summing-node switches and of the input pair, which is real
+charge collected on Cf1 in every phase 2. The estimate now takes that current
+density from the spot noise across Cf1 at 1 kHz, where the 1/f^2 leakage part
+dominates, and counts it as an input of Si (Tw/Cs1)^2 over the band, with Tw
+= 5 us. It reads 3.0 uVrms at fast, 1.1 at tt and 0.5 at slow. As a check of
+the method, 1 GOhm from each summing node to VREFN in a copy of the fast noise
+deck raised the leakage term by 0.816 uV^2 against 0.808 uV^2 from
+2 (4kT/R) (Tw/Cs1)^2 over 389.5 Hz.

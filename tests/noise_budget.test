@@ -8,9 +8,13 @@ source [file join [file dirname [info script]] helpers.tcl]
 # A table for Cs1 = 0.5 pF, Cf1 = 2 pF, Cs2 = 0.125 pF, Cf2 = 1 pF and an
 # ideal summing node of Cp. Given the summing-node power P2, the power across
 # Cf1 follows from the charge balance Cf1 (vout - vx) = (Cs1 + Cp) vx.
-proc table {px2 px1 pflicker {cp 0.3e-12} {temp 70} {osr 128}} {
+# A differential leakage current of density Si gives Si / (2 pi f Cf1)^2 across
+# Cf1.
+proc table {px2 px1 pflicker {cp 0.3e-12} {temp 70} {osr 128} {si 1e-40}} {
     set pcf1 [expr {$px2 * ((0.5e-12 + $cp) / 2e-12) ** 2}]
+    set scf1 [expr {$si / (2 * acos(-1) * 1e3 * 2e-12) ** 2}]
     return [join [list "pcf1 $pcf1" "px1 $px1" "pflicker $pflicker" "cp $cp" \
+        "scf1_1k $scf1" "phase_s 5e-6" "band_hz 389.5" \
         "cs1 0.5e-12" "cf1 2e-12" "cs2 0.125e-12" "cf2 1e-12" "temp_c $temp" "osr $osr"] "\n"]
 }
 
@@ -44,6 +48,18 @@ test larger-cp {a larger summing-node capacitance raises the estimate} -body {
     set large [estimate [table 1e-9 1e-9 0 0.5e-12]]
     format %.4f [expr {([dict get $large thermal_uvrms] / [dict get $small thermal_uvrms]) ** 2}]
 } -result [format %.4f [expr {(4.0 + 1.0) / (1.44 + 0.04)}]]
+
+test leakage-shot-noise {a leakage current density lands on Cf1 for one phase a period} -body {
+    # 1e-27 A^2/Hz over (5 us / 0.5 pF)^2 and 389.5 Hz is 3.895e-11 V^2
+    set result [estimate [table 1e-20 1e-20 0 0.3e-12 70 128 1e-27]]
+    format %.3f [dict get $result leakage_uvrms]
+} -result [format %.3f [expr {1e6 * sqrt(1e-27 * (5e-6 / 0.5e-12) ** 2 * 389.5)}]]
+
+test leakage-in-total {the leakage term adds to the total in power} -body {
+    set without [estimate [table 1e-9 2e-9 4e-10]]
+    set with [estimate [table 1e-9 2e-9 4e-10 0.3e-12 70 128 1e-27]]
+    format %.4f [expr {[dict get $with inband_uvrms] ** 2 - [dict get $without inband_uvrms] ** 2}]
+} -result [format %.4f [expr {1e12 * 1e-27 * (5e-6 / 0.5e-12) ** 2 * 389.5}]]
 
 test oversampling {doubling OSR halves the sampled powers} -body {
     set a [estimate [table 1e-9 2e-9 0 0.3e-12 70 128]]
