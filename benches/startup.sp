@@ -4,6 +4,7 @@
 
 .param period=10u
 .param t_ramp=10u
+.param t_clock={t_ramp}
 .param t_release={t_ramp + 25*period + 7.5u}
 .param t_stop={t_release + 6*period}
 .csparam stop_v={t_stop}
@@ -28,26 +29,8 @@ Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release + 5n} {vddd})
 Rrst rst_src rst_n 50
 
-* time grid on the CLK edges
-* Breakpoints every 0.25 ns for 8 ns around each CLK edge. Without them the
-* solver steps into the falling edge in one stride and, some tens of periods
-* in, stops with a time step too small.
-Vgrid_rise0 grid_rise0 0 pulse(0 1 {t_ramp - 1n + 0*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_rise1 grid_rise1 0 pulse(0 1 {t_ramp - 1n + 1*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_rise2 grid_rise2 0 pulse(0 1 {t_ramp - 1n + 2*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_rise3 grid_rise3 0 pulse(0 1 {t_ramp - 1n + 3*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_rise4 grid_rise4 0 pulse(0 1 {t_ramp - 1n + 4*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_rise5 grid_rise5 0 pulse(0 1 {t_ramp - 1n + 5*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_rise6 grid_rise6 0 pulse(0 1 {t_ramp - 1n + 6*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_rise7 grid_rise7 0 pulse(0 1 {t_ramp - 1n + 7*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_fall0 grid_fall0 0 pulse(0 1 {t_ramp + period/2 - 1n + 0*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_fall1 grid_fall1 0 pulse(0 1 {t_ramp + period/2 - 1n + 1*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_fall2 grid_fall2 0 pulse(0 1 {t_ramp + period/2 - 1n + 2*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_fall3 grid_fall3 0 pulse(0 1 {t_ramp + period/2 - 1n + 3*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_fall4 grid_fall4 0 pulse(0 1 {t_ramp + period/2 - 1n + 4*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_fall5 grid_fall5 0 pulse(0 1 {t_ramp + period/2 - 1n + 5*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_fall6 grid_fall6 0 pulse(0 1 {t_ramp + period/2 - 1n + 6*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_fall7 grid_fall7 0 pulse(0 1 {t_ramp + period/2 - 1n + 7*1n} 0.25n 0.25n 0.25n {period})
+* solver pace on the clock edges
+.include $ROOT/benches/clock_pace.inc
 
 Xdut vdda vddd 0 inp inn vrefp vrefn ibias clk rst_n dout serapha
 Cdout dout 0 100f

@@ -59,26 +59,8 @@ Vgrid3 grid3 0 pulse(0 1 {t_clock + 3*period + 5u} 24.5p 24.5p 1p 50p 300)
 Vgrid4 grid4 0 pulse(0 1 {t_clock + 4*period + 5u} 24.5p 24.5p 1p 50p 300)
 Vgrid5 grid5 0 pulse(0 1 {t_clock + 5*period + 5u} 24.5p 24.5p 1p 50p 300)
 
-* time grid on the CLK edges
-* Breakpoints every 0.25 ns for 8 ns around each CLK edge. Without them the
-* solver steps into the falling edge in one stride and, some tens of periods
-* in, stops with a time step too small.
-Vgrid_rise0 grid_rise0 0 pulse(0 1 {t_clock - 1n + 0*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_rise1 grid_rise1 0 pulse(0 1 {t_clock - 1n + 1*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_rise2 grid_rise2 0 pulse(0 1 {t_clock - 1n + 2*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_rise3 grid_rise3 0 pulse(0 1 {t_clock - 1n + 3*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_rise4 grid_rise4 0 pulse(0 1 {t_clock - 1n + 4*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_rise5 grid_rise5 0 pulse(0 1 {t_clock - 1n + 5*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_rise6 grid_rise6 0 pulse(0 1 {t_clock - 1n + 6*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_rise7 grid_rise7 0 pulse(0 1 {t_clock - 1n + 7*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_fall0 grid_fall0 0 pulse(0 1 {t_clock + period/2 - 1n + 0*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_fall1 grid_fall1 0 pulse(0 1 {t_clock + period/2 - 1n + 1*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_fall2 grid_fall2 0 pulse(0 1 {t_clock + period/2 - 1n + 2*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_fall3 grid_fall3 0 pulse(0 1 {t_clock + period/2 - 1n + 3*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_fall4 grid_fall4 0 pulse(0 1 {t_clock + period/2 - 1n + 4*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_fall5 grid_fall5 0 pulse(0 1 {t_clock + period/2 - 1n + 5*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_fall6 grid_fall6 0 pulse(0 1 {t_clock + period/2 - 1n + 6*1n} 0.25n 0.25n 0.25n {period})
-Vgrid_fall7 grid_fall7 0 pulse(0 1 {t_clock + period/2 - 1n + 7*1n} 0.25n 0.25n 0.25n {period})
+* solver pace on the clock edges
+.include $ROOT/benches/clock_pace.inc
 
 * blocks under test
 Xclock clk rst_n p1 p1b p2 p2b p1e p1eb p2e p2eb strobe rst rstb vddd 0 clockgen
