@@ -10,6 +10,7 @@
 .param t_stop={t_first + cycles*period}
 .csparam stop_v={t_stop}
 .param vin_diff={0.25*0.6}
+.param vin_cm=0.6
 .param vrefp_v=0.9
 .param vrefn_v=0.3
 .csparam vrefp_cs={vrefp_v}
@@ -29,9 +30,9 @@ Rrefp vrefp_src vrefp 100
 Rrefn vrefn_src vrefn 100
 Ibias vdda ibias 500n
 
-* input, 0.15 V differential at 0.6 V common mode
-Vinp_src inp_src 0 {0.6 + vin_diff/2}
-Vinn_src inn_src 0 {0.6 - vin_diff/2}
+* input, 0.15 V differential at a 0.6 V common mode unless the run sets vin_cm
+Vinp_src inp_src 0 {vin_cm + vin_diff/2}
+Vinn_src inn_src 0 {vin_cm - vin_diff/2}
 Rinp inp_src inp 1k
 Rinn inn_src inn 1k
 
