@@ -26,27 +26,37 @@ Loop run stopped with a time step too small at VREFP
 ----------------------------------------------------
 
 Every long transient of the whole modulator stopped, sooner or later, with
-ngspice reporting "timestep too small" and naming the VREFP node. At tt the
-stop came 1 to 2 ns into a falling CLK edge, at slow as late phase 1 rose,
-0.1 to 0.8 ms into the run, and a given deck stopped at the same time on
-every run. Decoupling VREFP,
-VREFN and VCMI on chip, wire loads on every pin, ideal resistors in place of
-the kit's rppd and rhigh, separate reference lines for the CMFB, a larger CLK
-load, trapezoidal integration, rshunt, gmin, chgtol, trtol, itl4 and newtrunc
-each moved the stop or left it where it was. Looser abstol and vntol (1e-11 A
-and 10 uV) let one run of 69 periods through, but the next full run stopped
-at 0.76 ms. The stop follows a stride of a nanosecond or more into a
-switching edge, so the transient benches now put breakpoints every 0.25 ns over 8 ns around each
-CLK edge (unloaded pulse sources), which costs about 32 time points a period.
-With them the loop ran through at tt, at fast and in four mismatch samples,
-and the settling and start-up runs at slow, which had stopped before, came
-through too. The loop at slow still stops, at 0.141 ms, as late phase 1 rises
-27 ns after the CLK edge and outside the grid, so that row is open. The same
-slow deck with the grid widened to 48 ns after each edge ran all 256 cycles
-in a scratch run outside signoff (mean 0.250, loop-filter error 0.00019,
-76 minutes on a loaded machine), which makes it the next step. The decoupling and the wire
-loads stay, because the chip needs them anyway, and the looser abstol and
-vntol stay as the sign-off's spice options.
+ngspice reporting "timestep too small" and naming VREFP or VREFN, 12 to 27 ns
+after a CLK edge where the late phases move. Decoupling, wire loads, ideal
+resistors, looser tolerances, backward Euler, KLU and breakpoint grids each
+moved the stop (to fast, or into a mismatch sample) without removing it.
+
+The cause is in the numerics of the kit's MOS models, not in a block. They are
+compiled Verilog-A (PSP 103 through OSDI) with no voltage limiting, and
+ngspice retries a rejected time step from the last Newton iterate and not from
+a prediction. A step of a nanosecond or more that lands inside a switching
+edge lets an iterate run to hundreds of volts, and once one is not finite every
+shorter retry starts from it until the step is too small. The node that ngspice
+names is only where the failed iterate shows, which is why no single block on
+VREFP was to blame. Scratch runs of 30 cycles at slow on the first landing's
+netlists, with the OSDI calls wrapped to count Newton iterates that moved a
+node by more than 10 V, showed 27 iterates above 100 V and 12 that were not
+finite before the stop at 306 us. With the cure below the same run had none
+above 10 V.
+
+The cure keeps the step short wherever the modulator switches, from 1 ns
+before each CLK edge to 37 ns after it and for 16 ns after the reset release,
+and lets it grow freely elsewhere. A sine burst on a capacitor that nothing
+else touches does this through the truncation-error control (about 0.11 ns for
+the first 8 ns and 0.28 ns after that), and breakpoints ahead of each burst
+stop a long quiet step from striding into it. It is one shared include,
+``benches/clock_pace.inc``, in the loop, settling, start-up and timing benches,
+in place of four copies of a 16-line breakpoint grid, and the loop's largest
+step went from 50 ns to 500 ns. The loop then ran all 256 cycles at tt, slow
+and fast on the first landing's netlists (mean 0.242, 0.250 and 0.242,
+loop-filter error 0.00027, 0.00020 and 0.00068 of the reference) in 18 to 19
+minutes each, three at a time on a loaded machine. The ``loop_filter`` row
+stays the check that the looser step has not changed the loop.
 
 Timing bench saw no decision after the first strobe
 ---------------------------------------------------
