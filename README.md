@@ -99,8 +99,8 @@ corner and is caught.
 
 | file | block |
 |---|---|
-| `circuits/ota.spice` | two-stage Miller OTA, PMOS input pair (18/2 um), self-cascoded NMOS mirrors, nulling resistors, SC CMFB to the reference mid-point, bias mirror from IBIAS |
-| `circuits/sc_network.spice` | Cs1, Cf1, Cs2 and Cf2 of both sides from one 125 fF cap_cmim unit (58 units), transmission-gate switches, both DAC switch sets and the reset switches |
+| `circuits/ota.spice` | two-stage Miller OTA, PMOS input pair (18/2 um, 640 nA tail), self-cascoded NMOS mirrors, 1.2 uA output stages, 1 pF Miller capacitors with 75 kOhm nulling resistors, SC CMFB to the reference mid-point, bias mirror from IBIAS |
+| `circuits/sc_network.spice` | Cs1 (6 units, 0.75 pF), Cf1 (24 units, 3 pF), Cs2 (1 unit) and Cf2 (8 units) of both sides from one 125 fF cap_cmim unit (78 units), transmission-gate switches, both DAC switch sets and the reset switches |
 | `circuits/comparator.spice` | StrongARM latch with an NMOS input pair and an SR latch |
 | `circuits/clockgen.spice` | non-overlapping two-phase generator with RC delays, early phases, complements, strobe and reset buffers |
 | `circuits/dac_logic.spice` | DAC register on the falling edge of late phase 2 and the DAC switch gating, from kit standard cells |
