@@ -2,8 +2,9 @@
 
 BENCH ?= loop
 CORNER ?= tt
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: loop sim test signoff ci clean
+.PHONY: loop sim test layout layout-png signoff ci clean
 
 # the modulator loop at typical: bitstream mean and power
 loop:
@@ -17,8 +18,16 @@ sim:
 test:
 	tclsh tests/all.tcl
 
+# the OTA drawn from the kit's generators: build/layout/ota.gds
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl
+
+# picture of the drawn OTA for the documents
+layout-png: layout
+	klayout -zz -rd gds=build/layout/ota.gds -rd png=doc/ota_layout.png -r layout/ota_png.py
+
 # every configuration through signoff, then the open items
-signoff:
+signoff: layout
 	tclsh scripts/signoff.tcl
 
 ci: test signoff
