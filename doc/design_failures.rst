@@ -89,3 +89,33 @@ output at 0.638 V at the end of phase 1 and 0.625 V at the end of phase 2,
 because the two integrators load the OTA differently, and the gaps carry
 switch charge. The start-up bench now reads the common mode 100 ns before
 each early phase falls and compares each phase with its own final value.
+
+DRC errors in the first drawn OTA
+---------------------------------
+
+The first `signoff run signoff/ota.toml --only drc,lvs` on the drawn OTA
+found 45 errors in the kit's KLayout deck, all in the hand-drawn wiring:
+
+============  =====  ==================================================
+rule          count  cause and fix
+============  =====  ==================================================
+M4.c1, V4.c1  13+13  via stacks to the MIM plates had no Metal4 of their
+                     own, so a 0.6 um Metal4 pad now sits under each one
+M4.d          13     the same stacks, below the minimum Metal4 area
+M2.d          2      Metal2 at the top of each nulling resistor was only
+                     the PCell's pad, now widened to 0.4 by 0.5 um
+V2.c1         2      the Metal2 to the Miller islands ended at the Via2
+                     centre, now extended 0.25 um past it
+V1.b          2      tap-strip vias every 5 um fell next to the bulk
+                     stubs' own vias, so they are now placed only 1 um
+                     or more from any bulk stub
+============  =====  ==================================================
+
+Nulling resistors missing from the extracted OTA
+------------------------------------------------
+
+The same first run found no rhigh at all in the extracted OTA, so LVS left
+millerp and millern unmatched. Magic writes rhigh without EXTBlock (111/0) and
+nSD (7/0), and without them the kit's decks see plain poly. The layout script
+now adds both layers over each rhigh body, grown by 0.18 um as the kit's own
+PCell draws them, in `layout/rhigh_marks.py` right after Magic writes the GDS.

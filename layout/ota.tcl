@@ -1,10 +1,4 @@
-# Serapha OTA with its CMFB and bias mirror, drawn from the kit's device generators
-#
-# Run by `make layout` inside Magic with the kit's magicrc. Devices sit in rows.
-# Every drain and source drops a Metal1 stub to its net's Metal2 track below the
-# row, every gate rises to a Metal2 track above it, and each net that leaves a
-# row has one vertical Metal3 trunk. Capacitor plates come down to the trunks
-# through via stacks. Distances are in microns.
+# Serapha OTA with its CMFB and bias mirror, from the kit's device generators
 
 set output build/layout/ota.gds
 
@@ -115,7 +109,8 @@ proc centred {gap ybottom row specs} {
 }
 
 # rows and their tracks
-# Track 0 of each row sits on the row's tap strip and carries the bulk net.
+# Drains and sources drop to Metal2 tracks below the row and gates rise to
+# tracks above it. Track 0 sits on the row's tap strip and carries the bulk net.
 proc row {row ybase nets} {
     global tracks left right
     set k 0
@@ -206,7 +201,8 @@ proc wire_row {row nets} {
     return [expr {$top + 0.45 + 0.5 * $k}]
 }
 
-# Metal3 trunk through every track of the net, plus any via stacks above
+# A net that leaves its row runs on one Metal3 trunk through every track of
+# the net, plus any via stacks above.
 proc trunk {net x {extra {}}} {
     global tracks
     set ys $extra
@@ -451,6 +447,9 @@ foreach {net row zone} {vcmc switch sd  tailgate supply sd} {
 select top cell
 file mkdir [file dirname $output]
 gds write $output
+
+# Magic writes rhigh without EXTBlock and nSD, which the kit's decks need to
+# see a resistor there.
 exec klayout -zz -rd gds=$output -r layout/rhigh_marks.py
 puts "ota: wrote $output"
 quit -noprompt

@@ -38,9 +38,9 @@ are not built yet. Everything that is not met or not built is listed in
 Every figure below comes from one run of `.ci/run` on a clean clone (the
 `signoff run` of `signoff/serapha.toml` inside it), on the schematic with
 estimated wire loads, at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
-res and cap wcs) and fast (ff, 1.32 V, 70 C, res and cap bcs). No block is
-drawn yet, so no figure comes from an extracted layout, and the model does not
-exist yet. The worst corner is the one that sets the figure.
+res and cap wcs) and fast (ff, 1.32 V, 70 C, res and cap bcs). That
+configuration still simulates the schematic of every block, so no figure in
+this table comes from an extracted layout, and the model does not exist yet. The worst corner is the one that sets the figure.
 
 | row | limit | figure | worst corner | from |
 |---|---|---|---|---|
@@ -80,6 +80,35 @@ described with the other failures in `doc/design_failures.rst`. The planted
 fault (the Miller capacitor of one side returned to the other side's
 first-stage output) drives the CMFB phase margin to about -56 deg at every
 corner and is caught.
+
+## OTA layout
+
+The OTA with its CMFB and bias mirror is drawn by `layout/ota.tcl`, a Magic
+script that places the kit's own device generators in rows and draws every
+wire by hand. `make layout` writes `build/layout/ota.gds`, and
+`signoff/ota.toml` signs that layout off alone, on Magic's extracted netlist
+with capacitance only. The input pair is an ABBA row of four 9/2 um halves
+with a shorted dummy at each end. The first-stage loads and their bottom
+devices are interdigitated in the same ABBA order, the output devices sit side
+by side, and the Miller capacitors, the CMFB capacitors and the nulling
+resistors mirror each other about the centre line. The inner nets vcmc and
+tailgate are labelled in the top cell, so the benches can probe them on the
+extracted netlist.
+
+![OTA layout](doc/ota_layout.png)
+
+The picture is written by `layout/ota_png.py` (`make layout-png`).
+
+The figures below come from one run of `signoff run signoff/ota.toml -j 2` on
+the extracted layout, which took 35 s of wall time.
+
+| check | limit | result |
+|---|---|---|
+| DRC, the kit's KLayout deck | no error | 0 errors |
+| LVS against `circuits/ota.spice` | match | match |
+| OTA phase margin, phase 2, extracted | at least 60 deg | 79.3 deg tt, 89.5 deg slow, 68.5 deg fast |
+| area | | 8115 um2 |
+| planted fault, XCsensep's top plate wired to OUTN | caught | caught by LVS |
 
 ## Ports
 
@@ -128,6 +157,8 @@ The tests of the project's own measurements (the test command):
     make test
 
 One bench at one corner while designing, for example `make sim BENCH=ota CORNER=slow`.
+`make layout` draws the OTA into `build/layout/ota.gds`, and `make signoff`
+runs it first.
 `make signoff` runs `signoff run` on every configuration in `signoff/` and
 prints the open items, and `.ci/run` installs what it needs, runs the tests
 and then `make signoff`.
