@@ -31,7 +31,7 @@ signoff: layout
 	tclsh scripts/signoff.tcl
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings:
+crossings: layout
 	tclsh scripts/crossings.tcl 2
 
 ci: test signoff

@@ -5,8 +5,10 @@ The plan was reviewed before any circuit existed, from the specification and
 the plan alone. Each reviewer worked concrete cases by hand or with short runs
 of the loop equations and charge balances, and reported only faults that it
 could show with a failing case. A second review of the plan later added DR8
-to DR10. The table keeps every finding with the test or run that covers it and
-its state in this release. "Open" means that the covering run exists but does
+to DR10, a review of the first landing added DR11 to DR15, and a review of
+the resized capacitors, OTA and noise method added DR16. The table keeps
+every finding with the test or run that covers it and its state in this
+release. "Open" means that the covering run exists but does
 not pass yet, or does not exist yet, and the item is listed in
 ``signoff/pending``.
 
@@ -32,7 +34,7 @@ not pass yet, or does not exist yet, and the item is listed in
      - ``timing`` bench, the ``dac_margin`` row of zero or more at every
        corner; the ``loop_filter`` row (DR9); ``loop.model_gap`` once the
        model exists
-     - met at every corner on the schematic: the ``dac_margin`` row reads 8.1 ns at fast, and ``loop_filter`` 0.00068 at fast (no figure at slow, listed)
+     - met at every corner on the schematic: ``dac_margin`` reads 8.2 ns at fast, and ``loop_filter`` at most 0.00068 of the reference over tt, slow and fast
    * - DR2
      - Reset switches that short Cf1 and Cf2 wipe their common-mode charge,
        so the summing nodes leave reset at 0.6 V and the PMOS tail starves
@@ -43,7 +45,7 @@ not pass yet, or does not exist yet, and the item is listed in
      - ``startup`` bench, the ``reset_summing_low`` and
        ``reset_summing_high`` rows of 0.25 to 0.35 V at every corner; loop
        rows
-     - met at every corner on the schematic: the summing nodes leave reset at 0.292 to 0.318 V
+     - met at every corner: the summing nodes leave reset at 0.285 to 0.316 V
    * - DR3
      - The comparator input holds x2 only from the strobe until early phase 2
        connects Cf1 (at least 8 ns at the fast corner). A slow comparator
@@ -53,7 +55,7 @@ not pass yet, or does not exist yet, and the item is listed in
        the clock generator at the same corner.
      - ``timing`` bench, the ``decide_margin`` row of zero or more at every
        corner, and the ``comparator`` bench's ``comparator_errors`` row
-     - met at every corner on the schematic: the ``decide_margin`` row reads 16.7 ns at fast
+     - met at every corner: ``decide_margin`` reads 16.7 ns at fast, and the comparator makes no wrong decision
    * - DR4
      - VCMI taken from a diode-connected device moves with threshold, and the
        summing nodes also move with the input common mode, which leaves the
@@ -63,7 +65,7 @@ not pass yet, or does not exist yet, and the item is listed in
        the input common-mode shift of up to 0.085 V.
      - crossing runs of the settling and loop benches at the slow corner with
        input common modes of 0.5 and 0.7 V (outside CI, recorded)
-     - open, comes with the corner work
+     - run at the crossings (``make crossings``, recorded in ``doc/crossings.rst``)
    * - DR5
      - A planted fault of the input pair at a tenth of its gate area still
        passes the 64 dB SNDR row, so as a fault entry it would fail CI.
@@ -72,7 +74,7 @@ not pass yet, or does not exist yet, and the item is listed in
        near 56 dB on the model, which also fails the noise row.
      - a ``[[fault]]`` entry with ``fails = "spec:model_sndr"``, recorded with
        and without the fault
-     - open, comes with the model
+     - open, comes with the model (listed as ``fault_input_pair``)
    * - DR6
      - A weak-inversion input pair ties slew rate to bandwidth, so a slow time
        constant gives 0.12 V/us per side and a 0.45 V step takes 6 us.
@@ -80,7 +82,7 @@ not pass yet, or does not exist yet, and the item is listed in
      - Slew of at least 0.25 V/us per side, a time constant near 0.2 us and a
        nulling resistor in the second stage.
      - ``settling`` row at every corner, ``ota`` rows
-     - open, listed as ``crossings``
+     - met at every corner: settling takes at most 1.54 us (slow) against 4 us
    * - DR7
      - Integrating .noise over 0.5 to 390 Hz alone gives about 1.6 uV of OTA
        thermal noise where the sampled value is near 20 uV.
@@ -89,7 +91,7 @@ not pass yet, or does not exist yet, and the item is listed in
        flicker in band and adds kT/C from the netlist.
      - ``noise`` bench, with tests of its post-processing against
        hand-computed cases (``tests/noise_budget.test``)
-     - open, listed as ``model`` and ``fault_input_pair``
+     - fixed: the noise bench samples the white noise from fs/2 up, integrates flicker in band and adds kT/C and the leakage term, with 14 tests of its post-processing
    * - DR8
      - The plan's noise formula multiplies the integrated closed-loop
        summing-node noise by beta again, although that integral already
@@ -100,7 +102,7 @@ not pass yet, or does not exist yet, and the item is listed in
        beta factor. The bench reads the first term directly as the noise
        across Cf1, and Cp for the second from the same balance on Cf2.
      - ``tests/noise_budget.test`` holds the 33 uV case and reads 42.3 uV
-     - fixed
+     - fixed: ``tests/noise_budget.test`` holds the 33 uV case and reads 42.3 uV
    * - DR9
      - No transistor run tells the specified L(z) from the reference paper's
        loop. With the register clocked from CLK the 256-cycle mean still
@@ -112,7 +114,7 @@ not pass yet, or does not exist yet, and the item is listed in
      - the ``loop_filter`` row (``loop.filter_error``) of at most 0.02 of the
        reference at every corner; ``tests/loop_filter.test`` shows the
        paper's timing as 0.5
-     - met on the schematic: settling 1.44 us at slow, slew checked in the OTA's own runs; the extracted rows wait for the drawn OTA
+     - met at every corner: ``loop_filter`` reads 0.00020 to 0.00068 of the reference
    * - DR10
      - Timing goals of zero or more pass a lead of 0.1 ns, which loses
        bottom-plate sampling, and a 300 ns gap, which lets the open-loop OTA
@@ -125,4 +127,62 @@ not pass yet, or does not exist yet, and the item is listed in
      - the ``clock_gap``, ``clock_lead``, ``dac_margin`` and
        ``decide_margin`` rows of the project's configuration, from the
        ``timing`` bench
-     - the bench runs; the row reads 46.1 uVrms at fast and is listed
+     - met at every corner: the gap reads 8.5 to 14.5 ns and the lead 8.5 to 14.4 ns
+   * - DR11
+     - The 256-cycle loop at slow stops with "timestep too small" at VREFP,
+       12 to 27 ns after a CLK edge, so the loop rows have no slow figure.
+       Looser tolerances, backward Euler, KLU and other grids move the stop.
+     - serious
+     - The kit's MOS models are compiled Verilog-A with no voltage limiting,
+       and a long step into a switching edge sends a Newton iterate to
+       hundreds of volts or NaN. One shared include keeps the step short from
+       1 ns before to 37 ns after each CLK edge (see the design failures).
+     - the loop rows at tt, slow, fast and in four mismatch samples
+     - fixed: the loop runs to the end at every corner and in every sample
+   * - DR12
+     - A loop run costs 20 to 45 minutes on one thread, and CI took 30 to 53
+       minutes on 8 cores.
+     - serious
+     - Breakpoint grid replaced by the shared solver pace, largest step
+       500 ns.
+     - the loop's wall time and the CI wall time recorded in the README
+     - open: a loop run at tt takes 19 to 21 minutes on a loaded machine
+       against 15, listed as ``loop_runtime``
+   * - DR13
+     - The noise estimate reads 46.1 uVrms at fast and 70 C against 40.
+     - serious
+     - Cs1 6 Cu and Cf1 24 Cu, 1 pF Miller capacitors, 640 nA first stage,
+       1.2 uA output stages, and the white noise integrated from fs/2.
+     - the ``noise`` row at every corner on the extracted OTA
+     - met: 31.1 uVrms at fast, 29.8 at tt, 29.1 at slow
+   * - DR14
+     - Cp read from a ratio of noise integrals gives Cp/Cs1 of 0.14, 0.24
+       and 0.54 at slow, tt and fast.
+     - serious
+     - Cp is measured on the summing node with every switch open, the
+       outputs held and the summing nodes driven at 10 MHz.
+     - the noise bench's printed ``cp_ff``, against the input pair's gate
+       capacitance of 105 fF from the operating point at fast plus switch
+       junctions and wire
+     - fixed: ``cp_ff`` reads 160 to 162 fF at the three corners
+   * - DR15
+     - The State column of DR6, DR7, DR9 and DR10 held other findings'
+       states, and two pending rows about signoff and ngspice were wrong or
+       lacked 'tool:'.
+     - minor
+     - Each state is the finding's own. The signoff row starts with
+       'tool:', and the ngspice row was dropped, since nothing depends on it
+       (the benches use vecmin and vecmax).
+     - reading this table and ``signoff/pending``
+     - fixed
+   * - DR16
+     - Integrating the noise across Cf1 from fs/2 drops the gate-leakage
+       shot noise of the summing-node switches and the input pair, which is
+       real charge on Cf1 in every phase 2.
+     - minor
+     - The bench takes the leakage current density from the spot noise
+       across Cf1 at 1 kHz and counts it as Si (Tw/Cs1)^2 over the band.
+     - ``tests/noise_budget.test`` (leakage cases); 1 GOhm from each summing
+       node to VREFN in a copy of the fast deck raised the term by 0.816
+       uV^2 against 0.808 uV^2 from 2 (4kT/R) (Tw/Cs1)^2 over 389.5 Hz
+     - fixed: the term reads 3.0 uVrms at fast

@@ -6,17 +6,16 @@ set jobs [expr {[llength $argv] ? [lindex $argv 0] : 2}]
 set out build/crossings
 
 # cases: name bench corner extra arguments
+# The two loop runs come first, since they take longest.
 set cases {}
+foreach level {0.5 0.7} {
+    foreach bench {loop settling} {
+        lappend cases [list ${bench}_slow_cm$level $bench slow [list --at vin_cm=$level]]
+    }
+}
 foreach corner {slow fast_low_hot slow_passive_bcs fast_passive_wcs} {
     foreach bench {ota settling startup timing comparator noise} {
         lappend cases [list ${bench}_$corner $bench $corner {}]
-    }
-}
-
-# input common mode at the slow corner
-foreach level {0.5 0.7} {
-    foreach bench {settling loop} {
-        lappend cases [list ${bench}_slow_cm$level $bench slow [list --at vin_cm=$level]]
     }
 }
 
@@ -43,7 +42,7 @@ proc finish {name channel log} {
 proc start {case} {
     global config out running
     lassign $case name bench corner extra
-    set command [list signoff sim $config $bench --corner $corner {*}$extra --out [file join $out $name]]
+    set command [list signoff sim $config $bench --corner $corner --samples 0 {*}$extra --out [file join $out $name]]
     set log [open [file join $out $name.log] w]
     puts $log "\$ [join $command]"
     set channel [open |[concat $command [list 2>@1]] r]
