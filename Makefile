@@ -19,8 +19,12 @@ test:
 	tclsh tests/all.tcl
 
 # the OTA drawn from the kit's generators: build/layout/ota.gds
+# Magic exits 0 even when the script stops, so the old GDS goes first and
+# the new one must exist afterwards.
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl
+	rm -f build/layout/ota.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null
+	test -s build/layout/ota.gds
 
 # picture of the drawn OTA for the documents
 layout-png: layout

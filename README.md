@@ -100,7 +100,8 @@ extracted netlist.
 The picture is written by `layout/ota_png.py` (`make layout-png`).
 
 The figures below come from one run of `signoff run signoff/ota.toml -j 2` on
-the extracted layout, which took 35 s of wall time.
+the extracted layout, which took 42 s of wall time (DRC 26 s, the three
+corners of the ota bench 38 s side by side).
 
 | check | limit | result |
 |---|---|---|
