@@ -12,8 +12,9 @@
 * to 37 ns after it, which covers the RC-delayed phases at every corner, and
 * for 16 ns from the reset release. A sine burst on a capacitor that nothing
 * else touches does this through the truncation error control, at about
-* 0.11 ns for the first 8 ns and 0.28 ns after that. Each burst starts and
-* ends at a zero crossing, so the waveform has no jump.
+* 0.13 ns for the first 8 ns, 0.35 ns after that and 90 ps after the
+* reset release. Each burst starts and ends at a zero crossing, so the
+* waveform has no jump.
 
 * breakpoints ahead of each burst
 * They stop a long quiet step from striding into the burst and the edge.

@@ -25,28 +25,125 @@ loop shows 62 to 70 degrees of margin.
 Loop run stopped with a time step too small at VREFP
 ----------------------------------------------------
 
-Every long transient of the whole modulator stopped, sooner or later, with
-ngspice reporting "timestep too small" and naming the VREFP node. At tt the
-stop came 1 to 2 ns into a falling CLK edge, at slow as late phase 1 rose,
-0.1 to 0.8 ms into the run, and a given deck stopped at the same time on
-every run. Decoupling VREFP,
-VREFN and VCMI on chip, wire loads on every pin, ideal resistors in place of
-the kit's rppd and rhigh, separate reference lines for the CMFB, a larger CLK
-load, trapezoidal integration, rshunt, gmin, chgtol, trtol, itl4 and newtrunc
-each moved the stop or left it where it was. Looser abstol and vntol (1e-11 A
-and 10 uV) let one run of 69 periods through, but the next full run stopped
-at 0.76 ms. The stop follows a stride of a nanosecond or more into a
-switching edge, so the transient benches now put breakpoints every 0.25 ns over 8 ns around each
-CLK edge (unloaded pulse sources), which costs about 32 time points a period.
-With them the loop ran through at tt, at fast and in four mismatch samples,
-and the settling and start-up runs at slow, which had stopped before, came
-through too. The loop at slow still stops, at 0.141 ms, as late phase 1 rises
-27 ns after the CLK edge and outside the grid, so that row is open. The same
-slow deck with the grid widened to 48 ns after each edge ran all 256 cycles
-in a scratch run outside signoff (mean 0.250, loop-filter error 0.00019,
-76 minutes on a loaded machine), which makes it the next step. The decoupling and the wire
-loads stay, because the chip needs them anyway, and the looser abstol and
-vntol stay as the sign-off's spice options.
+Every long transient of the whole modulator stopped sooner or later with
+ngspice's "timestep too small", naming VREFP (sometimes VREFN or IBIAS), 1 to
+32 ns after a CLK edge. A given deck stopped at the same time on every run,
+and any change to the deck or the circuit moved the stop. With the 0.25 ns
+breakpoint grid over 8 ns around each CLK edge, the loop ran through at tt,
+at fast and in four mismatch samples, but stopped at slow at 141.027 us,
+27 ns after a rising CLK edge, with a step of 6.25e-20 s.
+
+The named node is not the cause. VREFP is simply the first unknown in
+ngspice's node list that no source holds (the list starts vdda, vddd,
+vrefp_src, vrefn_src, vrefp, vrefn, ibias), and with ``set ngdebug`` the same
+run reports "node vrefp is nan". The whole solution had gone NaN. Tracing the
+Newton iterates of that slow run (scratch decks on the netlists that signoff
+writes, schematic) showed the sequence:
+
+#. The step before the stop was 4.75 ns long, from 141.0274 to 141.0321 us,
+   and strode across late phase 1 rising, early phase 1 rising and the strobe
+   falling (32.5 to 33 ns after the edge at slow). Its Newton iterates went
+   up to 10 V past the rails in the comparator's output buffers, but it
+   converged after 24 iterations and was then rejected on truncation error.
+#. The retry, 0.62 ns long, started from the rejected solution, in which the
+   StrongARM was already precharged. Within four iterations the SR latch
+   outputs stood at +902 V and -5437 V and an inner node of the DAC register
+   at -1540 V. About 60 iterations later the iterate reached 1e12 V, and the
+   kit's PSP103 model of xcomp.xmbnp returned a gate current of 1e109 A and
+   NaN currents.
+#. Every shorter retry started from that NaN iterate, so none could converge
+   down to the smallest step.
+
+Two things combine here. The kit's MOS models are compiled Verilog-A (OSDI)
+with no junction or voltage limiting, so nothing stops a Newton iterate from
+running off. And ngspice's OSDI interface always evaluates at the last
+iterate, while its built-in models predict their own voltages from accepted
+points when a step is retried. A long step that lands inside a switching
+edge is then a gamble: the latches (StrongARM, SR latch, the register's
+master and slave) make the Newton matrix nearly singular when they are
+started on the wrong side, and one NaN ends the run. In the same slow run
+before the stop, every node of the accepted solution stayed within -0.2 V
+and VDD + 0.2 V except the register's inner node net3 (1.28 V at 1.08 V),
+the SR latch stack node qp (1.42 V) and the top plate of Cs2 on the N side
+(-0.30 V at 6 us, in reset), and none of these was in the failing iterates.
+
+The earlier suspects each only moved the stop, which fits a numerical cause.
+Without the 55 mOhm series resistor inside every cap_cmim the slow run
+stopped at 416.027 us, again 27 ns after an edge. Decoupling VREFP, VREFN
+and VCMI, ideal resistors in place of rppd and rhigh, separate CMFB
+reference lines, trapezoidal and backward Euler integration, rshunt, gmin,
+chgtol, trtol, itl4, newtrunc, KLU and looser tolerances had moved it before.
+The 0.25 ns grid itself was not held either: pulse sources lose breakpoints
+over a long run, and steps of 2 ns were seen inside the grid.
+
+We count the risk directly as Newton attempts whose iterates go more than
+10 V past a rail, for 30 periods after reset (21 periods at slow, where the
+run stopped at 306 us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step control
+     - slow
+     - fast
+     - Newton iterations per period
+   * - 0.25 ns breakpoint grid, 8 ns around each edge, 50 ns maximum step
+     - 187 (27 above 100 V, then NaN)
+     - 33
+     - 2957 (fast)
+   * - solver pace (below), 500 ns maximum step
+     - 0
+     - 1 (43 V, recovered)
+     - 3412 (slow), 3269 (fast)
+
+The transient benches now include ``benches/clock_pace.inc`` in place of the
+grid. Its sine bursts on a capacitor of their own keep the step near 0.13 ns
+from 1 ns before each CLK edge to 7 ns after it, and near 0.35 ns on to 37 ns,
+which covers the RC-delayed phases at every corner, and near 90 ps for 16 ns
+from the reset release. Two breakpoints 2 ns and 1 ns ahead of each burst
+stop a quiet step from striding into it. Nothing in the modulator sees the
+bursts. Because the quiet part of each phase now needs few points, the loop's
+maximum step went from 50 ns to 500 ns.
+
+With it the loop ran all 256 cycles at every corner (schematic, ``signoff
+sim signoff/serapha.toml loop``, three loops and one other bench side by
+side on 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mean
+     - power
+     - loop-filter error
+     - wall time
+   * - tt
+     - 0.242
+     - 3.59 uW
+     - 0.00027
+     - 18.9 min
+   * - slow
+     - 0.250
+     - 3.02 uW
+     - 0.00020
+     - 18.0 min
+   * - fast
+     - 0.242
+     - 4.53 uW
+     - 0.00068
+     - 18.3 min
+
+In four fixed-seed mismatch samples at tt (``--samples 4``, four loops side
+by side) every run went through, with means of 0.242 to 0.250, power of 3.46
+to 3.64 uW and loop-filter errors of 0.00044 to 0.00115, each in 19 min.
+
+The tt run with the old grid took 18.1 min on the same machine under a
+heavier load, so the pace costs about what the grid did, and the loop is
+still over its 15 minutes. The settling, start-up and timing benches ran
+with the pace at slow, tt and fast and met their rows, with the figures
+within a few percent of the runs with the grid. The decoupling and the wire loads stay, because
+the chip needs them anyway, and the looser abstol and vntol stay as the
+sign-off's spice options.
 
 Timing bench saw no decision after the first strobe
 ---------------------------------------------------
