@@ -25,38 +25,125 @@ loop shows 62 to 70 degrees of margin.
 Loop run stopped with a time step too small at VREFP
 ----------------------------------------------------
 
-Every long transient of the whole modulator stopped, sooner or later, with
-ngspice reporting "timestep too small" and naming VREFP or VREFN, 12 to 27 ns
-after a CLK edge where the late phases move. Decoupling, wire loads, ideal
-resistors, looser tolerances, backward Euler, KLU and breakpoint grids each
-moved the stop (to fast, or into a mismatch sample) without removing it.
+Every long transient of the whole modulator stopped sooner or later with
+ngspice's "timestep too small", naming VREFP (sometimes VREFN or IBIAS), 1 to
+32 ns after a CLK edge. A given deck stopped at the same time on every run,
+and any change to the deck or the circuit moved the stop. With the 0.25 ns
+breakpoint grid over 8 ns around each CLK edge, the loop ran through at tt,
+at fast and in four mismatch samples, but stopped at slow at 141.027 us,
+27 ns after a rising CLK edge, with a step of 6.25e-20 s.
 
-The cause is in the numerics of the kit's MOS models, not in a block. They are
-compiled Verilog-A (PSP 103 through OSDI) with no voltage limiting, and
-ngspice retries a rejected time step from the last Newton iterate and not from
-a prediction. A step of a nanosecond or more that lands inside a switching
-edge lets an iterate run to hundreds of volts, and once one is not finite every
-shorter retry starts from it until the step is too small. The node that ngspice
-names is only where the failed iterate shows, which is why no single block on
-VREFP was to blame. Scratch runs of 30 cycles at slow on the first landing's
-netlists, with the OSDI calls wrapped to count Newton iterates that moved a
-node by more than 10 V, showed 27 iterates above 100 V and 12 that were not
-finite before the stop at 306 us. With the cure below the same run had none
-above 10 V.
+The named node is not the cause. VREFP is simply the first unknown in
+ngspice's node list that no source holds (the list starts vdda, vddd,
+vrefp_src, vrefn_src, vrefp, vrefn, ibias), and with ``set ngdebug`` the same
+run reports "node vrefp is nan". The whole solution had gone NaN. Tracing the
+Newton iterates of that slow run (scratch decks on the netlists that signoff
+writes, schematic) showed the sequence:
 
-The cure keeps the step short wherever the modulator switches, from 1 ns
-before each CLK edge to 37 ns after it and for 16 ns after the reset release,
-and lets it grow freely elsewhere. A sine burst on a capacitor that nothing
-else touches does this through the truncation-error control (about 0.11 ns for
-the first 8 ns and 0.28 ns after that), and breakpoints ahead of each burst
-stop a long quiet step from striding into it. It is one shared include,
-``benches/clock_pace.inc``, in the loop, settling, start-up and timing benches,
-in place of four copies of a 16-line breakpoint grid, and the loop's largest
-step went from 50 ns to 500 ns. The loop then ran all 256 cycles at tt, slow
-and fast on the first landing's netlists (mean 0.242, 0.250 and 0.242,
-loop-filter error 0.00027, 0.00020 and 0.00068 of the reference) in 18 to 19
-minutes each, three at a time on a loaded machine. The ``loop_filter`` row
-stays the check that the looser step has not changed the loop.
+#. The step before the stop was 4.75 ns long, from 141.0274 to 141.0321 us,
+   and strode across late phase 1 rising, early phase 1 rising and the strobe
+   falling (32.5 to 33 ns after the edge at slow). Its Newton iterates went
+   up to 10 V past the rails in the comparator's output buffers, but it
+   converged after 24 iterations and was then rejected on truncation error.
+#. The retry, 0.62 ns long, started from the rejected solution, in which the
+   StrongARM was already precharged. Within four iterations the SR latch
+   outputs stood at +902 V and -5437 V and an inner node of the DAC register
+   at -1540 V. About 60 iterations later the iterate reached 1e12 V, and the
+   kit's PSP103 model of xcomp.xmbnp returned a gate current of 1e109 A and
+   NaN currents.
+#. Every shorter retry started from that NaN iterate, so none could converge
+   down to the smallest step.
+
+Two things combine here. The kit's MOS models are compiled Verilog-A (OSDI)
+with no junction or voltage limiting, so nothing stops a Newton iterate from
+running off. And ngspice's OSDI interface always evaluates at the last
+iterate, while its built-in models predict their own voltages from accepted
+points when a step is retried. A long step that lands inside a switching
+edge is then a gamble: the latches (StrongARM, SR latch, the register's
+master and slave) make the Newton matrix nearly singular when they are
+started on the wrong side, and one NaN ends the run. In the same slow run
+before the stop, every node of the accepted solution stayed within -0.2 V
+and VDD + 0.2 V except the register's inner node net3 (1.28 V at 1.08 V),
+the SR latch stack node qp (1.42 V) and the top plate of Cs2 on the N side
+(-0.30 V at 6 us, in reset), and none of these was in the failing iterates.
+
+The earlier suspects each only moved the stop, which fits a numerical cause.
+Without the 55 mOhm series resistor inside every cap_cmim the slow run
+stopped at 416.027 us, again 27 ns after an edge. Decoupling VREFP, VREFN
+and VCMI, ideal resistors in place of rppd and rhigh, separate CMFB
+reference lines, trapezoidal and backward Euler integration, rshunt, gmin,
+chgtol, trtol, itl4, newtrunc, KLU and looser tolerances had moved it before.
+The 0.25 ns grid itself was not held either: pulse sources lose breakpoints
+over a long run, and steps of 2 ns were seen inside the grid.
+
+We count the risk directly as Newton attempts whose iterates go more than
+10 V past a rail, for 30 periods after reset (21 periods at slow, where the
+run stopped at 306 us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step control
+     - slow
+     - fast
+     - Newton iterations per period
+   * - 0.25 ns breakpoint grid, 8 ns around each edge, 50 ns maximum step
+     - 187 (27 above 100 V, then NaN)
+     - 33
+     - 2957 (fast)
+   * - solver pace (below), 500 ns maximum step
+     - 0
+     - 1 (43 V, recovered)
+     - 3412 (slow), 3269 (fast)
+
+The transient benches now include ``benches/clock_pace.inc`` in place of the
+grid. Its sine bursts on a capacitor of their own keep the step near 0.13 ns
+from 1 ns before each CLK edge to 7 ns after it, and near 0.35 ns on to 37 ns,
+which covers the RC-delayed phases at every corner, and near 90 ps for 16 ns
+from the reset release. Two breakpoints 2 ns and 1 ns ahead of each burst
+stop a quiet step from striding into it. Nothing in the modulator sees the
+bursts. Because the quiet part of each phase now needs few points, the loop's
+maximum step went from 50 ns to 500 ns.
+
+With it the loop ran all 256 cycles at every corner (schematic, on the first
+landing's capacitor and OTA sizes, ``signoff sim signoff/serapha.toml loop``, three loops and one other bench side by
+side on 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mean
+     - power
+     - loop-filter error
+     - wall time
+   * - tt
+     - 0.242
+     - 3.59 uW
+     - 0.00027
+     - 18.9 min
+   * - slow
+     - 0.250
+     - 3.02 uW
+     - 0.00020
+     - 18.0 min
+   * - fast
+     - 0.242
+     - 4.53 uW
+     - 0.00068
+     - 18.3 min
+
+In four fixed-seed mismatch samples at tt (``--samples 4``, four loops side
+by side) every run went through, with means of 0.242 to 0.250, power of 3.46
+to 3.64 uW and loop-filter errors of 0.00044 to 0.00115, each in 19 min.
+
+The tt run with the old grid took 18.1 min on the same machine under a
+heavier load, so the pace costs about what the grid did, and the loop is
+still over its 15 minutes. The settling, start-up and timing benches ran
+with the pace at slow, tt and fast and met their rows, with the figures
+within a few percent of the runs with the grid. The decoupling and the wire loads stay, because
+the chip needs them anyway, and the looser abstol and vntol stay as the
+sign-off's spice options.
 
 Timing bench saw no decision after the first strobe
 ---------------------------------------------------
@@ -188,3 +275,26 @@ millerp and millern unmatched. Magic writes rhigh without EXTBlock (111/0) and
 nSD (7/0), and without them the kit's decks see plain poly. The layout script
 now adds both layers over each rhigh body, grown by 0.18 um as the kit's own
 PCell draws them, in `layout/rhigh_marks.py` right after Magic writes the GDS.
+
+Loop run over its 15 minutes
+----------------------------
+
+A 256-cycle loop run at tt must take at most 15 minutes on one thread. Four
+attempts are recorded, each a ``signoff sim signoff/serapha.toml loop
+--corner tt`` run on an 8-core machine that was running other benches at the
+same time, so none of the times is of an idle machine.
+
+#. The first landing's 0.25 ns breakpoint grid and 50 ns largest step took 30
+   to 45 minutes, and 18.1 minutes in one later run.
+#. The solver pace of ``benches/clock_pace.inc`` with a 500 ns largest step
+   took 18 to 19 minutes at every corner, and 21.1 minutes for the resized
+   design on the schematic, with a load of about seven other runs.
+#. The same with reltol 1e-3 in place of 1e-4 on the extracted OTA stopped
+   with "timestep too small" at 1.001 ms, and with a 1 us largest step as
+   well at 96 us, so the tighter tolerance stays.
+#. Bursts at 125 and 66.7 MHz in place of 250 and 100 MHz, on the extracted
+   OTA, took 20.9 minutes with the same load, no faster, so the Newton work
+   at the edges sets the time and not the number of points.
+
+The row stays open in ``signoff/pending`` as ``loop_runtime``.
+
