@@ -36,7 +36,7 @@ Xdut vdda vddd 0 inp inn vrefp vrefn ibias clk rst_n dout serapha
 Cdout dout 0 100f
 
 .options method=gear reltol=1e-4 maxord=2
-.save v(xdut.outp) v(xdut.outn) v(xdut.sump) v(xdut.sumn) v(xdut.p1e) v(xdut.p2e) v(rst_n)
+.save v(xdut.outp) v(xdut.outn) v(xdut.sump) v(xdut.sumn) v(xdut.p1e) v(xdut.p2e) v(rst_n) v(vdda)
 
 .control
 set num_threads=1
@@ -49,6 +49,7 @@ let sum_cm = (v(xdut.sump) + v(xdut.sumn))/2
 let rst_n = v(rst_n)
 let p1e = v(xdut.p1e)
 let p2e = v(xdut.p2e)
-wrdata startup_waves.txt cm sum_cm rst_n p1e p2e
+let vdda = v(vdda)
+wrdata startup_waves.txt cm sum_cm rst_n p1e p2e vdda
 .endc
 .end

@@ -30,6 +30,13 @@ proc startup::figures {table} {
     }
     set t_release [lindex $releases 0]
 
+    # The output common mode can start near its final level, since the
+    # references are up before the supply, so the ramp is checked on VDDA.
+    set vdda [waveform::column $table vdda]
+    if {[lindex $vdda 0] > [waveform::peak $vdda] / 2.0} {
+        error "the table starts after the supply ramp"
+    }
+
     # phase ends of each phase, and of both together
     set ends [dict create]
     foreach name {p1e p2e} {
@@ -54,9 +61,6 @@ proc startup::figures {table} {
             error "fewer than two $name phases before reset release"
         }
         set final [waveform::value_at $time $cm [lindex $before end]]
-        if {abs([lindex $cm 0] - $final) <= $band} {
-            error "the output common mode starts inside its final band, so the table misses the ramp"
-        }
         foreach t $before {
             if {abs([waveform::value_at $time $cm $t] - $final) > $band} {
                 set t_settled [expr {max($t_settled, $t)}]

@@ -298,3 +298,15 @@ same time, so none of the times is of an idle machine.
 
 The row stays open in ``signoff/pending`` as ``loop_runtime``.
 
+
+Start-up check refused the extracted OTA at slow
+------------------------------------------------
+
+With the extracted OTA the start-up bench at slow stopped in its
+post-processing with "the output common mode starts inside its final band".
+The references are up before the supply, and at slow the operating point at
+the start of the ramp already put the outputs at 0.597 V through junction and
+switch leakage, so a guard meant to catch a table that misses the ramp
+refused a real one. The bench now saves VDDA and requires the table to start
+below half the supply, and the settling time is read as before. The same run
+then read 54.9 us, with the summing nodes at 0.290 to 0.308 V after release.

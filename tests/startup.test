@@ -5,11 +5,12 @@ namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. benches startup.tcl]
 source [file join [file dirname [info script]] helpers.tcl]
 
-# 100 us in 0.1 us points. The common mode rises as 0.6 (1 - exp(-t/tau)),
-# reset is released at 50 us, and the phases alternate every 5 us. After
-# release the summing node reads first_sum at the first phase end, then 0.3.
-proc startup_table {tau {first_sum 0.3} {second_sum 0.3} {phase2_offset 0.0}} {
-    set rows [list "time cm sum_cm rst_n p1e p2e"]
+# 100 us in 0.1 us points. The supply ramps to 1.2 V over the first 10 us
+# from ramp_start, the common mode rises as 0.6 (1 - exp(-t/tau)), reset is
+# released at 50 us, and the phases alternate every 5 us. After release the
+# summing node reads first_sum at the first phase end, then 0.3.
+proc startup_table {tau {first_sum 0.3} {second_sum 0.3} {phase2_offset 0.0} {ramp_start 0.0}} {
+    set rows [list "time cm sum_cm rst_n p1e p2e vdda"]
     for {set i 0} {$i <= 1000} {incr i} {
         set t [expr {$i * 0.1}]
         set cm [expr {0.6 * (1 - exp(-$t / $tau))}]
@@ -28,7 +29,8 @@ proc startup_table {tau {first_sum 0.3} {second_sum 0.3} {phase2_offset 0.0}} {
         } else {
             set sum_cm 0.3
         }
-        lappend rows [format "%.6e %.9f %.6f %.3f %.3f %.3f" [expr {$t * 1e-6}] $cm $sum_cm $rst_n $p1e $p2e]
+        set vdda [expr {min(1.2, $ramp_start + 0.12 * $t)}]
+        lappend rows [format "%.6e %.9f %.6f %.3f %.3f %.3f %.4f" [expr {$t * 1e-6}] $cm $sum_cm $rst_n $p1e $p2e $vdda]
     }
     return [join $rows "\n"]
 }
@@ -56,13 +58,13 @@ test late-phase {a phase 2 level that settles later sets the time} -body {
     set rows [split [startup_table 4.0] "\n"]
     set shifted [list [lindex $rows 0]]
     foreach row [lrange $rows 1 end] {
-        lassign $row t cm sum_cm rst_n p1e p2e
+        lassign $row t cm sum_cm rst_n p1e p2e vdda
         # phase 2 reads 20 mV high until 30 us, so its last reading outside is at
         # 29.75 us, later than the 14.75 us of phase 1
         if {$t < 30e-6 && $p2e > 0.6} {
             set cm [expr {$cm + 0.02}]
         }
-        lappend shifted "$t $cm $sum_cm $rst_n $p1e $p2e"
+        lappend shifted "$t $cm $sum_cm $rst_n $p1e $p2e $vdda"
     }
     set figures [startup::figures [waveform::read_table [write_case [join $shifted "\n"]]]]
     format %.2f [dict get $figures cm_settle_us]
@@ -79,11 +81,29 @@ test summing-node-high-second {a high summing node in the second phase is the ma
 } -result {0.55 0.25}
 
 test missing-vector {a table without the summing node fails} -body {
-    startup::figures [waveform::read_table [write_case "time cm rst_n p1e p2e\n0 0 0 0 0\n1e-7 0 0 0 0"]]
+    startup::figures [waveform::read_table [write_case "time cm rst_n p1e p2e vdda\n0 0 0 0 0 0\n1e-7 0 0 0 0 0"]]
 } -returnCodes error -result {no vector sum_cm in the waveform table}
 
 test no-release {a table with no reset release fails} -body {
-    startup::figures [waveform::read_table [write_case "time cm sum_cm rst_n p1e p2e\n0 0 0.3 0 0 0\n1e-7 0 0.3 0 0 0"]]
+    startup::figures [waveform::read_table [write_case "time cm sum_cm rst_n p1e p2e vdda\n0 0 0.3 0 0 0 0\n1e-7 0 0.3 0 0 0 1.2"]]
 } -returnCodes error -match glob -result {expected one reset release*}
+
+test missed-ramp {a table that starts with the supply already up fails} -body {
+    startup::figures [waveform::read_table [write_case [startup_table 4.0 0.3 0.3 0.0 1.2]]]
+} -returnCodes error -match glob -result {*starts after the supply ramp*}
+
+test starts-in-band {a common mode that starts near its final level still reads a time} -body {
+    # The common mode starts at 0.6 V, dips by 0.1 exp(-t/4 us) after 10 us
+    # and is back inside 10 mV at 10 + 9.2 us, so the last reading outside is
+    # at 14.75 us.
+    set rows [list "time cm sum_cm rst_n p1e p2e vdda"]
+    foreach line [lrange [split [startup_table 4.0] \n] 1 end] {
+        lassign $line t cm sum_cm rst_n p1e p2e vdda
+        set us [expr {$t * 1e6}]
+        set cm [expr {$us < 10 ? 0.6 : 0.6 - 0.1 * exp(-($us - 10) / 4.0)}]
+        lappend rows [join [list $t $cm $sum_cm $rst_n $p1e $p2e $vdda] " "]
+    }
+    format %.2f [dict get [startup::figures [waveform::read_table [write_case [join $rows \n]]]] cm_settle_us]
+} -result 14.75
 
 cleanupTests
