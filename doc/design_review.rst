@@ -34,7 +34,7 @@ not pass yet, or does not exist yet, and the item is listed in
      - ``timing`` bench, the ``dac_margin`` row of zero or more at every
        corner; the ``loop_filter`` row (DR9); ``loop.model_gap`` once the
        model exists
-     - met at every corner on the schematic: ``dac_margin`` reads 8.2 ns at fast, and ``loop_filter`` at most 0.00068 of the reference over tt, slow and fast
+     - met at every corner in the sign-off run with the extracted OTA: ``dac_margin`` reads 8.1 ns at fast, and ``loop_filter`` at most 0.00054 of the reference over tt, slow and fast
    * - DR2
      - Reset switches that short Cf1 and Cf2 wipe their common-mode charge,
        so the summing nodes leave reset at 0.6 V and the PMOS tail starves
@@ -45,7 +45,7 @@ not pass yet, or does not exist yet, and the item is listed in
      - ``startup`` bench, the ``reset_summing_low`` and
        ``reset_summing_high`` rows of 0.25 to 0.35 V at every corner; loop
        rows
-     - met at every corner: the summing nodes leave reset at 0.285 to 0.316 V
+     - met at every corner: the summing nodes leave reset at 0.289 to 0.313 V
    * - DR3
      - The comparator input holds x2 only from the strobe until early phase 2
        connects Cf1 (at least 8 ns at the fast corner). A slow comparator
@@ -65,7 +65,7 @@ not pass yet, or does not exist yet, and the item is listed in
        the input common-mode shift of up to 0.085 V.
      - crossing runs of the settling and loop benches at the slow corner with
        input common modes of 0.5 and 0.7 V (outside CI, recorded)
-     - run at the crossings (``make crossings``, recorded in ``doc/crossings.rst``)
+     - met at the crossings (``make crossings``, recorded in ``doc/crossings.rst``): at slow with input common modes of 0.5 and 0.7 V, settling takes 1.78 us and the loop mean is 0.242
    * - DR5
      - A planted fault of the input pair at a tenth of its gate area still
        passes the 64 dB SNDR row, so as a fault entry it would fail CI.
@@ -82,7 +82,7 @@ not pass yet, or does not exist yet, and the item is listed in
      - Slew of at least 0.25 V/us per side, a time constant near 0.2 us and a
        nulling resistor in the second stage.
      - ``settling`` row at every corner, ``ota`` rows
-     - met at every corner: settling takes at most 1.54 us (slow) against 4 us
+     - met at every corner: settling takes at most 1.78 us (slow) against 4 us
    * - DR7
      - Integrating .noise over 0.5 to 390 Hz alone gives about 1.6 uV of OTA
        thermal noise where the sampled value is near 20 uV.
@@ -114,7 +114,7 @@ not pass yet, or does not exist yet, and the item is listed in
      - the ``loop_filter`` row (``loop.filter_error``) of at most 0.02 of the
        reference at every corner; ``tests/loop_filter.test`` shows the
        paper's timing as 0.5
-     - met at every corner: ``loop_filter`` reads 0.00020 to 0.00068 of the reference
+     - met at every corner: ``loop_filter`` reads 0.00019 to 0.00054 of the reference
    * - DR10
      - Timing goals of zero or more pass a lead of 0.1 ns, which loses
        bottom-plate sampling, and a 300 ns gap, which lets the open-loop OTA
@@ -146,15 +146,16 @@ not pass yet, or does not exist yet, and the item is listed in
      - Breakpoint grid replaced by the shared solver pace, largest step
        500 ns.
      - the loop's wall time and the CI wall time recorded in the README
-     - open: a loop run at tt takes 19 to 21 minutes on a loaded machine
-       against 15, listed as ``loop_runtime``
+     - CI met: ``.ci/run`` took 27.8 minutes. The loop is open: a run at
+       tt takes 19 to 21 minutes on a loaded machine against 15, listed as
+       ``loop_runtime`` with four recorded attempts
    * - DR13
      - The noise estimate reads 46.1 uVrms at fast and 70 C against 40.
      - serious
      - Cs1 6 Cu and Cf1 24 Cu, 1 pF Miller capacitors, 640 nA first stage,
        1.2 uA output stages, and the white noise integrated from fs/2.
      - the ``noise`` row at every corner on the extracted OTA
-     - met: 31.1 uVrms at fast, 29.8 at tt, 29.1 at slow
+     - met on the extracted OTA: 31.4 uVrms at fast, 30.2 at tt, 29.5 at slow
    * - DR14
      - Cp read from a ratio of noise integrals gives Cp/Cs1 of 0.14, 0.24
        and 0.54 at slow, tt and fast.
@@ -164,7 +165,8 @@ not pass yet, or does not exist yet, and the item is listed in
      - the noise bench's printed ``cp_ff``, against the input pair's gate
        capacitance of 105 fF from the operating point at fast plus switch
        junctions and wire
-     - fixed: ``cp_ff`` reads 160 to 162 fF at the three corners
+     - fixed: ``cp_ff`` reads 160 to 162 fF on the schematic and 185 to 191
+       fF on the extracted OTA, whose wiring adds to the node
    * - DR15
      - The State column of DR6, DR7, DR9 and DR10 held other findings'
        states, and two pending rows about signoff and ngspice were wrong or

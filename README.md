@@ -11,10 +11,12 @@ coefficients are a1 = b1 = 0.25 and a2 = b2 = 0.125, and the DAC register adds
 one period to the first integrator's feedback, so the loop filter opened at
 the comparator is L(z) = z^-1 (0.125 - 0.09375 z^-1) / (1 - z^-1)^2.
 
-This release is the whole modulator on transistors at the schematic level.
-The OTA is not drawn yet, and the real-number model and the sinc3 decimator
-are not built yet. Everything that is not met or not built is listed in
-`signoff/pending`.
+This release is the whole modulator on transistors with the OTA drawn. The
+OTA with its CMFB and bias mirror is laid out by a Magic script, and every
+bench simulates its extracted netlist (capacitance only) with the other blocks
+as schematics with estimated wire loads. The real-number model and the sinc3
+decimator are not built yet. Everything that is not met or not built is
+listed in `signoff/pending`.
 
 ```
             VREFP VREFN                          VREFP VREFN
@@ -35,31 +37,38 @@ are not built yet. Everything that is not met or not built is listed in
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (the
-`signoff run` of `signoff/serapha.toml` inside it), on the schematic with
-estimated wire loads, at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
-res and cap wcs) and fast (ff, 1.32 V, 70 C, res and cap bcs). That
-configuration still simulates the schematic of every block, so no figure in
-this table comes from an extracted layout, and the model does not exist yet. The worst corner is the one that sets the figure.
+Every figure below comes from one run of `.ci/run` on a clean clone with an
+empty HOME (the `signoff run` of `signoff/serapha.toml` inside it), at the
+corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, res and cap wcs) and fast
+(ff, 1.32 V, 70 C, res and cap bcs). The OTA is its extracted layout in every
+bench, and the other blocks are schematics with estimated wire loads, which
+the "from" column calls "extracted OTA". The model does not exist yet. The
+worst corner is the one that sets the figure.
 
 | row | limit | figure | worst corner | from |
 |---|---|---|---|---|
 | SNDR on the model | at least 64 dB | not built | | model |
-| OTA DC gain | at least 60 dB | 70.5 dB | fast | schematic (row is for the extracted layout) |
-| OTA phase margin, phase 1 | at least 60 deg | 74.7 deg | fast | schematic (row is for the extracted layout) |
-| OTA phase margin, phase 2 | at least 60 deg | 65.1 deg | fast | schematic (row is for the extracted layout) |
-| CMFB phase margin | at least 45 deg | 62.0 deg | fast | schematic (row is for the extracted layout) |
-| integrator settling to 0.1 percent | at most 4 us | 1.44 us | slow | schematic (row is for the extracted layout) |
-| OTA start-up, output common mode within 10 mV | at most 200 us | 54.9 us | slow | schematic |
-| in-band input-referred noise at 70 C, an estimate from .noise | at most 40 uVrms | **46.1 uVrms, unmet** (35.2 slow, 37.5 tt) | fast | schematic (row is for the extracted OTA) |
-| bitstream mean at 0.25, typical | 0.23 to 0.27 | 0.250 | tt | schematic |
-| bitstream mean at 0.25, every corner | 0.23 to 0.27 | 0.242 fast, 0.250 tt; **no figure at slow** | slow | schematic |
-| bitstream mean under mismatch, 4 samples | 0.23 to 0.27 | 0.242 to 0.250 | tt | schematic |
-| total power at 1.2 V, 27 C | at most 20 uW | 3.60 uW | tt | schematic |
-| model against transistors | at most 0.01 | not built | | model and schematic |
+| OTA DC gain | at least 60 dB | 69.3 dB | slow | extracted OTA |
+| OTA phase margin, phase 1 | at least 60 deg | 81.1 deg | fast | extracted OTA |
+| OTA phase margin, phase 2 | at least 60 deg | 68.5 deg | fast | extracted OTA |
+| CMFB phase margin | at least 45 deg | 58.5 deg | fast | extracted OTA |
+| integrator settling to 0.1 percent | at most 4 us | 1.78 us | slow | extracted OTA |
+| OTA start-up, output common mode within 10 mV | at most 200 us | 54.9 us | slow | extracted OTA |
+| in-band input-referred noise at 70 C, an estimate from .noise | at most 40 uVrms | 31.4 uVrms (30.2 tt, 29.5 slow) | fast | extracted OTA |
+| bitstream mean at 0.25, typical | 0.23 to 0.27 | 0.242 | tt | extracted OTA |
+| bitstream mean at 0.25, every corner | 0.23 to 0.27 | 0.242 at tt, slow and fast | every corner | extracted OTA |
+| bitstream mean under mismatch, 4 samples | 0.23 to 0.27 | 0.242 in every sample | tt | extracted OTA |
+| total power at 1.2 V, 27 C | at most 20 uW | 4.94 uW | tt | extracted OTA |
+| model against transistors | at most 0.01 | not built | | model and extracted OTA |
 | sinc3 bench, reset test and flow | as locked | not built | | |
 | SNDR on the model, stretch | at least 68 dB | not built | | model |
-| OTA current, stretch | at most 3 uA | 2.92 uA | fast | schematic |
+| OTA current, stretch | at most 3 uA | **4.09 uA, missed** (3.70 at slow) | fast | extracted OTA |
+
+At fast the noise estimate splits into 22.4 uVrms of sampled OTA thermal
+noise, 16.0 of flicker, 14.8 of kT/C and 3.0 of leakage shot noise, with a
+summing-node capacitance of 191 fF on the extracted OTA. The OTA current row
+is a stretch row and gates nothing. It was traded for the noise row, which
+needed the larger first stage and output stages (see the design failures).
 
 The project's own rows hold the clocking, the loop filter and the reset
 behaviour that the design review asked for.
@@ -67,19 +76,18 @@ behaviour that the design review asked for.
 | row | limit | figure | worst corner |
 |---|---|---|---|
 | non-overlap gap | 5 to 100 ns | 8.51 ns (14.5 ns at slow) | fast |
-| early-phase lead | at least 3 ns | 8.49 ns | fast |
-| DAC margin before late phase 1 | at least 0 ns | 8.14 ns | fast |
-| decision margin before early phase 2, 1 mV input | at least 0 ns | 16.7 ns | fast |
+| early-phase lead | at least 3 ns | 8.47 ns | fast |
+| DAC margin before late phase 1 | at least 0 ns | 8.13 ns | fast |
+| decision margin before early phase 2, 1 mV input | at least 0 ns | 16.6 ns | fast |
 | comparator wrong decisions at 1 mV | 0 | 0 | every corner |
-| loop filter against the loop equations, in units of the reference | at most 0.02 | 0.00068 (0.00026 tt); **no figure at slow** | fast |
-| summing-node common mode after reset release | 0.25 to 0.35 V | 0.292 to 0.318 V | slow and fast |
+| loop filter against the loop equations, in units of the reference | at most 0.02 | 0.00054 (0.00019 slow, 0.00023 tt) | fast |
+| summing-node common mode after reset release | 0.25 to 0.35 V | 0.289 to 0.313 V | fast |
 
-The two open transistor items at slow come from one stopped run: the 256-cycle
-loop transient stops 0.14 ms in with ngspice's "timestep too small". It is
-described with the other failures in `doc/design_failures.rst`. The planted
-fault (the Miller capacitor of one side returned to the other side's
-first-stage output) drives the CMFB phase margin to about -56 deg at every
-corner and is caught.
+Both planted faults are caught. The Miller capacitor of one side returned to
+the other side's first-stage output, in the schematic and in the layout,
+leaves the CMFB loop with no phase margin at every corner, and a CMFB sense
+capacitor wired to the other output in the layout fails LVS. The crossings of
+the specification's ranges are in `doc/crossings.rst`.
 
 ## OTA layout
 
@@ -163,8 +171,9 @@ runs it first.
 prints the open items, and `.ci/run` installs what it needs, runs the tests
 and then `make signoff`.
 
-The whole of `.ci/run` took 53 minutes of wall time on an 8-core machine, most
-of it in the seven loop transients (three corners and four mismatch samples),
-each about 45 minutes long when they run side by side. Shorter runs of the loop
-transient made here went at 7 to 8 seconds a period on one thread, about 30 to
-35 minutes for the whole loop, against the plan's 15.
+The whole of `.ci/run` took 1670 s (27.8 minutes) of wall time on an 8-core
+machine, from a clean clone with an empty HOME, most of it in the seven loop
+transients (three corners and four mismatch samples) side by side, each 22 to
+23 minutes long. A loop run at tt takes 19 to 21 minutes on one thread on a
+loaded machine, over the 15 minutes planned for it, which stays open in
+`signoff/pending`.
