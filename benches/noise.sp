@@ -9,8 +9,6 @@
 .param cu_f={cap_carea*unit_w*unit_w + 40e-18*4*unit_w}
 .csparam cs1_cs={6*cu_f}
 .csparam cf1_cs={24*cu_f}
-.csparam cs2_cs={cu_f}
-.csparam cf2_cs={8*cu_f}
 .csparam vddd_cs={vddd}
 
 * supplies, references and bias
@@ -126,8 +124,6 @@ let temp_c = v(temp_sense)
 echo "temp_c $&temp_c" > noise_powers.txt
 echo "cs1 $&cs1_cs" >> noise_powers.txt
 echo "cf1 $&cf1_cs" >> noise_powers.txt
-echo "cs2 $&cs2_cs" >> noise_powers.txt
-echo "cf2 $&cf2_cs" >> noise_powers.txt
 echo "osr 128" >> noise_powers.txt
 
 * phase 2, first integrator closed

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] post.tcl]
 
 namespace eval noise_budget {
     variable boltzmann 1.380649e-23
-    variable names {pcf1 px1 pflicker scf1_1k phase_s band_hz cs1 cf1 cs2 cf2 cp temp_c osr}
+    variable names {pcf1 px1 pflicker scf1_1k phase_s band_hz cs1 cf1 cp temp_c osr}
 }
 
 # Reads name value lines that benches/noise.sp writes.
@@ -29,7 +29,7 @@ proc noise_budget::read_powers {path} {
             error "$name missing from $path"
         }
     }
-    foreach name {pcf1 px1 scf1_1k phase_s band_hz cs1 cf1 cs2 cf2 cp osr} {
+    foreach name {pcf1 px1 scf1_1k phase_s band_hz cs1 cf1 cp osr} {
         if {[dict get $values $name] <= 0} {
             error "$name is not positive in $path"
         }

@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. benches noise_budget.tcl]
 source [file join [file dirname [info script]] helpers.tcl]
 
-# A table for Cs1 = 0.5 pF, Cf1 = 2 pF, Cs2 = 0.125 pF, Cf2 = 1 pF and an
+# A table for Cs1 = 0.5 pF, Cf1 = 2 pF and an
 # ideal summing node of Cp. Given the summing-node power P2, the power across
 # Cf1 follows from the charge balance Cf1 (vout - vx) = (Cs1 + Cp) vx.
 # A differential leakage current of density Si gives Si / (2 pi f Cf1)^2 across
@@ -15,7 +15,7 @@ proc table {px2 px1 pflicker {cp 0.3e-12} {temp 70} {osr 128} {si 1e-40}} {
     set scf1 [expr {$si / (2 * acos(-1) * 1e3 * 2e-12) ** 2}]
     return [join [list "pcf1 $pcf1" "px1 $px1" "pflicker $pflicker" "cp $cp" \
         "scf1_1k $scf1" "phase_s 5e-6" "band_hz 389.5" \
-        "cs1 0.5e-12" "cf1 2e-12" "cs2 0.125e-12" "cf2 1e-12" "temp_c $temp" "osr $osr"] "\n"]
+        "cs1 0.5e-12" "cf1 2e-12" "temp_c $temp" "osr $osr"] "\n"]
 }
 
 proc estimate {text} {
