@@ -146,7 +146,7 @@ not pass yet, or does not exist yet, and the item is listed in
      - Breakpoint grid replaced by the shared solver pace, largest step
        500 ns.
      - the loop's wall time and the CI wall time recorded in the README
-     - CI met: ``.ci/run`` took 27.8 minutes. The loop is open: a run at
+     - CI met: ``.ci/run`` took 24.9 minutes. The loop is open: a run at
        tt takes 19 to 21 minutes on a loaded machine against 15, listed as
        ``loop_runtime`` with four recorded attempts
    * - DR13

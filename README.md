@@ -171,9 +171,9 @@ runs it first.
 prints the open items, and `.ci/run` installs what it needs, runs the tests
 and then `make signoff`.
 
-The whole of `.ci/run` took 1670 s (27.8 minutes) of wall time on an 8-core
+The whole of `.ci/run` took 1496 s (24.9 minutes) of wall time on an 8-core
 machine, from a clean clone with an empty HOME, most of it in the seven loop
-transients (three corners and four mismatch samples) side by side, each 22 to
-23 minutes long. A loop run at tt takes 19 to 21 minutes on one thread on a
+transients (three corners and four mismatch samples) side by side, each 20
+minutes long. A loop run at tt takes 19 to 21 minutes on one thread on a
 loaded machine, over the 15 minutes planned for it, which stays open in
 `signoff/pending`.
