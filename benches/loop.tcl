@@ -1,0 +1,90 @@
+#!/usr/bin/env tclsh
+# Loop bench: the 256-cycle transistor loop, its loop-filter check, and the model's mean for the same cycles
+
+source [file join [file dirname [info script]] post.tcl]
+source [file join [file dirname [info script]] loop_filter.tcl]
+
+namespace eval loop {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc loop::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; the loop bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+# The run deck: signoff's header and netlists, then benches/loop.sp after its
+# title line, with $ROOT spelt out as a deck run through signoff would have it.
+# A parameter that the header sets (vin_cm from --at) replaces the deck's own
+# default, because ngspice would take the later line.
+proc loop::write_deck {path header netlist} {
+    variable root
+    set channel [open $header r]
+    set given {}
+    foreach {match name} [regexp -all -line -inline {^\.param\s+(\w+)\s*=} [read $channel]] {
+        lappend given $name
+    }
+    close $channel
+    set channel [open [file join $root benches loop.sp] r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+
+    set kept {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.param\s+(\w+)\s*=} $line -> name] && $name in $given} {
+            continue
+        }
+        lappend kept $line
+    }
+    set body [string map [list {$ROOT} $root] [join $kept "\n"]]
+
+    set channel [open $path w]
+    puts $channel [lindex $lines 0]
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    puts -nonewline $channel $body
+    close $channel
+}
+
+# Figures that the deck echoes, as a dict. Each must be there exactly once.
+proc loop::read_figures {log names} {
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach name $names {
+        set found [regexp -all -line -inline "^$name = (\\S+)\\s*\$" $text]
+        if {[llength $found] != 2} {
+            error "the loop run printed $name [expr {[llength $found] / 2}] times, not once"
+        }
+        set value [lindex $found 1]
+        if {![string is double -strict $value]} {
+            error "unparsed $name in the loop run: $value"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc loop::run_transistors {dir} {
+    set deck [file join $dir loop_run.sp]
+    set log [file join $dir loop_run.log]
+    write_deck $deck [env SIGNOFF_HEADER] [env SIGNOFF_NETLIST]
+    cd $dir
+    if {[catch {exec ngspice -b $deck >& $log </dev/null} message]} {
+        error "ngspice stopped on the loop deck (see $log): $message"
+    }
+    return [read_figures $log {mean power_uw}]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    post::guard loop {
+        set dir [loop::env SIGNOFF_DIR]
+        set figures [loop::run_transistors $dir]
+        set states [loop_filter::read_states [file join $dir loop_states.txt]]
+        dict set figures filter_error [loop_filter::worst_residual $states]
+        post::print $figures
+    }
+}
