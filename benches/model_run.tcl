@@ -1,0 +1,91 @@
+# Runs the real-number model of the modulator in Icarus and reads its bitstream
+
+namespace eval model_run {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable names {cs1 cf1 cs2 cf2 cp vref ota_gain ota_ugbw ota_slew t_phase1 t_phase2
+        white_vrms flicker_v2 temperature comparator_offset}
+}
+
+# Bitstream of the model as a list of +1 and -1, one a period, read on DOUT in
+# the middle of phase 1. params holds any of the model's parameters (the rest
+# stay ideal), input either level (DC) or amplitude and frequency (sine, Hz),
+# both in units of the reference. With from_reset, period 0 is the first full
+# period after reset release, as on the transistor loop bench. Otherwise the
+# first 1024 periods after release are dropped.
+proc model_run::bits {folder params seed input samples {from_reset 1}} {
+    variable root
+    variable names
+    foreach command {iverilog vvp} {
+        if {[auto_execok $command] eq ""} {
+            error "$command is not installed"
+        }
+    }
+    if {![string is integer -strict $samples] || $samples <= 0} {
+        error "sample count must be a positive integer, not '$samples'"
+    }
+    if {![string is integer -strict $seed]} {
+        error "seed must be an integer, not '$seed'"
+    }
+    set options {}
+    dict for {name value} $params {
+        if {$name ni $names} {
+            error "unknown model parameter $name"
+        }
+        if {![string is double -strict $value]} {
+            error "model parameter $name is not a number: '$value'"
+        }
+        lappend options -Pserapha_run_tb.$name=[format %.17g $value]
+    }
+    dict for {name value} $input {
+        if {$name ni {level amplitude frequency}} {
+            error "unknown input setting $name"
+        }
+        if {![string is double -strict $value]} {
+            error "input $name is not a number: '$value'"
+        }
+        lappend options -Pserapha_run_tb.$name=[format %.17g $value]
+    }
+    lappend options -Pserapha_run_tb.seed=$seed -Pserapha_run_tb.samples=$samples
+    lappend options -Pserapha_run_tb.skipped=[expr {$from_reset ? 0 : 1024}]
+
+    file mkdir $folder
+    set image [file join $folder model_run.vvp]
+    set output [file join $folder bits.txt]
+    file delete $image $output
+    exec iverilog -g2012 -o $image {*}$options \
+        [file join $root model serapha.sv] [file join $root model run_tb.sv] 2>@1
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec vvp -n model_run.vvp > vvp.log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "vvp failed: $message"
+    }
+    return [read_bits $output $samples]
+}
+
+proc model_run::read_bits {path samples} {
+    if {![file readable $path]} {
+        error "no bitstream at $path"
+    }
+    set channel [open $path r]
+    set bits [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[llength $bits] != $samples} {
+        error "bitstream at $path holds [llength $bits] bits, $samples expected"
+    }
+    foreach bit $bits {
+        if {$bit ne "1" && $bit ne "-1"} {
+            error "bit '$bit' in $path is not +1 or -1"
+        }
+    }
+    return $bits
+}
+
+# Mean of a +-1 bitstream
+proc model_run::mean {bits} {
+    if {[llength $bits] == 0} {
+        error "empty bitstream"
+    }
+    return [expr {double([tcl::mathop::+ {*}$bits]) / [llength $bits]}]
+}
