@@ -1,0 +1,198 @@
+# Parameters of the modulator model from short block runs at the corner
+
+source [file join [file dirname [info script]] noise_budget.tcl]
+
+namespace eval model_params {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable boltzmann 1.380649e-23
+    variable options "reltol=1e-4 abstol=1e-11 vntol=1e-5"
+    variable vref 0.6
+    # phase length less both non-overlap gaps, taken at their slow-corner value
+    variable t_phase 4.97e-6
+}
+
+# Writes folder/NAME.sp from a bench deck of the project, behind the corner's
+# header and netlist, runs it in ngspice and returns its log.
+proc model_params::simulate {folder name deck} {
+    variable root
+    variable options
+    foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($variable)] || ![file readable $::env($variable)]} {
+            error "$variable does not name a readable file"
+        }
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not installed"
+    }
+    set channel [open [file join $root $deck] r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set text [join [list [lindex $lines 0] \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".options $options" \
+        {*}[lrange $lines 1 end]] "\n"]
+    file mkdir $folder
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    cd $here
+    set channel [open [file join $folder $name.log] r]
+    set log [read $channel]
+    close $channel
+    if {$failed} {
+        error "ngspice failed on $name: $message"
+    }
+    foreach line [split $log "\n"] {
+        if {[regexp -nocase {^\s*error|fatal|simulation\(s\) aborted|timestep too small} $line]} {
+            error "ngspice reports on $name: [string trim $line]"
+        }
+    }
+    return $log
+}
+
+# The value printed as "name = number" in a log, exactly once.
+proc model_params::figure {log name} {
+    set values [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $log]
+    if {[llength $values] != 2} {
+        error "$name is printed [expr {[llength $values] / 2}] times, once expected"
+    }
+    set value [lindex $values 1]
+    if {![string is double -strict $value]} {
+        error "$name is not a number: '$value'"
+    }
+    return $value
+}
+
+# Unity crossing of a phase's loop gain from the ota bench's log, in Hz.
+proc model_params::crossing {log loop} {
+    set found [regexp -all -inline -line "^$loop: unity crossing at (\\S+) MHz\\s*\$" $log]
+    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+        error "no single unity crossing of $loop in the ota bench's log"
+    }
+    return [expr {[lindex $found 1] * 1e6}]
+}
+
+# Capacitors of the sampling network from the netlist: the cap_cmim units on
+# each pair of nodes in sc_network, summed as area and perimeter.
+proc model_params::capacitor_geometry {netlist} {
+    if {![file readable $netlist]} {
+        error "no netlist at $netlist"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {(?wi)^\.subckt\s+sc_network\s.*?^\.ends} $text body]} {
+        error "no sc_network in $netlist"
+    }
+    set wanted {cs1 {c1tp c1bp} cf1 {f1sp f1op} cs2 {c2tp c2bp} cf2 {f2sp f2op}}
+    set geometry [dict create]
+    foreach line [split $body "\n"] {
+        if {![regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$} $line -> plus minus rest]} {
+            continue
+        }
+        set plus [string tolower $plus]
+        set minus [string tolower $minus]
+        if {![regexp -nocase {\mw=([0-9.eE+-]+)u} $rest -> width]
+            || ![regexp -nocase {\ml=([0-9.eE+-]+)u} $rest -> length]} {
+            error "unparsed cap_cmim in sc_network: $line"
+        }
+        dict for {name nodes} $wanted {
+            if {[lsort $nodes] eq [lsort [list $plus $minus]]} {
+                dict update geometry $name entry {
+                    if {![info exists entry]} {
+                        set entry {0.0 0.0 0}
+                    }
+                    lassign $entry area perimeter units
+                    set entry [list [expr {$area + $width * $length}] \
+                        [expr {$perimeter + 2 * ($width + $length)}] [incr units]]
+                }
+            }
+        }
+    }
+    foreach name [dict keys $wanted] {
+        if {![dict exists $geometry $name]} {
+            error "no $name units on [dict get $wanted $name] in sc_network"
+        }
+    }
+    return $geometry
+}
+
+# Capacitance of a geometry (um2, um) at the corner's area density (F/um2),
+# with the kit's 40 aF/um of perimeter.
+proc model_params::capacitance {entry carea} {
+    lassign $entry area perimeter
+    return [expr {$carea * $area + 40e-18 * $perimeter}]
+}
+
+# The model's parameters from the ota, noise, slew and comparator runs and
+# the capacitors of the netlist. Returns the model's parameters in a dict,
+# and the figures that they come from in a second one, as a pair.
+proc model_params::derive_all {folder} {
+    variable vref
+    variable t_phase
+    file mkdir $folder
+
+    # OTA gain and the loop crossing of each phase
+    set log [simulate $folder ota benches/ota.sp]
+    set gain_db [figure $log dc_gain_db]
+    set crossing1 [crossing $log loop1]
+    set crossing2 [crossing $log loop2]
+
+    # noise terms, at the corner's own temperature
+    simulate $folder noise benches/noise.sp
+    set powers [noise_budget::read_powers [file join $folder noise_powers.txt]]
+    set noise [noise_budget::estimate $powers]
+
+    set log [simulate $folder slew benches/model_slew.sp]
+    set slew [figure $log slew_v_per_s]
+    set carea [figure $log cap_carea]
+
+    set log [simulate $folder comparator benches/model_comparator.sp]
+    set offset [figure $log offset_v]
+
+    # capacitors of the netlist at the corner's density
+    set geometry [capacitor_geometry $::env(SIGNOFF_NETLIST)]
+    foreach name {cs1 cf1 cs2 cf2} {
+        set $name [capacitance [dict get $geometry $name] $carea]
+    }
+    set cp [dict get $powers cp]
+    set temperature [expr {[dict get $powers temp_c] + 273.15}]
+    set osr [dict get $powers osr]
+
+    # bandwidth from the slower phase, through its own feedback factor
+    set beta1 [expr {$cf2 / ($cf2 + $cs2 + 0.3e-12)}]
+    set beta2 [expr {$cf1 / ($cf1 + $cs1 + 0.3e-12)}]
+    set ugbw [expr {min($crossing1 / $beta1, $crossing2 / $beta2)}]
+
+    # input-referred noise per sample
+    # The sampled thermal and leakage terms are in-band figures of a white
+    # sequence, so one sample carries OSR times their power. Flicker is
+    # S(f) = K / f, with the in-band integral K ln(390 / 0.5).
+    set white [expr {1e-6 * sqrt(([dict get $noise thermal_uvrms] ** 2
+        + [dict get $noise leakage_uvrms] ** 2) * $osr)}]
+    set flicker [expr {(1e-6 * [dict get $noise flicker_uvrms]) ** 2 / log(390.0 / 0.5)}]
+
+    set params [dict create \
+        cs1 $cs1 cf1 $cf1 cs2 $cs2 cf2 $cf2 cp $cp vref $vref \
+        ota_gain [expr {10 ** ($gain_db / 20.0)}] ota_ugbw $ugbw ota_slew $slew \
+        t_phase1 $t_phase t_phase2 $t_phase \
+        white_vrms $white flicker_v2 $flicker temperature $temperature \
+        comparator_offset $offset]
+    set sources [dict create \
+        dc_gain_db $gain_db crossing_phase1_hz $crossing1 crossing_phase2_hz $crossing2 \
+        thermal_uvrms [dict get $noise thermal_uvrms] leakage_uvrms [dict get $noise leakage_uvrms] \
+        flicker_uvrms [dict get $noise flicker_uvrms] ktc_uvrms [dict get $noise ktc_uvrms] \
+        cs1_units [lindex [dict get $geometry cs1] 2] cf1_units [lindex [dict get $geometry cf1] 2] \
+        cs2_units [lindex [dict get $geometry cs2] 2] cf2_units [lindex [dict get $geometry cf2] 2]]
+    return [list $params $sources]
+}
+
+# The model's parameters alone, for other benches
+proc model_params::derive {folder} {
+    return [lindex [derive_all $folder] 0]
+}
