@@ -68,11 +68,11 @@ proc model_params::figure {log name} {
     return $value
 }
 
-# Unity crossing of a phase's loop gain from the ota bench's log, in Hz.
+# Unity crossing of a phase's loop gain from the log of benches/model_ota.sp, in Hz.
 proc model_params::crossing {log loop} {
     set found [regexp -all -inline -line "^$loop: unity crossing at (\\S+) MHz\\s*\$" $log]
     if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
-        error "no single unity crossing of $loop in the ota bench's log"
+        error "no single unity crossing of $loop in the log"
     }
     return [expr {[lindex $found 1] * 1e6}]
 }
@@ -138,7 +138,7 @@ proc model_params::derive_all {folder} {
     file mkdir $folder
 
     # OTA gain and the loop crossing of each phase
-    set log [simulate $folder ota benches/ota.sp]
+    set log [simulate $folder ota benches/model_ota.sp]
     set gain_db [figure $log dc_gain_db]
     set crossing1 [crossing $log loop1]
     set crossing2 [crossing $log loop2]
