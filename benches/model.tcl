@@ -40,7 +40,7 @@ post::guard model {
     set bits [model_run::bits [file join $folder sine] $params [model_bench::seed] \
         [dict create amplitude $model_bench::amplitude frequency $model_bench::frequency] \
         $model_bench::samples 0]
-    set result [spectrum::sndr $bits $model_bench::fs {*}$model_bench::band]
+    set result [spectrum::sndr $bits $model_bench::fs {*}$model_bench::band $model_bench::frequency]
     post::print [dict create sndr_db [dict get $result sndr_db] \
         signal_hz [dict get $result signal_hz]]
 }

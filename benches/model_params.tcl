@@ -129,6 +129,33 @@ proc model_params::capacitance {entry carea} {
     return [expr {$carea * $area + 40e-18 * $perimeter}]
 }
 
+# OTA unity-gain bandwidth from the loop crossing of each phase, through the
+# phase's feedback factor with the 0.3 pF summing node of benches/model_ota.sp.
+# The slower phase sets it.
+proc model_params::bandwidth {crossing1 crossing2 cs1 cf1 cs2 cf2} {
+    foreach value [list $crossing1 $crossing2] {
+        if {!($value > 0)} {
+            error "loop crossing '$value' is not a positive frequency"
+        }
+    }
+    set beta1 [expr {$cf2 / ($cf2 + $cs2 + 0.3e-12)}]
+    set beta2 [expr {$cf1 / ($cf1 + $cs1 + 0.3e-12)}]
+    return [expr {min($crossing1 / $beta1, $crossing2 / $beta2)}]
+}
+
+# Input-referred noise of one sample from the noise estimate's terms (uVrms).
+# The sampled thermal and leakage terms are in-band figures of a white
+# sequence, so one sample carries OSR times their power. Flicker is
+# S(f) = K / f, whose in-band integral is K ln(390 / 0.5). Returns the white
+# rms (V) and K (V2).
+proc model_params::noise_parameters {noise osr} {
+    set thermal [dict get $noise thermal_uvrms]
+    set leakage [dict get $noise leakage_uvrms]
+    set flicker [dict get $noise flicker_uvrms]
+    return [list [expr {1e-6 * sqrt(($thermal ** 2 + $leakage ** 2) * $osr)}] \
+        [expr {(1e-6 * $flicker) ** 2 / log(390.0 / 0.5)}]]
+}
+
 # The model's parameters from the ota, noise, slew and comparator runs and
 # the capacitors of the netlist. Returns the model's parameters in a dict,
 # and the figures that they come from in a second one, as a pair.
@@ -164,18 +191,8 @@ proc model_params::derive_all {folder} {
     set temperature [expr {[dict get $powers temp_c] + 273.15}]
     set osr [dict get $powers osr]
 
-    # bandwidth from the slower phase, through its own feedback factor
-    set beta1 [expr {$cf2 / ($cf2 + $cs2 + 0.3e-12)}]
-    set beta2 [expr {$cf1 / ($cf1 + $cs1 + 0.3e-12)}]
-    set ugbw [expr {min($crossing1 / $beta1, $crossing2 / $beta2)}]
-
-    # input-referred noise per sample
-    # The sampled thermal and leakage terms are in-band figures of a white
-    # sequence, so one sample carries OSR times their power. Flicker is
-    # S(f) = K / f, with the in-band integral K ln(390 / 0.5).
-    set white [expr {1e-6 * sqrt(([dict get $noise thermal_uvrms] ** 2
-        + [dict get $noise leakage_uvrms] ** 2) * $osr)}]
-    set flicker [expr {(1e-6 * [dict get $noise flicker_uvrms]) ** 2 / log(390.0 / 0.5)}]
+    set ugbw [bandwidth $crossing1 $crossing2 $cs1 $cf1 $cs2 $cf2]
+    lassign [noise_parameters $noise $osr] white flicker
 
     set params [dict create \
         cs1 $cs1 cf1 $cf1 cs2 $cs2 cf2 $cf2 cp $cp vref $vref \

@@ -45,8 +45,9 @@ proc spectrum::powers {samples} {
 }
 
 # SNDR in dB over f_low to f_high. The signal is the largest in-band bin and
-# the main lobe around it, the noise every other bin in the band.
-proc spectrum::sndr {samples fs f_low f_high} {
+# the main lobe around it, the noise every other bin in the band. Given
+# f_signal, that bin must lie within the main lobe of it.
+proc spectrum::sndr {samples fs f_low f_high {f_signal {}}} {
     variable lobe
     if {!($f_low >= 0 && $f_high > $f_low && $f_high <= $fs / 2.0)} {
         error "band $f_low to $f_high Hz does not fit 0 to fs/2"
@@ -69,6 +70,9 @@ proc spectrum::sndr {samples fs f_low f_high} {
         } else {
             set noise [expr {$noise + [lindex $powers $k]}]
         }
+    }
+    if {$f_signal ne {} && abs($peak - $f_signal / $resolution) > $lobe} {
+        error "no tone at $f_signal Hz: the largest bin lies at [expr {$peak * $resolution}] Hz"
     }
     if {abs($peak - $first) <= $lobe || abs($last - $peak) <= $lobe} {
         error "no tone inside the band: the largest bin lies at its edge"

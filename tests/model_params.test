@@ -1,0 +1,85 @@
+# Tests of the model's parameter derivations and log parsers
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [info script]] .. benches model_params.tcl]
+source [file join [file dirname [info script]] helpers.tcl]
+
+# sc_network with the given units of 9.075 um on each capacitor's nodes
+proc network {cs1 cf1 cs2 cf2 {extra {}}} {
+    set lines [list "* other" ".subckt other A B" "xc0 c1tp c1bp cap_cmim w=9.075u l=9.075u" ".ends other"]
+    lappend lines ".subckt sc_network INP INN VSS"
+    foreach {count plus minus} [list $cs1 c1tp c1bp $cf1 f1op f1sp $cs2 c2tp c2bp $cf2 f2sp f2op] {
+        for {set i 0} {$i < $count} {incr i} {
+            lappend lines "xc${plus}$i $plus $minus cap_cmim w=9.075u l=9.075u ; unit"
+        }
+    }
+    lappend lines {*}$extra
+    lappend lines "xother a b cap_cmim w=20u l=20u" ".ends sc_network"
+    return [join $lines "\n"]
+}
+
+test units {units are counted on each capacitor's nodes, in either order} -body {
+    set geometry [model_params::capacitor_geometry [write_case [network 6 24 1 8]]]
+    lmap name {cs1 cf1 cs2 cf2} {lindex [dict get $geometry $name] 2}
+} -result {6 24 1 8}
+
+test capacitance {one unit at the typical density is 124.99 fF} -body {
+    set geometry [model_params::capacitor_geometry [write_case [network 6 24 1 8]]]
+    list [format %.2f [expr {1e15 * [model_params::capacitance [dict get $geometry cs2] 1.5e-15]}]] \
+        [format %.2f [expr {1e15 * [model_params::capacitance [dict get $geometry cs1] 1.65e-15]}]]
+} -result {124.99 824.03}
+
+test missing-capacitor {a network without Cf2 fails} -body {
+    model_params::capacitor_geometry [write_case [network 6 24 1 0]]
+} -returnCodes error -match glob -result {no cf2 units*}
+
+test missing-network {a netlist without sc_network fails} -body {
+    model_params::capacitor_geometry [write_case ".subckt ota A B\n.ends ota"]
+} -returnCodes error -match glob -result {no sc_network*}
+
+test garbled-unit {a unit without its width fails} -body {
+    model_params::capacitor_geometry [write_case [network 6 24 1 8 {"xbad c1tp c1bp cap_cmim l=9u"}]]
+} -returnCodes error -match glob -result {unparsed cap_cmim*}
+
+test figure {a figure printed once is read} -body {
+    model_params::figure "x\nslew_v_per_s = 6.5e5\ny = 2" slew_v_per_s
+} -result 6.5e5
+
+test figure-twice {a figure printed twice fails} -body {
+    model_params::figure "offset_v = 1e-5\noffset_v = 2e-5" offset_v
+} -returnCodes error -match glob -result {offset_v is printed 2 times*}
+
+test figure-missing {a missing figure fails} -body {
+    model_params::figure "slew: 2 edges not measured" slew_v_per_s
+} -returnCodes error -match glob -result {slew_v_per_s is printed 0 times*}
+
+test figure-garbled {a figure that is no number fails} -body {
+    model_params::figure "offset_v = nan(ind)" offset_v
+} -returnCodes error -match glob -result {offset_v is not a number*}
+
+test crossing {a crossing in MHz is read in Hz} -body {
+    model_params::crossing "loop1: unity crossing at 0.993078 MHz\nloop2: unity crossing at 0.5 MHz" loop2
+} -result 500000.0
+
+test crossing-missing {a phase with no margin fails} -body {
+    model_params::crossing "loop1: no margin, 3 unity crossings" loop1
+} -returnCodes error -match glob -result {no single unity crossing of loop1*}
+
+test bandwidth {each crossing is divided by its own feedback factor and the slower one taken} -body {
+    # beta1 = 1 / (1 + 0.125 + 0.3) = 0.70175, beta2 = 3 / (3 + 0.75 + 0.3) = 0.74074
+    set caps {0.75e-12 3e-12 0.125e-12 1e-12}
+    list [format %.4g [model_params::bandwidth 1e6 2e6 {*}$caps]] \
+        [format %.4g [model_params::bandwidth 2e6 1e6 {*}$caps]]
+} -result {1.425e+06 1.35e+06}
+
+test bandwidth-zero {a crossing of zero fails} -body {
+    model_params::bandwidth 0 1e6 0.75e-12 3e-12 0.125e-12 1e-12
+} -returnCodes error -match glob -result {loop crossing*}
+
+test noise-parameters {sampled terms carry OSR per sample and flicker is K ln(780)} -body {
+    lassign [model_params::noise_parameters {thermal_uvrms 30 leakage_uvrms 40 flicker_uvrms 20} 128] white flicker
+    list [format %.4g $white] [format %.4g [expr {$flicker * log(780.0)}]]
+} -result {0.0005657 4e-10}
+
+cleanupTests
