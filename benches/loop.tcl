@@ -3,9 +3,13 @@
 
 source [file join [file dirname [info script]] post.tcl]
 source [file join [file dirname [info script]] loop_filter.tcl]
+source [file join [file dirname [info script]] model_params.tcl]
+source [file join [file dirname [info script]] model_run.tcl]
 
 namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable cycles 256
+    variable level 0.25
 }
 
 proc loop::env {name} {
@@ -72,19 +76,49 @@ proc loop::run_transistors {dir} {
     set deck [file join $dir loop_run.sp]
     set log [file join $dir loop_run.log]
     write_deck $deck [env SIGNOFF_HEADER] [env SIGNOFF_NETLIST]
+    set here [pwd]
     cd $dir
-    if {[catch {exec ngspice -b $deck >& $log </dev/null} message]} {
+    set failed [catch {exec ngspice -b $deck >& $log </dev/null} message]
+    cd $here
+    if {$failed} {
         error "ngspice stopped on the loop deck (see $log): $message"
     }
     return [read_figures $log {mean power_uw}]
 }
 
+# The model's bitstream mean over the same cycles from reset, with its
+# parameters from this corner's (and sample's) own block runs.
+proc loop::model_mean {dir} {
+    variable cycles
+    variable level
+    set seed 1
+    if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNOFF_SEED)]} {
+        set seed $::env(SIGNOFF_SEED)
+    }
+    set params [model_params::derive [file join $dir blocks]]
+    set bits [model_run::bits [file join $dir model] $params $seed [dict create level $level] $cycles 1]
+    return [model_run::mean $bits]
+}
+
+# Model against transistors, as a distance: the row holds it at 0.01 or less.
+proc loop::gap {transistor_mean model_mean} {
+    foreach value [list $transistor_mean $model_mean] {
+        if {![string is double -strict $value] || [catch {expr {abs($value) <= 1.0}} inside] || !$inside} {
+            error "a bitstream mean of '$value' is not a mean of +-1 bits"
+        }
+    }
+    return [expr {abs($transistor_mean - $model_mean)}]
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     post::guard loop {
         set dir [loop::env SIGNOFF_DIR]
+        set model_mean [loop::model_mean $dir]
         set figures [loop::run_transistors $dir]
         set states [loop_filter::read_states [file join $dir loop_states.txt]]
         dict set figures filter_error [loop_filter::worst_residual $states]
+        dict set figures model_mean $model_mean
+        dict set figures model_gap [loop::gap [dict get $figures mean] $model_mean]
         post::print $figures
     }
 }

@@ -52,5 +52,21 @@ test deck-missing-header {a missing header fails} -body {
     loop::write_deck [file join [temporaryDirectory] loop_run.sp] /nowhere/header.spice /nowhere/cells.spice
 } -returnCodes error -match glob -result {*no such file*}
 
+test gap-both-orders {the gap is the same distance whichever mean is larger} -body {
+    list [format %.4f [loop::gap 0.2421875 0.2578125]] [format %.4f [loop::gap 0.2578125 0.2421875]]
+} -result {0.0156 0.0156}
+
+test gap-sign {a mean of the other sign shows as a large gap} -body {
+    format %.3f [loop::gap -0.2421875 0.2421875]
+} -result 0.484
+
+test gap-garbled {a mean that is not a number fails} -body {
+    loop::gap 0.24 nan
+} -returnCodes error -match glob -result {*not a mean*}
+
+test gap-out-of-range {a mean beyond one is refused} -body {
+    loop::gap 0.24 62
+} -returnCodes error -match glob -result {*not a mean*}
+
 file delete [file join [temporaryDirectory] loop_run.sp]
 cleanupTests
