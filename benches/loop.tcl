@@ -87,7 +87,10 @@ proc loop::run_transistors {dir} {
 }
 
 # The model's bitstream mean over the same cycles from reset, with its
-# parameters from this corner's (and sample's) own block runs.
+# parameters from this corner's (and sample's) own block runs. Devices make
+# no noise in an ngspice transient, so the model's noise terms are switched
+# off for this comparison (temperature zero removes its kT/C); gain,
+# bandwidth, slew and comparator offset stay.
 proc loop::model_mean {dir} {
     variable cycles
     variable level
@@ -96,6 +99,9 @@ proc loop::model_mean {dir} {
         set seed $::env(SIGNOFF_SEED)
     }
     set params [model_params::derive [file join $dir blocks]]
+    dict set params white_vrms 0.0
+    dict set params flicker_v2 0.0
+    dict set params temperature 0.0
     set bits [model_run::bits [file join $dir model] $params $seed [dict create level $level] $cycles 1]
     return [model_run::mean $bits]
 }
