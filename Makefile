@@ -4,7 +4,7 @@ BENCH ?= loop
 CORNER ?= tt
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: loop sim test layout layout-png signoff crossings ci clean
+.PHONY: loop sim test layout layout-png flow signoff crossings ci clean
 
 # the modulator loop at typical: bitstream mean and power
 loop:
@@ -29,6 +29,10 @@ layout:
 # picture of the drawn OTA for the documents
 layout-png: layout
 	klayout -zz -rd gds=build/layout/ota.gds -rd png=doc/ota_layout.png -r layout/ota_png.py
+
+# the decimator through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh flow/flow.tcl
 
 # every configuration through signoff, then the open items
 signoff: layout

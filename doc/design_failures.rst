@@ -310,3 +310,26 @@ switch leakage, so a guard meant to catch a table that misses the ramp
 refused a real one. The bench now saves VDDA and requires the table to start
 below half the supply, and the settling time is read as before. The same run
 then read 54.9 us, with the summing nodes at 0.290 to 0.308 V after release.
+
+
+A dropped bit in the first integrator goes unseen
+-------------------------------------------------
+
+The first planned fault declared the first integrator 21 bits wide. The
+bench still passed, because that integrator only counts ones and stays
+under 2^21 for the 41,216 clocks of the run. The same slip in the second or
+third integrator fails 100 and 165 of the 322 comparisons. The planted fault
+now drops the top bit of the third integrator, and the gap in the first is
+noted with the decimator in the README.
+
+Density markers on the routed decimator
+---------------------------------------
+
+The stock flow's ``make drc`` on the routed block reported 15 markers, all of
+them density rules of the kit's minimal deck (global and windowed density of
+Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2). With
+``USE_FILL = 1`` the flow's metal fill brought that to 11, and it has no fill
+for Activ or GatPoly. These rules hold for the whole chip after its fill, so
+the flow script runs the deck with its density rules off and counts every
+other marker. The density rules stay open in ``signoff/pending`` as
+``flow_density``.

@@ -14,9 +14,10 @@ the comparator is L(z) = z^-1 (0.125 - 0.09375 z^-1) / (1 - z^-1)^2.
 This release is the whole modulator on transistors with the OTA drawn. The
 OTA with its CMFB and bias mirror is laid out by a Magic script, and every
 bench simulates its extracted netlist (capacitance only) with the other blocks
-as schematics with estimated wire loads. The real-number model and the sinc3
-decimator are not built yet. Everything that is not met or not built is
-listed in `signoff/pending`.
+as schematics with estimated wire loads. The sinc3 decimator is built, with
+its testbench around the model and its OpenROAD flow, and the real-number
+model is not finished yet. Everything that is not met or not built is listed
+in `signoff/pending`.
 
 ```
             VREFP VREFN                          VREFP VREFN
@@ -60,7 +61,7 @@ worst corner is the one that sets the figure.
 | bitstream mean under mismatch, 4 samples | 0.23 to 0.27 | 0.242 in every sample | tt | extracted OTA |
 | total power at 1.2 V, 27 C | at most 20 uW | 4.94 uW | tt | extracted OTA |
 | model against transistors | at most 0.01 | not built | | model and extracted OTA |
-| sinc3 bench, reset test and flow | as locked | not built | | |
+| sinc3 bench, reset test and flow | as locked | met, see the decimator below | | model and routed decimator |
 | SNDR on the model, stretch | at least 68 dB | not built | | model |
 | OTA current, stretch | at most 3 uA | **4.09 uA, missed** (3.70 at slow) | fast | extracted OTA |
 
@@ -119,6 +120,59 @@ corners of the ota bench 38 s side by side).
 | area | | 8115 um2 |
 | planted fault, XCsensep's top plate wired to OUTN | caught | caught by LVS |
 
+## Decimator
+
+`rtl/sinc3.sv` is a sinc3 decimator by 128 for DOUT. Three integrators run at
+the modulator clock and three combs at the output rate, all 22 bits wide,
+which holds the largest word (128^3, for an input of all ones) as an unsigned
+number. Each word is the sum of the last 382 bits weighted by the sinc3
+kernel, where a 1 counts as one and a 0 as zero, so a DC input u of the
+reference gives a word near (1 + u) 2^20. A word loaded at clock n covers the
+bits taken up to clock n - 3, one clock for each integrator register.
+
+| port | direction | description |
+|---|---|---|
+| clk | input | the modulator clock |
+| rst_n | input | synchronous, active low, clears every register |
+| bitstream | input | DOUT of the modulator |
+| word[21:0] | output | the decimated word, unsigned |
+| word_valid | output | high for the one clock after each new word |
+
+DOUT changes shortly after the rising CLK edge, so the testbench clocks the
+decimator on the falling edge. The testbench (`benches/sinc3_tb.sv`, run in
+Icarus by `benches/sinc3.tcl`) drives the model with its default, ideal loop
+and a 50 Hz sine at 0.30 of the reference, and compares every word with the
+kernel sum of the bits that the decimator took, and every strobe with the
+one 128 clocks before. The decimator's input is unknown (X) while the reset
+is held, and every output bit is checked for X or Z at each clock after
+release. The first integrator counts ones and stays under the 41,216 clocks
+of the run, so a slip in its top bit would go unseen. The top bits of the other two wrap many
+times and are covered, and the planted fault drops the top bit of the third.
+
+`flow/flow.tcl` (`make flow`) runs the stock OpenROAD flow on ihp-sg13g2 at a
+20 MHz clock in `build/flow`, with repair at the slow and fast Liberty corners.
+It then runs the flow's KLayout deck on the final GDS, and times the final
+database with its extracted parasitics in OpenSTA, one corner at a time, with
+a 5 percent derate. The deck's density rules are left out, because they hold
+for the whole chip after its fill, and this stands open in `signoff/pending`.
+The flow's own `make drc` on the routed block shows 15 density markers.
+
+The figures come from `signoff sim signoff/serapha.toml sinc3 --corner tt` and
+`signoff sim signoff/serapha.toml flow --corner tt`, one run each.
+
+| row | limit | figure | from |
+|---|---|---|---|
+| failed comparisons | 0 | 0 | model and RTL |
+| words compared | at least 256 | 322 | model and RTL |
+| output bits unknown after reset | 0 | 0 | RTL |
+| routing, antenna and DRC violations | 0 | 0 | routed decimator |
+| worst slack at slow (1.08 V, 125 C) | at least 0 ns | 0.434 ns, hold | routed decimator |
+| worst slack at fast (1.32 V, -40 C) | at least 0 ns | 0.184 ns, hold | routed decimator |
+
+The flow took 2 min 47 s of wall time with two cores, and the testbench about
+2 s. The worst setup slack is 36.5 ns at slow. The planted fault, the third
+integrator declared 21 bits wide, fails 165 of the 322 comparisons.
+
 ## Ports
 
 | port | direction | description |
@@ -154,7 +208,8 @@ The project needs `signoff`, its sign-off command, which runs every bench at
 every corner and judges each figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`. It also needs ngspice with the IHP SG13G2 kit under
-`$PDK_ROOT`, Tcl 8.6 and GNU make.
+`$PDK_ROOT`, Tcl 8.6 and GNU make, and for the decimator Icarus Verilog,
+Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`.
 
 The loop at typical, printing the bitstream mean and the power:
 
@@ -165,6 +220,7 @@ The tests of the project's own measurements (the test command):
     make test
 
 One bench at one corner while designing, for example `make sim BENCH=ota CORNER=slow`.
+`make flow` takes the decimator through the stock OpenROAD flow in `build/flow`.
 `make layout` draws the OTA into `build/layout/ota.gds`, and `make signoff`
 runs it first.
 `make signoff` runs `signoff run` on every configuration in `signoff/` and
