@@ -28,5 +28,5 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Decap cells placed as fill after routing break the rules, so none are used
+# Decap cells among the fill can break M1.b on IHP, so only plain fill is used
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

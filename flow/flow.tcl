@@ -82,10 +82,8 @@ proc flow::run {command log} {
 
 proc flow::main {} {
     variable root
-    foreach name {FLOW_HOME} {
-        if {![info exists ::env($name)]} {
-            error "flow: $name is not set"
-        }
+    if {![info exists ::env(FLOW_HOME)]} {
+        error "flow: FLOW_HOME is not set"
     }
     set work [file join $root build flow]
     file delete -force $work
