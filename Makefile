@@ -2,9 +2,10 @@
 
 BENCH ?= loop
 CORNER ?= tt
+MODEL_RUN ?= build/sim_model_tt/spec/model/tt
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: loop sim test layout layout-png signoff crossings ci clean
+.PHONY: loop sim test layout layout-png signoff crossings model-plots error-budget ci clean
 
 # the modulator loop at typical: bitstream mean and power
 loop:
@@ -37,6 +38,15 @@ signoff: layout
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: layout
 	tclsh scripts/crossings.tcl 2
+
+# model spectrum and SNDR against level from one model bench run, e.g.
+# signoff sim signoff/serapha.toml model --corner tt --out build/sim_model_tt
+model-plots:
+	tclsh scripts/model_figures.tcl plots $(MODEL_RUN)
+
+# in-band noise and SNDR losses of the model, each term alone
+error-budget:
+	tclsh scripts/model_figures.tcl budget $(MODEL_RUN)
 
 ci: test signoff
 

@@ -31,7 +31,11 @@ post::guard model {
 
     lassign [model_params::derive_all [file join $folder blocks]] params sources
     post::print $sources
-    post::print $params
+
+    # full precision, so that a later model run from this log repeats this one
+    dict for {name value} $params {
+        puts [format "%s = %.17g" $name $value]
+    }
 
     # the ideal loop filter against L(z)
     set rows [model_filter::simulate [file join $folder filter]]

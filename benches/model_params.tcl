@@ -209,6 +209,22 @@ proc model_params::derive_all {folder} {
     return [list $params $sources]
 }
 
+# The model's parameters as a model bench's log printed them
+proc model_params::from_log {path} {
+    if {![file readable $path]} {
+        error "no model bench log at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set params [dict create]
+    foreach name {cs1 cf1 cs2 cf2 cp vref ota_gain ota_ugbw ota_slew t_phase1 t_phase2
+            white_vrms flicker_v2 temperature comparator_offset} {
+        dict set params $name [figure $text $name]
+    }
+    return $params
+}
+
 # The model's parameters alone, for other benches
 proc model_params::derive {folder} {
     return [lindex [derive_all $folder] 0]

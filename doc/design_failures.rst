@@ -310,3 +310,26 @@ switch leakage, so a guard meant to catch a table that misses the ramp
 refused a real one. The bench now saves VDDA and requires the table to start
 below half the supply, and the settling time is read as before. The same run
 then read 54.9 us, with the summing nodes at 0.290 to 0.308 V after release.
+
+Slew deck of the model stopped at its first time step
+-----------------------------------------------------
+
+The model's slew deck (``benches/model_slew.sp``) first held its summing
+nodes and the CMFB control node with inductors of 1e15 H, as the ota bench
+does for its AC runs. In a transient these stopped the first time step with
+"timestep too small" at the bias node. Resistors of 1e10 Ohm in their place
+ran, but the operating point then settled with both OTA outputs within 3 mV
+of ground. The deck now holds those nodes through bench switches that open
+at 0.5 us, ahead of the first step, and measures 0.63 V/us of differential
+slew at tt.
+
+Supply-current transient of the OTA with the narrow input pair
+--------------------------------------------------------------
+
+With the planted input-pair fault (width typed 100 times too small), the
+clocked supply-current transient of ``benches/ota.sp`` stops with "timestep
+too small" 10 us into the run, while its AC runs still give 56.3 dB of gain
+and both loop crossings. The model bench would then fail on a crash and not
+on its SNDR row. It takes the gain and the crossings from its own deck,
+``benches/model_ota.sp``, which is the ota bench's AC set-up without the
+transient and the CMFB loop.

@@ -74,7 +74,9 @@ not pass yet, or does not exist yet, and the item is listed in
        near 56 dB on the model, which also fails the noise row.
      - a ``[[fault]]`` entry with ``fails = "spec:model_sndr"``, recorded with
        and without the fault
-     - open, comes with the model (listed as ``fault_input_pair``)
+     - caught at tt: the model bench gives 55.3 dB with the fault (flicker
+       257 uVrms in band) and 70.9 dB without it, from ``signoff sim`` of the
+       model bench on a patched copy. The noise row with the fault was not run
    * - DR6
      - A weak-inversion input pair ties slew rate to bandwidth, so a slow time
        constant gives 0.12 V/us per side and a 0.45 V step takes 6 us.

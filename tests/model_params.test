@@ -82,4 +82,26 @@ test noise-parameters {sampled terms carry OSR per sample and flicker is K ln(78
     list [format %.4g $white] [format %.4g [expr {$flicker * log(780.0)}]]
 } -result {0.0005657 4e-10}
 
+proc bench_log {{skip {}}} {
+    set lines {"dc_gain_db = 69.8"}
+    foreach {name value} {cs1 7.5e-13 cf1 3e-12 cs2 1.25e-13 cf2 1e-12 cp 1.9e-13 vref 0.6
+            ota_gain 3107 ota_ugbw 1.34e6 ota_slew 6.3e5 t_phase1 4.97e-6 t_phase2 4.97e-6
+            white_vrms 2.2e-4 flicker_v2 3.6e-11 temperature 300.15 comparator_offset -3e-5} {
+        if {$name ne $skip} {
+            lappend lines "$name = $value"
+        }
+    }
+    lappend lines "sndr_db = 70.9"
+    return [join $lines "\n"]
+}
+
+test from-log {the parameters are read back from a bench log} -body {
+    set params [model_params::from_log [write_case [bench_log]]]
+    list [dict size $params] [dict get $params comparator_offset] [dict get $params ota_gain]
+} -result {15 -3e-5 3107}
+
+test from-log-missing {a log without the slew rate fails} -body {
+    model_params::from_log [write_case [bench_log ota_slew]]
+} -returnCodes error -match glob -result {ota_slew is printed 0 times*}
+
 cleanupTests

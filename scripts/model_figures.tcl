@@ -1,0 +1,161 @@
+#!/usr/bin/env tclsh
+# Datasheet figures of the model from the parameters of one model bench run
+#   tclsh scripts/model_figures.tcl plots|budget RUN_FOLDER
+# RUN_FOLDER is the model bench's run folder, for example
+# build/sim_model_tt/spec/model/tt, whose command.log holds the parameters.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches model_params.tcl]
+source [file join $root benches model_run.tcl]
+source [file join $root benches model_spectrum.tcl]
+
+set fs 100e3
+set samples 65536
+set frequency 100.0
+set band {0.5 390.0}
+set seed 1
+
+# SNDR of the model for a sine of the given amplitude, and the spectrum
+proc run_sine {folder params amplitude} {
+    global fs samples frequency band seed
+    set bits [model_run::bits $folder $params $seed \
+        [dict create amplitude $amplitude frequency $frequency] $samples 0]
+    set result [spectrum::sndr $bits $fs {*}$band $frequency]
+    dict set result powers [spectrum::powers $bits]
+    return $result
+}
+
+# in-band noise, input-referred in uVrms, from the SNDR at 0.30 of the reference
+proc noise_uvrms {params sndr_db} {
+    expr {1e6 * [dict get $params vref] * 0.30 / sqrt(2) * 10 ** (-$sndr_db / 20.0)}
+}
+
+proc gnuplot {script} {
+    if {[auto_execok gnuplot] eq ""} {
+        error "gnuplot is not installed"
+    }
+    exec gnuplot << $script
+}
+
+proc plots {run params scratch} {
+    global root fs samples band
+    set name $run
+
+    # output spectrum at 0.30 of the reference
+    set result [run_sine [file join $scratch sine] $params 0.30]
+    set scale [expr {4.0 / ($samples * [tcl::mathop::+ {*}[lmap w [spectrum::window $samples] {expr {$w * $w}}]])}]
+    set data [file join $scratch spectrum.dat]
+    set channel [open $data w]
+    set k 0
+    foreach power [dict get $result powers] {
+        if {$k > 0} {
+            puts $channel "[expr {$k * $fs / $samples}] [expr {10 * log10(max($power * $scale, 1e-30))}]"
+        }
+        incr k
+    }
+    close $channel
+    set sndr [format %.1f [dict get $result sndr_db]]
+    set output [file join $root doc model_spectrum.png]
+    lassign $band low high
+    gnuplot [subst -nocommands {
+        set terminal pngcairo size 900,540 font "sans,10" noenhanced
+        set output '$output'
+        set logscale x
+        set xrange [1:50000]
+        set yrange [-180:0]
+        set grid
+        set xlabel 'frequency (Hz)'
+        set ylabel 'power per bin, dB of a full-scale sine'
+        set title "Model output, 100 Hz sine at 0.30 of the reference, 65536 samples, SNDR $sndr dB\\nparameters of the model bench run $name (model)"
+        set object 1 rect from $low, graph 0 to $high, graph 1 fc rgb '#dde8f8' fs solid noborder behind
+        set label 1 'signal band, 0.5 to 390 Hz' at 2, -10
+        plot '$data' using 1:2 with lines lw 1 lc rgb '#1f4e9a' notitle
+    }]
+    puts "doc/model_spectrum.png: SNDR $sndr dB"
+
+    # SNDR against input level
+    set data [file join $scratch level.dat]
+    set channel [open $data w]
+    foreach amplitude {0.001 0.003 0.01 0.03 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8} {
+        if {[catch {run_sine [file join $scratch level] $params $amplitude} result]} {
+            error "at amplitude $amplitude: $result"
+        }
+        set sndr [dict get $result sndr_db]
+        puts $channel "[expr {20 * log10($amplitude)}] $sndr"
+        puts [format "amplitude %.3f of the reference: SNDR %.1f dB" $amplitude $sndr]
+    }
+    close $channel
+    set output [file join $root doc model_sndr_level.png]
+    gnuplot [subst -nocommands {
+        set terminal pngcairo size 900,540 font "sans,10" noenhanced
+        set output '$output'
+        set grid
+        set key top left
+        set xrange [-62:0]
+        set xlabel 'sine amplitude, dB of the reference'
+        set ylabel 'SNDR (dB), 0.5 to 390 Hz'
+        set title "Model SNDR against input level, 100 Hz sine, 65536 samples\\nparameters of the model bench run $name (model)"
+        plot '$data' using 1:2 with linespoints lw 1.5 pt 7 lc rgb '#1f4e9a' title 'model', 64 with lines dt 2 lc rgb '#b03030' title 'the specification at 0.30, 64 dB'
+    }]
+    puts "doc/model_sndr_level.png written"
+}
+
+# Each term alone on top of the ideal loop. The noise terms are the in-band
+# noise that they add in power to the quantisation noise, and gain and
+# settling the SNDR that they cost.
+proc budget {run params scratch} {
+    set capacitors [dict filter $params key cs1 cf1 cs2 cf2 cp vref]
+    set cases [dict create \
+        ideal {} \
+        ktc [dict create temperature [dict get $params temperature]] \
+        thermal [dict create white_vrms [dict get $params white_vrms]] \
+        flicker [dict create flicker_v2 [dict get $params flicker_v2]] \
+        gain [dict merge $capacitors [dict create ota_gain [dict get $params ota_gain]]] \
+        settling [dict merge $capacitors [dict filter $params key ota_ugbw ota_slew t_phase1 t_phase2]] \
+        all $params]
+    # Each noise figure is the mean power over four seeds, because one run's
+    # quantisation noise alone moves by a few tenths of a dB with the seed.
+    global seed
+    set sndr [dict create]
+    dict for {name case} $cases {
+        set powers {}
+        foreach seed {1 2 3 4} {
+            set result [run_sine [file join $scratch budget] [dict merge {vref 0.6} $case] 0.30]
+            lappend powers [expr {[dict get $result noise_power] / [dict get $result signal_power]}]
+        }
+        dict set sndr $name [expr {-10 * log10([tcl::mathop::+ {*}$powers] / 4.0)}]
+    }
+    set seed 1
+    set ideal [dict get $sndr ideal]
+    set quantisation [noise_uvrms $params $ideal]
+    puts "error budget of the model, 100 Hz sine at 0.30 of the reference, parameters of $run"
+    puts [format "%-34s %8s %14s" term "SNDR dB" "in-band uVrms"]
+    puts [format "%-34s %8.2f %14.1f" "quantisation (ideal loop)" $ideal $quantisation]
+    foreach {name label} {ktc "kT/C of Cs1 and Cs2" thermal "OTA thermal, sampled" flicker "OTA flicker"} {
+        set total [noise_uvrms $params [dict get $sndr $name]]
+        set added [expr {$total > $quantisation ? sqrt($total ** 2 - $quantisation ** 2) : 0.0}]
+        puts [format "%-34s %8.2f %14.1f" $label [dict get $sndr $name] $added]
+    }
+    foreach {name label} {gain "finite gain, SNDR loss" settling "settling and slew, SNDR loss"} {
+        puts [format "%-34s %8.2f %14s" $label [dict get $sndr $name] \
+            [format "%.2f dB" [expr {$ideal - [dict get $sndr $name]}]]]
+    }
+    puts [format "%-34s %8.2f %14.1f" "every term, as the model bench" [dict get $sndr all] \
+        [noise_uvrms $params [dict get $sndr all]]]
+    puts "each figure is the mean noise power of seeds 1 to 4, 65536 samples each"
+}
+
+if {[llength $argv] != 2 || [lindex $argv 0] ni {plots budget}} {
+    puts stderr "usage: tclsh scripts/model_figures.tcl plots|budget RUN_FOLDER"
+    exit 2
+}
+lassign $argv mode run
+if {[catch {
+    set params [model_params::from_log [file join $run command.log]]
+    set scratch [file join $root build model_figures]
+    file mkdir $scratch
+    $mode $run $params $scratch
+} message]} {
+    puts stderr "model_figures: $message"
+    exit 1
+}
