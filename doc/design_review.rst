@@ -74,9 +74,14 @@ not pass yet, or does not exist yet, and the item is listed in
        near 56 dB on the model, which also fails the noise row.
      - a ``[[fault]]`` entry with ``fails = "spec:model_sndr"``, recorded with
        and without the fault
-     - caught at tt: the model bench gives 55.3 dB with the fault (flicker
-       257 uVrms in band) and 70.9 dB without it, from ``signoff sim`` of the
-       model bench on a patched copy. The noise row with the fault was not run
+     - caught at tt and fast: the model bench gives 55.3 dB at tt (flicker
+       257 uVrms in band) and 54.5 dB at fast with the fault, against 70.9
+       and 70.2 dB without it, from ``signoff sim`` of the model bench on a
+       patched copy. At slow the narrow pair leaves the OTA with no gain
+       (-108.5 dB in the model's AC deck), and the bench stops at the missing
+       loop crossing instead of printing a figure. The fault entry was not
+       run through ``signoff run``, and the noise row with the fault was not
+       run
    * - DR6
      - A weak-inversion input pair ties slew rate to bandwidth, so a slow time
        constant gives 0.12 V/us per side and a 0.45 V step takes 6 us.

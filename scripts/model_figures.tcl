@@ -30,6 +30,14 @@ proc noise_uvrms {params sndr_db} {
     expr {1e6 * [dict get $params vref] * 0.30 / sqrt(2) * 10 ** (-$sndr_db / 20.0)}
 }
 
+# noise that a term adds in power to the quantisation noise
+proc added_uvrms {total quantisation} {
+    if {$total < 0 || $quantisation < 0} {
+        error "negative noise figure"
+    }
+    expr {$total > $quantisation ? sqrt($total ** 2 - $quantisation ** 2) : 0.0}
+}
+
 proc gnuplot {script} {
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot is not installed"
@@ -113,27 +121,35 @@ proc budget {run params scratch} {
         gain [dict merge $capacitors [dict create ota_gain [dict get $params ota_gain]]] \
         settling [dict merge $capacitors [dict filter $params key ota_ugbw ota_slew t_phase1 t_phase2]] \
         all $params]
-    # Each noise figure is the mean power over four seeds, because one run's
-    # quantisation noise alone moves by a few tenths of a dB with the seed.
+    # Without noise the quantisation noise of a 1-bit loop is a fixed pattern
+    # whose in-band power moves by a dB or more with any small change, so
+    # every case gets 10 uV of white dither per sample (0.9 uV in band) and
+    # its figure is the mean power over eight seeds. The spread of the ideal
+    # case over the seeds is printed as the resolution of the losses.
     global seed
     set sndr [dict create]
+    set spread {}
     dict for {name case} $cases {
         set powers {}
-        foreach seed {1 2 3 4} {
-            set result [run_sine [file join $scratch budget] [dict merge {vref 0.6} $case] 0.30]
+        foreach seed {1 2 3 4 5 6 7 8} {
+            set setting [dict merge {vref 0.6 white_vrms 1e-5} $case]
+            set result [run_sine [file join $scratch budget] $setting 0.30]
             lappend powers [expr {[dict get $result noise_power] / [dict get $result signal_power]}]
+            if {$name eq "ideal"} {
+                lappend spread [dict get $result sndr_db]
+            }
         }
-        dict set sndr $name [expr {-10 * log10([tcl::mathop::+ {*}$powers] / 4.0)}]
+        dict set sndr $name [expr {-10 * log10([tcl::mathop::+ {*}$powers] / [llength $powers])}]
     }
     set seed 1
     set ideal [dict get $sndr ideal]
     set quantisation [noise_uvrms $params $ideal]
     puts "error budget of the model, 100 Hz sine at 0.30 of the reference, parameters of $run"
     puts [format "%-34s %8s %14s" term "SNDR dB" "in-band uVrms"]
-    puts [format "%-34s %8.2f %14.1f" "quantisation (ideal loop)" $ideal $quantisation]
+    puts [format "%-34s %8.2f %14.1f" "quantisation (ideal loop, dithered)" $ideal $quantisation]
     foreach {name label} {ktc "kT/C of Cs1 and Cs2" thermal "OTA thermal, sampled" flicker "OTA flicker"} {
         set total [noise_uvrms $params [dict get $sndr $name]]
-        set added [expr {$total > $quantisation ? sqrt($total ** 2 - $quantisation ** 2) : 0.0}]
+        set added [added_uvrms $total $quantisation]
         puts [format "%-34s %8.2f %14.1f" $label [dict get $sndr $name] $added]
     }
     foreach {name label} {gain "finite gain, SNDR loss" settling "settling and slew, SNDR loss"} {
@@ -142,20 +158,23 @@ proc budget {run params scratch} {
     }
     puts [format "%-34s %8.2f %14.1f" "every term, as the model bench" [dict get $sndr all] \
         [noise_uvrms $params [dict get $sndr all]]]
-    puts "each figure is the mean noise power of seeds 1 to 4, 65536 samples each"
+    puts [format "ideal loop over the seeds: %.2f to %.2f dB" [tcl::mathfunc::min {*}$spread] [tcl::mathfunc::max {*}$spread]]
+    puts "each figure is the mean noise power of seeds 1 to 8, 65536 samples each, with 10 uV of dither"
 }
 
-if {[llength $argv] != 2 || [lindex $argv 0] ni {plots budget}} {
-    puts stderr "usage: tclsh scripts/model_figures.tcl plots|budget RUN_FOLDER"
-    exit 2
-}
-lassign $argv mode run
-if {[catch {
-    set params [model_params::from_log [file join $run command.log]]
-    set scratch [file join $root build model_figures]
-    file mkdir $scratch
-    $mode $run $params $scratch
-} message]} {
-    puts stderr "model_figures: $message"
-    exit 1
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2 || [lindex $argv 0] ni {plots budget}} {
+        puts stderr "usage: tclsh scripts/model_figures.tcl plots|budget RUN_FOLDER"
+        exit 2
+    }
+    lassign $argv mode run
+    if {[catch {
+        set params [model_params::from_log [file join $run command.log]]
+        set scratch [file join $root build model_figures]
+        file mkdir $scratch
+        $mode $run $params $scratch
+    } message]} {
+        puts stderr "model_figures: $message"
+        exit 1
+    }
 }

@@ -14,8 +14,9 @@ the comparator is L(z) = z^-1 (0.125 - 0.09375 z^-1) / (1 - z^-1)^2.
 This release is the whole modulator on transistors with the OTA drawn. The
 OTA with its CMFB and bias mirror is laid out by a Magic script, and every
 bench simulates its extracted netlist (capacitance only) with the other blocks
-as schematics with estimated wire loads. The real-number model and the sinc3
-decimator are not built yet. Everything that is not met or not built is
+as schematics with estimated wire loads. The real-number model of the loop
+takes its parameters from block runs at each corner and carries the SNDR
+rows. The sinc3 decimator is not built yet. Everything that is not met or not built is
 listed in `signoff/pending`.
 
 ```
@@ -42,12 +43,15 @@ empty HOME (the `signoff run` of `signoff/serapha.toml` inside it), at the
 corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, res and cap wcs) and fast
 (ff, 1.32 V, 70 C, res and cap bcs). The OTA is its extracted layout in every
 bench, and the other blocks are schematics with estimated wire loads, which
-the "from" column calls "extracted OTA". The model does not exist yet. The
+the "from" column calls "extracted OTA". The SNDR rows come from the model
+bench of `signoff sim signoff/serapha.toml model --corner CORNER` at each
+corner, with parameters from that corner's extracted OTA and schematic
+comparator and sampling network, and not from that CI run. The
 worst corner is the one that sets the figure.
 
 | row | limit | figure | worst corner | from |
 |---|---|---|---|---|
-| SNDR on the model | at least 64 dB | not built | | model |
+| SNDR on the model | at least 64 dB | 70.2 dB (70.9 tt, 70.6 slow) | fast | model |
 | OTA DC gain | at least 60 dB | 69.3 dB | slow | extracted OTA |
 | OTA phase margin, phase 1 | at least 60 deg | 81.1 deg | fast | extracted OTA |
 | OTA phase margin, phase 2 | at least 60 deg | 68.5 deg | fast | extracted OTA |
@@ -61,7 +65,7 @@ worst corner is the one that sets the figure.
 | total power at 1.2 V, 27 C | at most 20 uW | 4.94 uW | tt | extracted OTA |
 | model against transistors | at most 0.01 | not built | | model and extracted OTA |
 | sinc3 bench, reset test and flow | as locked | not built | | |
-| SNDR on the model, stretch | at least 68 dB | not built | | model |
+| SNDR on the model, stretch | at least 68 dB | 70.2 dB | fast | model |
 | OTA current, stretch | at most 3 uA | **4.09 uA, missed** (3.70 at slow) | fast | extracted OTA |
 
 At fast the noise estimate splits into 22.4 uVrms of sampled OTA thermal
@@ -82,12 +86,44 @@ behaviour that the design review asked for.
 | comparator wrong decisions at 1 mV | 0 | 0 | every corner |
 | loop filter against the loop equations, in units of the reference | at most 0.02 | 0.00054 (0.00019 slow, 0.00023 tt) | fast |
 | summing-node common mode after reset release | 0.25 to 0.35 V | 0.289 to 0.313 V | fast |
+| model's ideal loop filter against L(z), in units of the reference | at most 1e-9 | 3.6e-15 | every corner |
 
-Both planted faults are caught. The Miller capacitor of one side returned to
+The planted faults are caught. The Miller capacitor of one side returned to
 the other side's first-stage output, in the schematic and in the layout,
 leaves the CMFB loop with no phase margin at every corner, and a CMFB sense
-capacitor wired to the other output in the layout fails LVS. The crossings of
+capacitor wired to the other output in the layout fails LVS. The input pair
+width typed 100 times too small, in the schematic and in the layout, raises
+the in-band flicker noise to 257 uVrms and drops the model's SNDR to 55.3 dB
+at tt and 54.5 dB at fast (70.9 and 70.2 dB without it), from the model bench
+on a patched copy. At slow the faulted OTA has no gain and the model bench
+stops without a figure. The crossings of
 the specification's ranges are in `doc/crossings.rst`.
+
+## Model
+
+`model/serapha.sv` is a real-number SystemVerilog model of the loop, one
+charge balance a phase, with the OTA's finite gain, bandwidth and slew rate,
+its white and flicker noise, the sampled kT/C of Cs1 and Cs2 and the
+comparator's offset. The `model` bench takes each of them from short block
+runs at the corner and runs the model in Icarus for the SNDR rows. With its
+default parameters the model is the ideal loop. `doc/model.rst` describes it.
+The error budget below is from `make error-budget` on the tt parameters of the
+model bench run `build/sim_model_tt` (model figures, mean of four seeds).
+
+| term | in-band, input-referred | SNDR |
+|---|---|---|
+| quantisation, ideal loop | BUDGET_Q | BUDGET_QS |
+| kT/C of Cs1 and Cs2 | BUDGET_K | |
+| OTA thermal, sampled | BUDGET_T | |
+| OTA flicker | BUDGET_F | |
+| finite gain | | BUDGET_G |
+| settling and slew | | BUDGET_S |
+| every term | BUDGET_A | BUDGET_AS |
+
+![Model spectrum](doc/model_spectrum.png)
+
+The spectrum and the SNDR against level (`doc/model_sndr_level.png`) are
+written by `make model-plots` from the same run.
 
 ## OTA layout
 
@@ -143,6 +179,7 @@ corners of the ota bench 38 s side by side).
 | `circuits/clockgen.spice` | non-overlapping two-phase generator with RC delays, early phases, complements, strobe and reset buffers |
 | `circuits/dac_logic.spice` | DAC register on the falling edge of late phase 2 and the DAC switch gating, from kit standard cells |
 | `circuits/serapha.spice` | the top level, with reference decoupling and estimated wire loads |
+| `model/serapha.sv` | real-number model of the loop filter and comparator (`serapha_filter`, `serapha_model`) |
 
 The design review of the plan and its findings are in `doc/design_review.rst`,
 and the failures met while building the blocks are in
@@ -154,7 +191,8 @@ The project needs `signoff`, its sign-off command, which runs every bench at
 every corner and judges each figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`. It also needs ngspice with the IHP SG13G2 kit under
-`$PDK_ROOT`, Tcl 8.6 and GNU make.
+`$PDK_ROOT`, Tcl 8.6 with tcllib, Icarus Verilog and GNU make. The model's
+pictures need gnuplot.
 
 The loop at typical, printing the bitstream mean and the power:
 
@@ -166,11 +204,15 @@ The tests of the project's own measurements (the test command):
 
 One bench at one corner while designing, for example `make sim BENCH=ota CORNER=slow`.
 `make layout` draws the OTA into `build/layout/ota.gds`, and `make signoff`
-runs it first.
+runs it first. `make model-plots` and `make error-budget` take the parameters
+of one model bench run, `build/sim_model_tt/spec/model/tt` unless
+`MODEL_RUN` names another.
 `make signoff` runs `signoff run` on every configuration in `signoff/` and
 prints the open items, and `.ci/run` installs what it needs, runs the tests
 and then `make signoff`.
 
+The wall time below was measured before the model bench was added, which
+takes about a minute a corner and was not yet part of a full `.ci/run`.
 The whole of `.ci/run` took 1496 s (24.9 minutes) of wall time on an 8-core
 machine, from a clean clone with an empty HOME, most of it in the seven loop
 transients (three corners and four mismatch samples) side by side, each 20
