@@ -110,28 +110,31 @@ proc plots {run params scratch} {
 
 # Each term alone on top of the ideal loop. The noise terms are the in-band
 # noise that they add in power to the quantisation noise, and gain and
-# settling the SNDR that they cost.
+# settling the SNDR that they cost. Each noise term runs at ten times its rms
+# and is scaled back, because at its own level it is no larger than the
+# quantisation noise's spread from seed to seed.
 proc budget {run params scratch} {
     set capacitors [dict filter $params key cs1 cf1 cs2 cf2 cp vref]
     set cases [dict create \
         ideal {} \
-        ktc [dict create temperature [dict get $params temperature]] \
-        thermal [dict create white_vrms [dict get $params white_vrms]] \
-        flicker [dict create flicker_v2 [dict get $params flicker_v2]] \
+        ktc [dict create temperature [expr {100 * [dict get $params temperature]}]] \
+        thermal [dict create white_vrms [expr {10 * [dict get $params white_vrms]}]] \
+        flicker [dict create flicker_v2 [expr {100 * [dict get $params flicker_v2]}]] \
         gain [dict merge $capacitors [dict create ota_gain [dict get $params ota_gain]]] \
         settling [dict merge $capacitors [dict filter $params key ota_ugbw ota_slew t_phase1 t_phase2]] \
         all $params]
     # Without noise the quantisation noise of a 1-bit loop is a fixed pattern
     # whose in-band power moves by a dB or more with any small change, so
     # every case gets 10 uV of white dither per sample (0.9 uV in band) and
-    # its figure is the mean power over eight seeds. The spread of the ideal
+    # its figure is the mean power over the seeds. The spread of the ideal
     # case over the seeds is printed as the resolution of the losses.
     global seed
     set sndr [dict create]
     set spread {}
     dict for {name case} $cases {
         set powers {}
-        foreach seed {1 2 3 4 5 6 7 8} {
+        set seeds [expr {$name in {ktc thermal flicker} ? {1 2 3 4} : {1 2 3 4 5 6 7 8}}]
+        foreach seed $seeds {
             set setting [dict merge {vref 0.6 white_vrms 1e-5} $case]
             set result [run_sine [file join $scratch budget] $setting 0.30]
             lappend powers [expr {[dict get $result noise_power] / [dict get $result signal_power]}]
@@ -149,8 +152,9 @@ proc budget {run params scratch} {
     puts [format "%-34s %8.2f %14.1f" "quantisation (ideal loop, dithered)" $ideal $quantisation]
     foreach {name label} {ktc "kT/C of Cs1 and Cs2" thermal "OTA thermal, sampled" flicker "OTA flicker"} {
         set total [noise_uvrms $params [dict get $sndr $name]]
-        set added [added_uvrms $total $quantisation]
-        puts [format "%-34s %8.2f %14.1f" $label [dict get $sndr $name] $added]
+        set added [expr {[added_uvrms $total $quantisation] / 10.0}]
+        set alone [expr {-20 * log10(sqrt($quantisation ** 2 + $added ** 2) / $quantisation) + $ideal}]
+        puts [format "%-34s %8.2f %14.1f" $label $alone $added]
     }
     foreach {name label} {gain "finite gain, SNDR loss" settling "settling and slew, SNDR loss"} {
         puts [format "%-34s %8.2f %14s" $label [dict get $sndr $name] \
@@ -159,7 +163,9 @@ proc budget {run params scratch} {
     puts [format "%-34s %8.2f %14.1f" "every term, as the model bench" [dict get $sndr all] \
         [noise_uvrms $params [dict get $sndr all]]]
     puts [format "ideal loop over the seeds: %.2f to %.2f dB" [tcl::mathfunc::min {*}$spread] [tcl::mathfunc::max {*}$spread]]
-    puts "each figure is the mean noise power of seeds 1 to 8, 65536 samples each, with 10 uV of dither"
+    puts "each figure is the mean noise power of seeds 1 to 8 (1 to 4 for the noise terms),"
+    puts "65536 samples each, with 10 uV of dither, and a noise term's SNDR is that of the"
+    puts "dithered ideal loop with the term added in power"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -108,17 +108,23 @@ comparator's offset. The `model` bench takes each of them from short block
 runs at the corner and runs the model in Icarus for the SNDR rows. With its
 default parameters the model is the ideal loop. `doc/model.rst` describes it.
 The error budget below is from `make error-budget` on the tt parameters of the
-model bench run `build/sim_model_tt` (model figures, mean of four seeds).
+model bench run `build/sim_model_tt`. These are model figures at 0.30 of the
+reference, each the mean of eight seeds with 10 uV of dither. The ideal loop
+alone moves from 71.6 to 73.7 dB between seeds, so a loss under about 0.5 dB
+is not resolved. Each noise term was run at ten times its rms and scaled back.
 
 | term | in-band, input-referred | SNDR |
 |---|---|---|
-| quantisation, ideal loop | BUDGET_Q | BUDGET_QS |
-| kT/C of Cs1 and Cs2 | BUDGET_K | |
-| OTA thermal, sampled | BUDGET_T | |
-| OTA flicker | BUDGET_F | |
-| finite gain | | BUDGET_G |
-| settling and slew | | BUDGET_S |
-| every term | BUDGET_A | BUDGET_AS |
+| quantisation, ideal loop | 28.6 uVrms | 73.0 dB |
+| kT/C of Cs1 and Cs2 | 12.9 uVrms | |
+| OTA thermal and leakage, sampled | 18.7 uVrms | |
+| OTA flicker | 13.5 uVrms | |
+| finite gain (69.8 dB) | | 0.2 dB lost |
+| settling and slew | | 0.0 dB lost |
+| every term | 38.8 uVrms | 70.3 dB |
+
+The flicker term reads under the noise estimate's 15.4 uVrms because the
+record's 1.5 Hz bins leave out the band from 0.5 to 1.5 Hz.
 
 ![Model spectrum](doc/model_spectrum.png)
 
