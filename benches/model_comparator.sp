@@ -41,12 +41,13 @@ option method=gear reltol=1e-4
 save v(vdda) v(q) v(qb)
 
 * The offset is the input at which the decision turns positive, within
-* 8 mV either side, halved 8 times to about 60 uV.
-let low = -8m
-let high = 8m
+* 64 mV either side, halved 11 times to about 60 uV. The range covers the
+* untrimmed offset of a mismatch sample, which passed 8 mV in one of four.
+let low = -64m
+let high = 64m
 let missing = 0
 let k = 0
-while k < 8
+while k < 11
   let middle = (low + high) / 2
   let half_in = middle / 2
   alter vhalf dc = $&half_in
@@ -66,11 +67,11 @@ while k < 8
   end
   let k = k + 1
 end
-if (missing = 0) & (low > -7.9m) & (high < 7.9m)
+if (missing = 0) & (low > -63.9m) & (high < 63.9m)
   let offset_v = (low + high) / 2
   echo "offset_v = $&offset_v"
 else
-  echo "comparator offset: $&missing decisions missing or no sign change within 8 mV"
+  echo "comparator offset: $&missing decisions missing or no sign change within 64 mV"
 end
 .endc
 .end

@@ -356,3 +356,13 @@ and both loop crossings. The model bench would then fail on a crash and not
 on its SNDR row. It takes the gain and the crossings from its own deck,
 ``benches/model_ota.sp``, which is the ota bench's AC set-up without the
 transient and the CMFB loop.
+
+Comparator offset outside the bisection range under mismatch
+------------------------------------------------------------
+
+The first clean-clone CI run with the model stopped the loop bench of
+mismatch sample 2 at its block runs: the comparator deck found no sign change
+within 8 mV, because that sample's untrimmed offset is 10.7 mV. The
+bisection now starts from 64 mV either side and halves 11 times, to the same
+resolution of about 60 uV. On the four samples the offsets read 2.6 to
+10.7 mV, and the nominal corners still read 31 uV.
