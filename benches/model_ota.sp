@@ -176,12 +176,20 @@ foreach name loop1 loop2
     let k = k + 1
   end
   let phlow = lph[ilow]
+  let glow = lmag[ilow]
   if (ncross = 1) & (phlow > -135) & (phlow < 45) & (pm < 180)
     let margins[index] = pm
     let fcross = fcross / 1e6
     echo "$name: unity crossing at $&fcross MHz"
   else
+  * A loop already under unity at 10 kHz, on its dominant pole there, has
+  * its crossing where the -20 dB/decade line through 10 kHz meets unity.
+  if (ncross = 0) & (glow < 1) & (phlow > -135) & (phlow < -45)
+    let fcross = glow * real(frequency[ilow]) / 1e6
+    echo "$name: under unity from 10 kHz, extrapolated crossing at $&fcross MHz"
+  else
     echo "$name: no margin, $&ncross unity crossings, phase at 10 kHz $&phlow deg, 180 + phase at the crossing $&pm deg"
+  end
   end
   let index = index + 1
 end

@@ -68,9 +68,12 @@ proc model_params::figure {log name} {
     return $value
 }
 
-# Unity crossing of a phase's loop gain from the log of benches/model_ota.sp, in Hz.
+# Unity crossing of a phase's loop gain from the log of benches/model_ota.sp,
+# in Hz: the one crossing found, or for a loop already under unity at 10 kHz
+# the crossing of its dominant-pole line.
 proc model_params::crossing {log loop} {
-    set found [regexp -all -inline -line "^$loop: unity crossing at (\\S+) MHz\\s*\$" $log]
+    set found [regexp -all -inline -line \
+        "^$loop: (?:unity|under unity from 10 kHz, extrapolated) crossing at (\\S+) MHz\\s*\$" $log]
     if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
         error "no single unity crossing of $loop in the log"
     }

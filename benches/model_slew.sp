@@ -89,7 +89,9 @@ foreach start 1u 6u
     meas tran t10 when out=$&level10 fall=last td=$&t_from
     meas tran t50 when out=$&level50 fall=1 td=$&t_from
   end
-  if (t10 > t_from) & (t50 > t10) & (abs(step) > 0.3)
+  * An OTA that falls short of the full 0.6 V step within the phase still
+  * shows the slope of its edge, which the model then takes as its slew.
+  if (t10 > t_from) & (t50 > t10) & (abs(step) > 0.01)
     let rate = 0.4 * abs(step) / (t50 - t10)
     echo "slew from $start: step $&step V, $&rate V/s"
     if rate < slowest

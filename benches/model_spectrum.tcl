@@ -6,6 +6,8 @@ namespace eval spectrum {
     # four-term Blackman-Harris, main lobe of four bins each side
     variable coefficients {0.35875 0.48829 0.14128 0.01168}
     variable lobe 4
+    # SNDR of a record with no power at its tone
+    variable floor_db -200.0
 }
 
 proc spectrum::window {count} {
@@ -44,11 +46,13 @@ proc spectrum::powers {samples} {
     return $powers
 }
 
-# SNDR in dB over f_low to f_high. The signal is the largest in-band bin and
-# the main lobe around it, the noise every other bin in the band. Given
-# f_signal, that bin must lie within the main lobe of it.
+# SNDR in dB over f_low to f_high. The signal is the main lobe around the
+# bin of f_signal, or without it around the largest in-band bin, and the
+# noise every other bin in the band. A record that carries no tone at
+# f_signal (a modulator that does not pass its input) reads far below 0 dB.
 proc spectrum::sndr {samples fs f_low f_high {f_signal {}}} {
     variable lobe
+    variable floor_db
     if {!($f_low >= 0 && $f_high > $f_low && $f_high <= $fs / 2.0)} {
         error "band $f_low to $f_high Hz does not fit 0 to fs/2"
     }
@@ -56,10 +60,14 @@ proc spectrum::sndr {samples fs f_low f_high {f_signal {}}} {
     set resolution [expr {double($fs) / [llength $samples]}]
     set first [expr {int(ceil($f_low / $resolution))}]
     set last [expr {int(floor($f_high / $resolution))}]
-    set peak $first
-    for {set k $first} {$k <= $last} {incr k} {
-        if {[lindex $powers $k] > [lindex $powers $peak]} {
-            set peak $k
+    if {$f_signal ne {}} {
+        set peak [expr {int(round($f_signal / $resolution))}]
+    } else {
+        set peak $first
+        for {set k $first} {$k <= $last} {incr k} {
+            if {[lindex $powers $k] > [lindex $powers $peak]} {
+                set peak $k
+            }
         }
     }
     set signal 0.0
@@ -71,11 +79,15 @@ proc spectrum::sndr {samples fs f_low f_high {f_signal {}}} {
             set noise [expr {$noise + [lindex $powers $k]}]
         }
     }
-    if {$f_signal ne {} && abs($peak - $f_signal / $resolution) > $lobe} {
-        error "no tone at $f_signal Hz: the largest bin lies at [expr {$peak * $resolution}] Hz"
+    if {$peak - $first <= $lobe || $last - $peak <= $lobe} {
+        error "no tone inside the band: the signal bin at [expr {$peak * $resolution}] Hz lies at its edge"
     }
-    if {abs($peak - $first) <= $lobe || abs($last - $peak) <= $lobe} {
-        error "no tone inside the band: the largest bin lies at its edge"
+    # A record with nothing at the tone (a stuck bitstream, or a modulator
+    # that does not pass its input) has no finite SNDR, so it reads at the
+    # floor, below every limit.
+    if {$signal <= 0} {
+        return [dict create sndr_db $floor_db signal_hz [expr {$peak * $resolution}] \
+            signal_power $signal noise_power $noise]
     }
     if {$noise <= 0} {
         error "no noise in the band"

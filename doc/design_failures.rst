@@ -366,3 +366,21 @@ within 8 mV, because that sample's untrimmed offset is 10.7 mV. The
 bisection now starts from 64 mV either side and halves 11 times, to the same
 resolution of about 60 uV. On the four samples the offsets read 2.6 to
 10.7 mV, and the nominal corners still read 31 uV.
+
+The input-pair fault gave no figure at slow
+-------------------------------------------
+
+The same CI run planted the input pair typed 100 times too small. The model
+bench read 55.3 dB at tt and 54.5 dB at fast, but at slow it stopped without
+a figure, and signoff does not count a fault whose row stops anywhere. At
+1.08 V and 0 C the narrow pair cannot carry its tail current from a 0.3 V
+summing node, and the OTA has no gain left (-108.5 dB). Three measurements
+then refused to give a value: the loop gain never crossed unity above
+10 kHz, the 0.6 V slew step was not reached within the phase, and the
+bitstream stayed at one level, so the spectrum had no tone. Each now reads
+what the broken OTA does. The crossing of a loop already under unity at
+10 kHz, with its phase near -90 deg there, is taken from its dominant-pole
+line, the slew rate from the slope of whatever edge the OTA makes, and the
+SNDR from the bins of the known input frequency, with a record that holds
+nothing there reading -200 dB. On a patched copy the slow corner then read
+-200 dB, and the clean corners kept their figures (70.9 dB at tt).

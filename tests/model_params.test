@@ -62,6 +62,14 @@ test crossing {a crossing in MHz is read in Hz} -body {
     model_params::crossing "loop1: unity crossing at 0.993078 MHz\nloop2: unity crossing at 0.5 MHz" loop2
 } -result 500000.0
 
+test crossing-extrapolated {a loop under unity from 10 kHz gives its dominant-pole crossing} -body {
+    model_params::crossing "loop1: under unity from 10 kHz, extrapolated crossing at 2.5e-09 MHz\nloop2: unity crossing at 0.5 MHz" loop1
+} -result 0.0025
+
+test crossing-twice {a phase with a found and an extrapolated crossing fails} -body {
+    model_params::crossing "loop1: unity crossing at 0.9 MHz\nloop1: under unity from 10 kHz, extrapolated crossing at 0.001 MHz" loop1
+} -returnCodes error -match glob -result {no single unity crossing of loop1*}
+
 test crossing-missing {a phase with no margin fails} -body {
     model_params::crossing "loop1: no margin, 3 unity crossings" loop1
 } -returnCodes error -match glob -result {no single unity crossing of loop1*}

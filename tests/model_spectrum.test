@@ -104,9 +104,28 @@ test band-beyond-nyquist {a band past fs/2 fails} -body {
     spectrum::sndr $signal $fs 0.5 60e3
 } -returnCodes error -match glob -result {band *}
 
-test no-tone {a record whose in-band tone is not the expected one fails} -body {
-    spectrum::sndr [add [tone $count $fs 0.01 300.0] $noise] $fs 0.5 390 100.0
-} -returnCodes error -match glob -result {no tone at 100.0 Hz*}
+test no-tone {a record whose in-band tone is not the expected one reads far below 0 dB} -body {
+    set result [spectrum::sndr [add [tone $count $fs 0.01 300.0] $noise] $fs 0.5 390 100.0]
+    expr {[dict get $result sndr_db] < -10}
+} -result 1
+
+test expected-tone {given its frequency, the tone reads as without it} -body {
+    set record [add $signal $noise]
+    expr {abs([dict get [spectrum::sndr $record $fs 0.5 390 100.0] sndr_db]
+        - [dict get [spectrum::sndr $record $fs 0.5 390] sndr_db]) < 1e-9}
+} -result 1
+
+test constant-record {a bitstream stuck at one level reads at the floor, not as an error} -body {
+    dict get [spectrum::sndr [lrepeat $count -1] $fs 0.5 390 100.0] sndr_db
+} -result -200.0
+
+test tone-only-elsewhere {a record whose only tone is above the band reads far below 0 dB} -body {
+    expr {[dict get [spectrum::sndr [tone $count $fs 0.3 6103.515625] $fs 0.5 390 100.0] sndr_db] < -10}
+} -result 1
+
+test expected-tone-outside {an expected tone beyond the band fails} -body {
+    spectrum::sndr [add $signal $noise] $fs 0.5 390 1000.0
+} -returnCodes error -match glob -result {no tone inside the band*}
 
 test tone-at-edge {a tone at the band's edge fails} -body {
     spectrum::sndr [add [tone $count $fs 0.3 388.0] $noise] $fs 0.5 390
