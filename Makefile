@@ -5,7 +5,7 @@ CORNER ?= tt
 MODEL_RUN ?= build/sim_model_tt/spec/model/tt
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: loop sim test layout layout-png flow signoff crossings model-plots error-budget ci clean
+.PHONY: loop sim test layout layout-png flow signoff crossings model-plots error-budget results-table ci clean
 
 # the modulator loop at typical: bitstream mean and power
 loop:
@@ -51,6 +51,13 @@ model-plots:
 # in-band noise and SNDR losses of the model, each term alone
 error-budget:
 	tclsh scripts/model_figures.tcl budget $(MODEL_RUN)
+
+# the datasheet's results table from one whole signoff run
+SIGNOFF_RUN ?= build/signoff/serapha
+RUN_LABEL ?= the signoff run in $(SIGNOFF_RUN)
+results-table:
+	tclsh scripts/results_table.tcl $(SIGNOFF_RUN) "$(RUN_LABEL)" > doc/results.rst.new
+	mv doc/results.rst.new doc/results.rst
 
 ci: test signoff
 

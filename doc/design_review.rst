@@ -32,9 +32,9 @@ not pass yet, or does not exist yet, and the item is listed in
        inverter, inside the gap. Clock-to-output plus gating must fit before
        late phase 1 rises.
      - ``timing`` bench, the ``dac_margin`` row of zero or more at every
-       corner; the ``loop_filter`` row (DR9); ``loop.model_gap`` once the
-       model exists
-     - met at every corner in the sign-off run with the extracted OTA: ``dac_margin`` reads 8.1 ns at fast, and ``loop_filter`` at most 0.00054 of the reference over tt, slow and fast
+       corner; the ``loop_filter`` row (DR9); the ``model_agreement`` row on
+       ``loop.model_gap``
+     - met at every corner in the sign-off run with the extracted OTA: ``dac_margin`` reads 8.1 ns at fast, ``loop_filter`` at most 0.00054 of the reference over tt, slow and fast, and ``model_gap`` 0.0078 at tt (one step of the 256-cycle mean) and 0 at slow and fast
    * - DR2
      - Reset switches that short Cf1 and Cf2 wipe their common-mode charge,
        so the summing nodes leave reset at 0.6 V and the PMOS tail starves
@@ -74,14 +74,12 @@ not pass yet, or does not exist yet, and the item is listed in
        near 56 dB on the model, which also fails the noise row.
      - a ``[[fault]]`` entry with ``fails = "spec:model_sndr"``, recorded with
        and without the fault
-     - caught at tt and fast: the model bench gives 55.3 dB at tt (flicker
-       257 uVrms in band) and 54.5 dB at fast with the fault, against 70.9
-       and 70.2 dB without it, from ``signoff sim`` of the model bench on a
-       patched copy. At slow the narrow pair leaves the OTA with no gain
-       (-108.5 dB in the model's AC deck), and the bench stops at the missing
-       loop crossing instead of printing a figure. The fault entry was not
-       run through ``signoff run``, and the noise row with the fault was not
-       run
+     - caught in the clean-clone CI run of commit ff63f8f: with the fault
+       the model bench reads 55.3 dB at tt (257 uVrms of in-band flicker)
+       and 54.5 dB at fast, against 70.9 and 70.2 dB without it. At slow the
+       narrow pair leaves the OTA with no gain, the bitstream sticks at one
+       level, and the SNDR reads at its -200 dB floor. The noise row was not
+       run with the fault
    * - DR6
      - A weak-inversion input pair ties slew rate to bandwidth, so a slow time
        constant gives 0.12 V/us per side and a 0.45 V step takes 6 us.
@@ -153,9 +151,12 @@ not pass yet, or does not exist yet, and the item is listed in
      - Breakpoint grid replaced by the shared solver pace, largest step
        500 ns.
      - the loop's wall time and the CI wall time recorded in the README
-     - CI met: ``.ci/run`` took 24.9 minutes. The loop is open: a run at
-       tt takes 19 to 21 minutes on a loaded machine against 15, listed as
-       ``loop_runtime`` with four recorded attempts
+     - open on both counts. With the model, the decimator and its flow added,
+       the clean-clone ``.ci/run`` of commit ff63f8f took 35.6 minutes
+       (2133 s), most of it in the seven loop runs side by side, each about
+       30 minutes on the fully loaded machine. A loop run at tt alone took
+       21.3 minutes on an idle machine, against 15. Both stay in
+       ``signoff/pending`` as ``loop_runtime``, with four recorded attempts
    * - DR13
      - The noise estimate reads 46.1 uVrms at fast and 70 C against 40.
      - serious

@@ -1,0 +1,232 @@
+Serapha datasheet
+=================
+
+Serapha is a 1-bit second-order switched-capacitor delta-sigma modulator for
+the ECG channel of a wearable patch. It samples at 100 kS/s and resolves 0.5 to
+390 Hz at an oversampling ratio of 128, on IHP SG13G2 with sg13_lv devices and
+cap_cmim capacitors, from one 1.08 to 1.32 V supply over 0 to 70 C. A sinc3
+decimator by 128 in synthesisable SystemVerilog turns the bitstream into
+22-bit words at 781.25 S/s.
+
+One fully differential two-stage Miller OTA is time-shared by both
+integrators. In phase 1 it closes the second integrator while the input is
+sampled onto Cs1, and in phase 2 it closes the first integrator while its own
+output is sampled onto Cs2. Sampling and integration therefore run at the
+same time, and one amplifier does the work of two. The coefficients are
+a1 = b1 = 0.25 and a2 = b2 = 0.125. The DAC register loads in the gap before
+phase 1, which adds one period to the first integrator's feedback, so the
+loop filter opened at the comparator is
+
+    L(z) = z^-1 (0.125 - 0.09375 z^-1) / (1 - z^-1)^2
+
+with two noise-transfer zeros at DC and a DC signal transfer of exactly 1.
+
+Block diagram
+-------------
+
+::
+
+              VREFP VREFN                          VREFP VREFN
+                 |   |                                |   |
+   INP/INN --[Cs1, DAC 1]--+                    +--[Cs2, DAC 2]--+
+                           |  phase 2           |   phase 1      |
+                           +--> Cf1 --+    +----- Cf2 <----------+
+                                      |    |
+                               +------v----v------+   x2 at the end of phase 1
+                               | OTA, time-shared |------------> StrongARM --> SR latch
+                               | with SC CMFB     |                              |
+                               +------------------+      DAC register <----------+
+                                 ^ IBIAS, VCMI = VREFN    (loads as late phase 2 falls)
+                                                                |
+                                                                +--> DOUT --> sinc3 --> word
+          CLK --> clock generator --> late and early phases, complements, strobe
+
+The capacitors are built from one 125 fF cap_cmim unit: Cs1 is 6 units
+(0.75 pF), Cf1 24, Cs2 1 and Cf2 8, on each side. The OTA has a PMOS input
+pair of 18/2 um at a 640 nA tail, 1.2 uA output stages, 1 pF Miller
+capacitors with 75 kOhm nulling resistors, switched-capacitor common-mode
+feedback to the reference mid-point and a bias mirror from IBIAS. The
+comparator is a StrongARM latch with an SR latch, and the clock generator
+makes non-overlapping late and early phases with an 8 to 15 ns gap.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 60
+
+   * - Port
+     - Direction
+     - Description
+   * - VDDA
+     - supply
+     - 1.08 to 1.32 V for the OTA, bias and comparator
+   * - VDDD
+     - supply
+     - the same voltage for the clock generator, switch drivers and DAC register
+   * - VSS
+     - ground
+     - one substrate ground
+   * - INP, INN
+     - input
+     - differential input, full scale +-0.6 V differential, at a 0.6 V common
+       mode (0.5 to 0.7 V accepted)
+   * - VREFP, VREFN
+     - input
+     - 0.9 V and 0.3 V. VREFN is also VCMI, the summing-node common mode, on
+       its own line
+   * - IBIAS
+     - input
+     - 500 nA fed from VDDA into a diode-connected NMOS
+   * - CLK
+     - input
+     - 100 kHz, 50 percent duty cycle. CLK high is phase 1
+   * - RST_N
+     - input
+     - low clears both integrators and sets DOUT to 0, with the clock running
+   * - DOUT
+     - output
+     - the bitstream, 1 for x2 > 0. It changes as late phase 2 falls,
+       shortly after each rising CLK edge
+
+The decimator ``sinc3`` has the ports clk (the modulator clock), rst_n
+(synchronous, active low), bitstream (DOUT), word[21:0] (unsigned) and
+word_valid (high for one clock after each new word). A DC input u, in units
+of the reference, gives a word near (1 + u) 2^20.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 10
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - supply, VDDA = VDDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - clock
+     -
+     - 100
+     -
+     - kHz
+   * - reference, VREFP - VREFN
+     -
+     - 0.6
+     -
+     - V
+   * - bias current into IBIAS
+     -
+     - 500
+     -
+     - nA
+   * - input common mode
+     - 0.5
+     - 0.6
+     - 0.7
+     - V
+   * - input source impedance used in the benches
+     -
+     - 1
+     -
+     - kOhm
+
+The benches drive the references through 100 Ohm and CLK through 50 Ohm with
+5 ns edges. The three corners of the results are tt (1.2 V, 27 C), slow (ss,
+1.08 V, 0 C, resistors, capacitors and HBTs at wcs) and fast (ff, 1.32 V,
+70 C, all at bcs).
+
+Results
+-------
+
+Every figure in the table comes from the clean-clone CI run of commit ff63f8f (run folder build/signoff/serapha of that clone). The OTA is its extracted
+layout (capacitance only) in every analog bench, and the other blocks are
+schematics with estimated wire loads. "Extracted OTA" marks those rows,
+"schematic" the timing rows, whose bench holds the clock generator, DAC logic
+and comparator without the OTA. The model rows run the real-number model with
+the parameters that its bench takes from block runs at the same corner. The
+decimator's rows run once, because Icarus and the flow take no corner, and
+the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners. The mismatch row covers four fixed-seed samples at tt.
+
+.. include:: results.rst
+
+The noise row is an estimate from .noise of the extracted OTA plus sampled
+kT/C, at 70 C at each corner, because ngspice has no periodic noise
+analysis. The OTA current is a stretch row and is missed: the first stage and
+the output stages were made larger to meet the noise row. A loop run at tt
+takes about 21 minutes on one thread, over the 15 minutes planned, and stays
+open in ``signoff/pending`` with the other open items.
+
+The model's bitstream mean is taken over the same 256 cycles from reset as
+the transistor loop, with the noise terms off, because devices make no noise
+in an ngspice transient. Both means step by 1/128, and at an input of 0.25
+the final state of x1 lets each one take only 0.2422 or 0.25, so the two can
+differ by one step (0.0078) and no more. At tt they do, and at slow and fast
+they agree (the 5e-07 left there is the rounding of the printed transistor
+mean).
+
+Error budget
+------------
+
+The budget comes from ``make error-budget`` on the tt parameters of
+the clean-clone CI run of commit ff63f8f (run folder build/signoff/serapha of that clone), from the model with one term at a time switched on over the ideal
+loop. Each figure is the mean noise power over several seeds with 10 uV of
+dither, and each noise term is added in power to the dithered quantisation
+noise. The ideal loop alone moves by about 2 dB between seeds, so SNDR losses
+under about 0.5 dB are not resolved.
+
+BUDGET_TABLE
+
+The flicker figure reads under the noise bench's estimate, because the
+record's 1.5 Hz bins leave out the band below 1.5 Hz. Finite gain of about
+70 dB and the settling of each phase, which reaches far below 0.1 percent in
+the 4.97 us of a phase, cost almost nothing. The in-band noise is set by the
+sampled OTA thermal noise, kT/C of Cs1 and flicker, in that order, and the
+total of every term leaves about 6 dB above the 64 dB row.
+
+Spectrum and input level
+------------------------
+
+The plots come from ``make model-plots`` on the tt parameters of the clean-clone CI run of commit ff63f8f (run folder build/signoff/serapha of that clone).
+The first shows the model's output spectrum for a 100 Hz sine at 0.30 of the
+reference, with the 390 Hz band marked. The second shows the SNDR against
+input level at 100 Hz.
+
+.. image:: model_spectrum.png
+
+.. image:: model_sndr_level.png
+
+Layout
+------
+
+The OTA with its CMFB and bias mirror is drawn by ``layout/ota.tcl`` from the
+kit's device generators, in 8115 um2, with an ABBA input pair between dummies.
+The picture comes from ``make layout-png``. The rest of the modulator is not
+drawn in this release.
+
+.. image:: ota_layout.png
+
+Decimator
+---------
+
+The decimator takes DOUT on the modulator clock. Three 22-bit integrators run
+at 100 kHz and three combs at 781.25 Hz, and word_valid marks each new word.
+A word loaded at clock n covers the 382 bits up to clock n - 3. DOUT changes
+shortly after the rising CLK edge, so the decimator should be clocked on the
+falling edge, as its testbench does. The routed block meets timing at a
+20 MHz clock, two hundred times the modulator's, at both Liberty corners with
+a 5 percent derate. The kit's density rules were not run on the block alone,
+because they hold for the whole chip after its fill.

@@ -39,16 +39,17 @@ and its OpenROAD flow. Everything that is not met or not built is listed in
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone with an
-empty HOME (the `signoff run` of `signoff/serapha.toml` inside it), at the
-corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, res and cap wcs) and fast
-(ff, 1.32 V, 70 C, res and cap bcs). The OTA is its extracted layout in every
-bench, and the other blocks are schematics with estimated wire loads, which
-the "from" column calls "extracted OTA". The SNDR rows come from the model
-bench of `signoff sim signoff/serapha.toml model --corner CORNER` at each
-corner, with parameters from that corner's extracted OTA and schematic
-comparator and sampling network, and not from that CI run. The
-worst corner is the one that sets the figure.
+Every figure below comes from one run of `.ci/run` on a clean clone of
+commit ff63f8f with an empty HOME (the `signoff run` of
+`signoff/serapha.toml` inside it), which ended `SIGNOFF PASS` for both
+configurations. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, res
+and cap wcs) and fast (ff, 1.32 V, 70 C, res and cap bcs). The OTA is its
+extracted layout in every analog bench, and the other blocks are schematics
+with estimated wire loads, which the "from" column calls "extracted OTA". The
+model rows take their parameters from block runs at the same corner. The
+worst corner is the one that sets the figure. The datasheet,
+`doc/datasheet.rst`, gives every row at every corner, the error budget and
+the plots.
 
 | row | limit | figure | worst corner | from |
 |---|---|---|---|---|
@@ -64,8 +65,13 @@ worst corner is the one that sets the figure.
 | bitstream mean at 0.25, every corner | 0.23 to 0.27 | 0.242 at tt, slow and fast | every corner | extracted OTA |
 | bitstream mean under mismatch, 4 samples | 0.23 to 0.27 | 0.242 in every sample | tt | extracted OTA |
 | total power at 1.2 V, 27 C | at most 20 uW | 4.94 uW | tt | extracted OTA |
-| model against transistors | at most 0.01 | not built | | model and extracted OTA |
-| sinc3 bench, reset test and flow | as locked | met, see the decimator below | | model and routed decimator |
+| model against transistors, 256-cycle mean | at most 0.01 | 0.0078 (0 at slow and fast) | tt | model and extracted OTA |
+| sinc3 bench, failed comparisons | 0 | 0 | | RTL and model |
+| sinc3 bench, words compared | at least 256 | 322 | | RTL and model |
+| reset test, unknown output bits | 0 | 0 | | RTL |
+| routed decimator, violations | 0 | 0 | | routed decimator |
+| routed decimator, worst slack at slow, 5 percent derate | at least 0 ns | 0.434 ns (hold) | | routed decimator |
+| routed decimator, worst slack at fast, 5 percent derate | at least 0 ns | 0.184 ns (hold) | | routed decimator |
 | SNDR on the model, stretch | at least 68 dB | 70.2 dB | fast | model |
 | OTA current, stretch | at most 3 uA | **4.09 uA, missed** (3.70 at slow) | fast | extracted OTA |
 
@@ -74,6 +80,8 @@ noise, 16.0 of flicker, 14.8 of kT/C and 3.0 of leakage shot noise, with a
 summing-node capacitance of 191 fF on the extracted OTA. The OTA current row
 is a stretch row and gates nothing. It was traded for the noise row, which
 needed the larger first stage and output stages (see the design failures).
+The model and the transistors can differ by at most one step of the 256-cycle
+mean at an input of 0.25, and the datasheet explains why.
 
 The project's own rows hold the clocking, the loop filter and the reset
 behaviour that the design review asked for.
@@ -89,16 +97,17 @@ behaviour that the design review asked for.
 | summing-node common mode after reset release | 0.25 to 0.35 V | 0.289 to 0.313 V | fast |
 | model's ideal loop filter against L(z), in units of the reference | at most 1e-9 | 3.6e-15 | every corner |
 
-The planted faults are caught. The Miller capacitor of one side returned to
-the other side's first-stage output, in the schematic and in the layout,
-leaves the CMFB loop with no phase margin at every corner, and a CMFB sense
-capacitor wired to the other output in the layout fails LVS. The input pair
-width typed 100 times too small, in the schematic and in the layout, raises
-the in-band flicker noise to 257 uVrms and drops the model's SNDR to 55.3 dB
-at tt and 54.5 dB at fast (70.9 and 70.2 dB without it), from the model bench
-on a patched copy. At slow the faulted OTA has no gain and the model bench
-stops without a figure. The crossings of
-the specification's ranges are in `doc/crossings.rst`.
+All four planted faults were caught in the same run. The Miller capacitor of
+one side returned to the other side's first-stage output, in the schematic
+and in the layout, leaves the CMFB loop with no phase margin at every corner,
+and a CMFB sense capacitor wired to the other output in the layout fails LVS.
+The input pair width typed 100 times too small, in the schematic and in the
+layout, raises the in-band flicker noise to 257 uVrms and drops the model's
+SNDR to 55.3 dB at tt and 54.5 dB at fast. At slow the faulted OTA has no
+gain left, its bitstream sticks at one level and the SNDR reads at its
+-200 dB floor. The top bit dropped from the decimator's third integrator fails
+165 of the 322 comparisons. The crossings of the specification's ranges are
+in `doc/crossings.rst`.
 
 ## Model
 
@@ -106,31 +115,10 @@ the specification's ranges are in `doc/crossings.rst`.
 charge balance a phase, with the OTA's finite gain, bandwidth and slew rate,
 its white and flicker noise, the sampled kT/C of Cs1 and Cs2 and the
 comparator's offset. The `model` bench takes each of them from short block
-runs at the corner and runs the model in Icarus for the SNDR rows. With its
-default parameters the model is the ideal loop. `doc/model.rst` describes it.
-The error budget below is from `make error-budget` on the tt parameters of the
-model bench run `build/sim_model_tt`. These are model figures at 0.30 of the
-reference, each the mean of eight seeds with 10 uV of dither. The ideal loop
-alone moves from 71.6 to 73.7 dB between seeds, so a loss under about 0.5 dB
-is not resolved. Each noise term was run at ten times its rms and scaled back.
-
-| term | in-band, input-referred | SNDR |
-|---|---|---|
-| quantisation, ideal loop | 28.6 uVrms | 73.0 dB |
-| kT/C of Cs1 and Cs2 | 12.9 uVrms | |
-| OTA thermal and leakage, sampled | 18.7 uVrms | |
-| OTA flicker | 13.5 uVrms | |
-| finite gain (69.8 dB) | | 0.2 dB lost |
-| settling and slew | | 0.0 dB lost |
-| every term | 38.8 uVrms | 70.3 dB |
-
-The flicker term reads under the noise estimate's 15.4 uVrms because the
-record's 1.5 Hz bins leave out the band from 0.5 to 1.5 Hz.
-
-![Model spectrum](doc/model_spectrum.png)
-
-The spectrum and the SNDR against level (`doc/model_sndr_level.png`) are
-written by `make model-plots` from the same run.
+runs at the corner and runs the model in Icarus for the SNDR rows, and the
+loop bench runs it for the same 256 cycles as the transistors. With its
+default parameters the model is the ideal loop. `doc/model.rst` describes
+it, and the datasheet gives its error budget.
 
 ## OTA layout
 
@@ -199,21 +187,8 @@ a 5 percent derate. The deck's density rules are left out, because they hold
 for the whole chip after its fill, and this stands open in `signoff/pending`.
 The flow's own `make drc` on the routed block shows 15 density markers.
 
-The figures come from `signoff sim signoff/serapha.toml sinc3 --corner tt` and
-`signoff sim signoff/serapha.toml flow --corner tt`, one run each.
-
-| row | limit | figure | from |
-|---|---|---|---|
-| failed comparisons | 0 | 0 | model and RTL |
-| words compared | at least 256 | 322 | model and RTL |
-| output bits unknown after reset | 0 | 0 | RTL |
-| routing, antenna and DRC violations | 0 | 0 | routed decimator |
-| worst slack at slow (1.08 V, 125 C) | at least 0 ns | 0.434 ns, hold | routed decimator |
-| worst slack at fast (1.32 V, -40 C) | at least 0 ns | 0.184 ns, hold | routed decimator |
-
-The flow took 2 min 47 s of wall time with two cores, and the testbench about
-2 s. The worst setup slack is 36.5 ns at slow. The planted fault, the third
-integrator declared 21 bits wide, fails 165 of the 322 comparisons.
+The decimator's figures are in the results table above, from the same run.
+The flow took about 3 minutes of wall time on two cores.
 
 ## Ports
 
@@ -275,9 +250,12 @@ and then `make signoff`.
 
 The wall time below was measured before the model bench was added, which
 takes about a minute a corner and was not yet part of a full `.ci/run`.
-The whole of `.ci/run` took 1496 s (24.9 minutes) of wall time on an 8-core
-machine, from a clean clone with an empty HOME, most of it in the seven loop
-transients (three corners and four mismatch samples) side by side, each 20
-minutes long. A loop run at tt takes 19 to 21 minutes on one thread on a
-loaded machine, over the 15 minutes planned for it, which stays open in
-`signoff/pending`.
+The whole of `.ci/run` took 2133 s (35.6 minutes) of wall time on an 8-core
+machine, from a clean clone of commit ff63f8f with an empty HOME, over the
+30 minutes aimed at. Most of it went to the seven loop runs (three corners
+and four mismatch samples) side by side, each about 30 minutes long on the
+loaded machine. A loop run at tt alone takes 21 minutes on one thread, over
+the 15 minutes planned for it. Both stay open in `signoff/pending`.
+
+`make results-table` writes the datasheet's table (`doc/results.rst`) from a
+whole signoff run, `build/signoff/serapha` unless `SIGNOFF_RUN` names another.
