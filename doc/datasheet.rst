@@ -183,12 +183,38 @@ Error budget
 
 The budget comes from ``make error-budget`` on the tt parameters of
 the clean-clone CI run of commit ff63f8f (run folder build/signoff/serapha of that clone), from the model with one term at a time switched on over the ideal
-loop. Each figure is the mean noise power over several seeds with 10 uV of
-dither, and each noise term is added in power to the dithered quantisation
-noise. The ideal loop alone moves by about 2 dB between seeds, so SNDR losses
+loop. Each figure is the mean noise power over seeds 1 to 8 (1 to 4 for the
+noise terms), 65536 samples each, with 10 uV of dither, and a noise term's
+SNDR is that of the dithered ideal loop with the term added in power. The ideal loop alone moves by about 2 dB between seeds, so SNDR losses
 under about 0.5 dB are not resolved.
 
-BUDGET_TABLE
+.. list-table:: Error budget at tt, model, 100 Hz sine at 0.30 of the reference
+   :header-rows: 1
+
+   * - Term alone over the ideal loop
+     - In-band noise, input-referred
+     - SNDR
+   * - quantisation, ideal loop with dither
+     - 28.6 uVrms
+     - 73.0 dB
+   * - kT/C of Cs1 and Cs2
+     - 12.9 uVrms
+     - 72.2 dB
+   * - OTA thermal and leakage, sampled
+     - 18.7 uVrms
+     - 71.4 dB
+   * - OTA flicker
+     - 13.5 uVrms
+     - 72.1 dB
+   * - finite gain (69.8 dB)
+     -
+     - 0.2 dB lost
+   * - settling and slew
+     -
+     - 0.0 dB lost
+   * - every term, as in the model bench
+     - 38.8 uVrms
+     - 70.3 dB
 
 The flicker figure reads under the noise bench's estimate, because the
 record's 1.5 Hz bins leave out the band below 1.5 Hz. Finite gain of about

@@ -125,7 +125,7 @@ parameters of a corner, and ``model_run::bits`` runs the model with them from
 reset, as the transistor loop bench does, and returns the bitstream. The
 netlist must hold ota, comparator, sc_network and dac_logic.
 
-The error budget of the README comes from ``make error-budget``, which runs
+The error budget of the datasheet comes from ``make error-budget``, which runs
 the model with each term alone on top of the ideal loop. The flicker term
 reads low there because the record's 1.5 Hz bins leave out the band's first
 octave and a half. ``make model-plots`` and ``make error-budget`` take the parameters from the
