@@ -220,7 +220,7 @@ The flicker figure reads under the noise bench's estimate, because the
 record's 1.5 Hz bins leave out the band below 1.5 Hz. Finite gain of about
 70 dB and the settling of each phase, which reaches far below 0.1 percent in
 the 4.97 us of a phase, cost almost nothing. The in-band noise is set by the
-sampled OTA thermal noise, kT/C of Cs1 and flicker, in that order, and the
+sampled OTA thermal noise, flicker and the kT/C of Cs1 and Cs2, in that order, and the
 total of every term leaves about 6 dB above the 64 dB row.
 
 Spectrum and input level
