@@ -172,9 +172,11 @@ open in ``signoff/pending`` with the other open items.
 
 The model's bitstream mean is taken over the same 256 cycles from reset as
 the transistor loop, with the noise terms off, because devices make no noise
-in an ngspice transient. Both means step by 1/128, and at an input of 0.25
-the final state of x1 lets each one take only 0.2422 or 0.25, so the two can
-differ by one step (0.0078) and no more. At tt they do, and at slow and fast
+in an ngspice transient. The first integrator's charge balance over the
+run gives the sum of the 256 bits as 64 - 4 x1 at its end (x1 in units of
+the reference, from cleared integrators), and the sum is even. At an input
+of 0.25, x1 stays between about -0.2 and 0.5, so either mean can only be
+0.2422 or 0.25, and the two can differ by one step (0.0078) and no more. At tt they do, and at slow and fast
 they agree (the 5e-07 left there is the rounding of the printed transistor
 mean).
 
