@@ -94,15 +94,11 @@ proc loop::run_transistors {dir} {
 proc loop::model_mean {dir} {
     variable cycles
     variable level
-    set seed 1
-    if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNOFF_SEED)]} {
-        set seed $::env(SIGNOFF_SEED)
-    }
     set params [model_params::derive [file join $dir blocks]]
     dict set params white_vrms 0.0
     dict set params flicker_v2 0.0
     dict set params temperature 0.0
-    set bits [model_run::bits [file join $dir model] $params $seed [dict create level $level] $cycles 1]
+    set bits [model_run::bits [file join $dir model] $params [model_run::seed] [dict create level $level] $cycles 1]
     return [model_run::mean $bits]
 }
 

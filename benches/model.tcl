@@ -16,13 +16,6 @@ namespace eval model_bench {
     variable band {0.5 390.0}
 }
 
-proc model_bench::seed {} {
-    if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNOFF_SEED)]} {
-        return $::env(SIGNOFF_SEED)
-    }
-    return 1
-}
-
 post::guard model {
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
@@ -41,7 +34,7 @@ post::guard model {
     set rows [model_filter::simulate [file join $folder filter]]
     post::print [dict create impulse_error [model_filter::worst_error $rows]]
 
-    set bits [model_run::bits [file join $folder sine] $params [model_bench::seed] \
+    set bits [model_run::bits [file join $folder sine] $params [model_run::seed] \
         [dict create amplitude $model_bench::amplitude frequency $model_bench::frequency] \
         $model_bench::samples 0]
     set result [spectrum::sndr $bits $model_bench::fs {*}$model_bench::band $model_bench::frequency]

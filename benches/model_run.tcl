@@ -82,6 +82,14 @@ proc model_run::read_bits {path samples} {
     return $bits
 }
 
+# The model's seed: the run's mismatch seed under signoff, or 1
+proc model_run::seed {} {
+    if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNOFF_SEED)]} {
+        return $::env(SIGNOFF_SEED)
+    }
+    return 1
+}
+
 # Mean of a +-1 bitstream
 proc model_run::mean {bits} {
     if {[llength $bits] == 0} {
