@@ -137,12 +137,18 @@ noise v(sump,sumn) vinp_src dec 20 0.5 390
 let pflicker = onoise_total^2
 echo "pflicker $&pflicker" >> noise_powers.txt
 
-* Leakage shot noise on the summing node. At 1 kHz the spectrum across Cf1
-* is the white leakage current integrated on Cf1, so its spot density gives
-* that current's own density.
+* leakage shot noise on the summing node
+* Below fs/2 the spectrum across Cf1 is the white leakage current integrated
+* on Cf1, a 1/f^2 part, on top of the white noise of the phase 2 switches. Two
+* spot densities a factor of 4 apart separate the two.
+noise v(cf1_diff) vinp_src lin 1 250 250
+let scf1 = onoise_spectrum^2
+echo "scf1_low $&scf1" >> noise_powers.txt
+echo "f_low 250" >> noise_powers.txt
 noise v(cf1_diff) vinp_src lin 1 1k 1k
 let scf1 = onoise_spectrum^2
-echo "scf1_1k $&scf1" >> noise_powers.txt
+echo "scf1_high $&scf1" >> noise_powers.txt
+echo "f_high 1000" >> noise_powers.txt
 echo "phase_s 5e-6" >> noise_powers.txt
 echo "band_hz 389.5" >> noise_powers.txt
 
