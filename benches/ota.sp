@@ -10,6 +10,12 @@ OTA open-loop gain, phase margins and supply current
 * unit widths of cap_cmim for the integrator capacitors
 .param w_cu=9.075u w_cf2=25.77u w_cs1=22.23u w_cf1=44.46u
 
+* Summing-node capacitance of the network alone. The noise bench measures
+* 185 to 191 fF on the whole summing node with the extracted OTA, and the OTA's
+* own input, measured the same way on the extracted OTA alone, is 159 to 166
+* fF of it. The OTA instance below brings its own part.
+.param cp_network=25f
+
 * Small-signal copies. Each closes its differential loop at DC only, through
 * an inductor from a source at VCMI plus half the output difference, so the
 * summing nodes sit at VCMI and the output common mode is left to the CMFB.
@@ -44,23 +50,29 @@ rph2b_1 ph2b_src1 ph2b_1 50
 xph1 vdda1 0 sump1 sumn1 outp1 outn1 bias1 vrefp1 vrefn1 ph1_1 ph1b_1 ph2_1 ph2b_1 ota
 
 * loop break
+* The stimulus sources have a 50 Ohm output like every other source here.
+* Ideal sources would close a loss-free loop through the 1 uF break
+* capacitors and the break inductors, which rang during the supply-current
+* transient and stopped it under mismatch.
 bshiftp1 shiftp1 0 v={vcmi}+(v(outp1)-v(outn1))/2
 lbreakp1 shiftp1 sump1 {lshort}
 bshiftn1 shiftn1 0 v={vcmi}-(v(outp1)-v(outn1))/2
 lbreakn1 shiftn1 sumn1 {lshort}
 vstimp1 stimp1 0 dc 0 ac 0.5
-cstimp1 stimp1 sump1 {cbreak}
+rstimp1 stimp1 stimoutp1 50
+cstimp1 stimoutp1 sump1 {cbreak}
 vstimn1 stimn1 0 dc 0 ac 0.5 180
-cstimn1 stimn1 sumn1 {cbreak}
+rstimn1 stimn1 stimoutn1 50
+cstimn1 stimoutn1 sumn1 {cbreak}
 
 * feedback network: Cf2, Cs2 to the DAC reference, Cp
 xcfp1 outp1 retp1 cap_cmim w={w_cf2} l={w_cf2}
 xcsp1 retp1 vrefn1 cap_cmim w={w_cu} l={w_cu}
-xcpp1 retp1 0 cparasitic c=0.3p
+xcpp1 retp1 0 cparasitic c={cp_network}
 lbleedp1 retp1 vcmi1 {lshort}
 xcfn1 outn1 retn1 cap_cmim w={w_cf2} l={w_cf2}
 xcsn1 retn1 vrefn1 cap_cmim w={w_cu} l={w_cu}
-xcpn1 retn1 0 cparasitic c=0.3p
+xcpn1 retn1 0 cparasitic c={cp_network}
 lbleedn1 retn1 vcmi1 {lshort}
 
 * comparator input
@@ -103,18 +115,20 @@ lbreakp2 shiftp2 sump2 {lshort}
 bshiftn2 shiftn2 0 v={vcmi}-(v(outp2)-v(outn2))/2
 lbreakn2 shiftn2 sumn2 {lshort}
 vstimp2 stimp2 0 dc 0 ac 0.5
-cstimp2 stimp2 sump2 {cbreak}
+rstimp2 stimp2 stimoutp2 50
+cstimp2 stimoutp2 sump2 {cbreak}
 vstimn2 stimn2 0 dc 0 ac 0.5 180
-cstimn2 stimn2 sumn2 {cbreak}
+rstimn2 stimn2 stimoutn2 50
+cstimn2 stimoutn2 sumn2 {cbreak}
 
 * feedback network: Cf1, Cs1 to the DAC reference, Cp
 xcfp2 outp2 retp2 cap_cmim w={w_cf1} l={w_cf1}
 xcsp2 retp2 vrefn2 cap_cmim w={w_cs1} l={w_cs1}
-xcpp2 retp2 0 cparasitic c=0.3p
+xcpp2 retp2 0 cparasitic c={cp_network}
 lbleedp2 retp2 vcmi2 {lshort}
 xcfn2 outn2 retn2 cap_cmim w={w_cf1} l={w_cf1}
 xcsn2 retn2 vrefn2 cap_cmim w={w_cs1} l={w_cs1}
-xcpn2 retn2 0 cparasitic c=0.3p
+xcpn2 retn2 0 cparasitic c={cp_network}
 lbleedn2 retn2 vcmi2 {lshort}
 
 * Cs2 sampling the output, and the comparator input

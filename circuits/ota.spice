@@ -31,14 +31,14 @@ XMloadn firstn IBIAS loadmidn VSS sg13_lv_nmos w=6.4u l=1u ; matched to XMloadp
 XMloadnb loadmidn IBIAS VSS VSS sg13_lv_nmos w=3.2u l=8u ; matched to XMloadpb
 
 * output stage
-XMdrvp OUTP firstp VSS VSS sg13_lv_nmos w=0.9u l=0.5u ; 1.2 uA, narrow so that its VGS keeps the cascoded loads saturated
-XMdrvn OUTN firstn VSS VSS sg13_lv_nmos w=0.9u l=0.5u ; matched to XMdrvp
+XMdrvp OUTP firstp VSS VSS sg13_lv_nmos w=0.9u l=1.5u ; 1.2 uA, weak enough that its VGS keeps the cascoded loads 40 mV out of triode at ff and 70 C
+XMdrvn OUTN firstn VSS VSS sg13_lv_nmos w=0.9u l=1.5u ; matched to XMdrvp
 XMsrcp OUTP vbp VDDA VDDA sg13_lv_pmos w=12u l=1u ; 1.2 uA, x6 of the bias diode, keeps the output pole above the 3 pF Cf1 load
 XMsrcn OUTN vbp VDDA VDDA sg13_lv_pmos w=12u l=1u ; matched to XMsrcp
 
 * Miller compensation
-XRzp OUTP millerp VSS rhigh w=0.5u l=25u ; about 75 kOhm, above 1/gm of the driver, so the zero sits in the left half-plane
-XRzn OUTN millern VSS rhigh w=0.5u l=25u ; matched to XRzp
+XRzp OUTP millerp VSS rhigh w=0.5u l=45u ; about 135 kOhm, well above 1/gm of the driver, so the left half-plane zero restores the phase that the longer driver costs
+XRzn OUTN millern VSS rhigh w=0.5u l=45u ; matched to XRzp
 XCcp firstp millerp cap_cmim w=25.5u l=25.5u ; 0.98 pF, sets the unity-gain frequency and the sampled thermal noise
 XCcn firstn millern cap_cmim w=25.5u l=25.5u ; matched to XCcp
 

@@ -141,8 +141,27 @@ proc tap_strip {row ybase well} {
     rect m1 [expr {$x1 + 0.1}] [expr {$ybase - 0.13}] [expr {$x2 - 0.1}] [expr {$ybase + 0.13}]
 }
 
+# Two nets on tracks low and high trade places at x = 0. The net on the low
+# track on the left steps up on Metal1 under a Metal2 jog of the other net.
+proc swap_tracks {low high} {
+    global left right
+    rect m2 $left [expr {$low - 0.13}] -0.4 [expr {$low + 0.13}]
+    via via1 -0.6 $low
+    rect m1 -0.73 [expr {$low - 0.18}] -0.47 [expr {$high + 0.13}]
+    rect m1 -0.73 [expr {$high - 0.13}] 0.73 [expr {$high + 0.13}]
+    rect m1 0.47 [expr {$high - 0.18}] 0.73 [expr {$high + 0.18}]
+    via via1 0.6 $high
+    rect m2 0.4 [expr {$high - 0.13}] $right [expr {$high + 0.13}]
+
+    rect m2 $left [expr {$high - 0.13}] 0.13 [expr {$high + 0.13}]
+    rect m2 -0.13 [expr {$low - 0.13}] 0.13 [expr {$high + 0.13}]
+    rect m2 -0.13 [expr {$low - 0.13}] $right [expr {$low + 0.13}]
+}
+
 # gate tracks above the tallest gate contact of the row, then every stub
-proc wire_row {row nets} {
+# A swapped pair of nets trades tracks at x = 0, so that each net runs half
+# the row on each track and both see the same neighbours.
+proc wire_row {row nets {swap {}}} {
     global devices tracks left right
     set top -1e9
     dict for {name device} $devices {
@@ -154,8 +173,16 @@ proc wire_row {row nets} {
     foreach net $nets {
         set y [expr {$top + 0.45 + 0.5 * $k}]
         dict set tracks $row gate $net $y
-        rect m2 $left [expr {$y - 0.13}] $right [expr {$y + 0.13}]
+        if {$net ni $swap} {
+            rect m2 $left [expr {$y - 0.13}] $right [expr {$y + 0.13}]
+        }
         incr k
+    }
+    if {[llength $swap] == 2} {
+        lassign $swap first second
+        set low [dict get $tracks $row gate $first]
+        set high [dict get $tracks $row gate $second]
+        swap_tracks $low $high
     }
 
     dict for {name device} $devices {
@@ -170,6 +197,9 @@ proc wire_row {row nets} {
         }
         lassign [dict get $device G] x y1 y2 net
         set y [dict get $tracks $row gate $net]
+        if {$net in $swap && $x > 0} {
+            set y [dict get $tracks $row gate [lindex $swap [expr {1 - [lsearch $swap $net]}]]]
+        }
         rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y + 0.18}]
         via via1 $x $y
     }
@@ -282,10 +312,12 @@ set ybase [expr {$ytop + 1.5}]
 set ydevice [row upper $ybase {VSS IBIAS biasmid vbp pbiasmid tailgate cmmid firstp loadmidp firstn loadmidn OUTP OUTN}]
 tap_strip upper $ybase pwell
 centred 0.8 $ydevice upper {
+    {XDummy_3 sg13_lv_nmos 3.2 1 VSS VSS VSS}
     {XMloadp_1 sg13_lv_nmos 3.2 1 firstp IBIAS loadmidp}
     {XMloadn_1 sg13_lv_nmos 3.2 1 firstn IBIAS loadmidn}
     {XMloadn_2 sg13_lv_nmos 3.2 1 firstn IBIAS loadmidn}
     {XMloadp_2 sg13_lv_nmos 3.2 1 firstp IBIAS loadmidp}
+    {XDummy_4 sg13_lv_nmos 3.2 1 VSS VSS VSS}
 }
 line [expr {$left + 0.8}] 1.0 $ydevice upper {
     {XMbias sg13_lv_nmos 8 1 IBIAS IBIAS biasmid}
@@ -293,10 +325,10 @@ line [expr {$left + 0.8}] 1.0 $ydevice upper {
     {XMcm sg13_lv_nmos 1.6 1 tailgate vcmc cmmid}
 }
 line 10.0 1.0 $ydevice upper {
-    {XMdrvp sg13_lv_nmos 0.9 0.5 OUTP firstp VSS}
-    {XMdrvn sg13_lv_nmos 0.9 0.5 OUTN firstn VSS}
+    {XMdrvp sg13_lv_nmos 0.9 1.5 OUTP firstp VSS}
+    {XMdrvn sg13_lv_nmos 0.9 1.5 OUTN firstn VSS}
 }
-set ytop [wire_row upper {IBIAS vcmc firstp firstn}]
+set ytop [wire_row upper {IBIAS vcmc firstp firstn VSS}]
 
 # CMFB switches, NMOS
 set ybase [expr {$ytop + 1.5}]
@@ -351,7 +383,7 @@ centred 0.6 $ydevice pair {
     {XDummy_2 sg13_lv_pmos 9 2 tail tail tail}
 }
 rect nwell [expr {$left + 0.1}] [expr {$ybase - 0.7}] [expr {$right - 0.1}] [expr {$ydevice + 9.5}]
-set ytop [wire_row pair {SUMP SUMN tail}]
+set ytop [wire_row pair {SUMP SUMN tail} {SUMP SUMN}]
 
 # CMFB capacitors, one bottom plate per side for the refresh pair and one
 # shared plate for the sense pair
@@ -385,12 +417,14 @@ capacitor XCcn 15.0 $ymiller 25.5
 top_plate -8.0 [expr {$ymiller - 12.0}] $ymiller_island -8.0
 top_plate 8.0 [expr {$ymiller - 12.0}] $ymiller_island 8.0
 
-set yresistor [expr {$ymiller_island + 12.74}]
-set ymiller_tab [expr {$ymiller_island + 25.48}]
-resistor XRzp -31.0 $yresistor 0.5 25
-resistor XRzn 31.0 $yresistor 0.5 25
-rect m5 -31.4 [expr {$ymiller_tab - 0.4}] -28.0 [expr {$ymiller_tab + 0.4}]
-rect m5 28.0 [expr {$ymiller_tab - 0.4}] 31.4 [expr {$ymiller_tab + 0.4}]
+# The resistors reach above the Miller capacitors, so a Metal5 strip brings
+# each top tab down to its capacitor's plate.
+set yresistor [expr {$ymiller_island + 22.74}]
+set ymiller_tab [expr {$ymiller_island + 45.48}]
+resistor XRzp -31.0 $yresistor 0.5 45
+resistor XRzn 31.0 $yresistor 0.5 45
+rect m5 -31.4 [expr {$ymiller_island + 25.08}] -28.0 [expr {$ymiller_tab + 0.4}]
+rect m5 28.0 [expr {$ymiller_island + 25.08}] 31.4 [expr {$ymiller_tab + 0.4}]
 foreach x {-31.0 31.0} {
     stack $x $ymiller_tab
     via via2 $x $ymiller_tab
