@@ -6,38 +6,19 @@ source [file join [file dirname [info script]] post.tcl]
 
 namespace eval startup {
     variable band 0.01
+    variable window 0.05
+    variable target 0.6
+    variable settled_part 2e-6
+    variable level_count 8
     variable phases_after_release 10
     variable guard 100e-9
 }
 
-# Both common modes are read at the end of each phase, 100 ns before its early
-# edge falls, so that switch charge in the gaps does not count.
-# cm_settle_us: from the start of the supply ramp (the table's first point)
-# until the output common mode of each phase stays within 10 mV of that
-# phase's last reading before reset release. sum_cm_min_v, sum_cm_max_v: the summing-node common mode over
-# the first phases after release.
-proc startup::figures {table} {
-    variable band
-    variable phases_after_release
+# Phase ends, 100 ns before each early edge falls, so that switch charge in
+# the gaps does not count.
+proc startup::phase_ends {table} {
     variable guard
     set time [waveform::column $table time]
-    set cm [waveform::column $table cm]
-    set sum_cm [waveform::column $table sum_cm]
-    set rst_n [waveform::column $table rst_n]
-    set releases [waveform::crossings $time $rst_n [expr {[waveform::peak $rst_n] / 2.0}] rise]
-    if {[llength $releases] != 1} {
-        error "expected one reset release, found [llength $releases]"
-    }
-    set t_release [lindex $releases 0]
-
-    # The output common mode can start near its final level, since the
-    # references are up before the supply, so the ramp is checked on VDDA.
-    set vdda [waveform::column $table vdda]
-    if {[lindex $vdda 0] > [waveform::peak $vdda] / 2.0} {
-        error "the table starts after the supply ramp"
-    }
-
-    # phase ends of each phase, and of both together
     set ends [dict create]
     foreach name {p1e p2e} {
         set values [waveform::column $table $name]
@@ -47,26 +28,103 @@ proc startup::figures {table} {
         }
         dict set ends $name $list
     }
+    return $ends
+}
 
-    # The two phases load the OTA differently, so each settles to its own level.
-    set t_settled [lindex $time 0]
+# The output common mode is judged at every point of the last 2 us of each
+# phase, where the OTA has settled, up to t_last. Each phase has its own
+# final range, because the two integrators load the OTA differently, and that
+# range runs from the lowest to the highest of the phase's last eight
+# readings up to t_last. With the loop running, the common mode moves by up
+# to 10 mV with the bit pattern, so a single last reading would not do. A
+# point counts as unsettled when it lies more than 10 mV outside its phase's
+# final range, or outside 50 mV of the CMFB's target, the mid-point of VREFP
+# and VREFN. The settling time runs from the first point of the table to the
+# last unsettled point, or to the start of the first judged stretch if none
+# is unsettled. The offset is the largest distance of either final range
+# from the target.
+proc startup::settling {table ends t_last} {
+    variable band
+    variable window
+    variable target
+    variable settled_part
+    variable level_count
+    set time [waveform::column $table time]
+    set cm [waveform::column $table cm]
+    set t_start {}
+    set t_settled {}
+    set offset 0.0
     foreach name {p1e p2e} {
         set before {}
         foreach t [dict get $ends $name] {
-            if {$t < $t_release} {
+            if {$t <= $t_last} {
                 lappend before $t
             }
         }
-        if {[llength $before] < 2} {
-            error "fewer than two $name phases before reset release"
+        if {[llength $before] < $level_count + 1} {
+            error "fewer than [expr {$level_count + 1}] $name phases to judge"
         }
-        set final [waveform::value_at $time $cm [lindex $before end]]
+        set readings {}
+        foreach t [lrange $before end-[expr {$level_count - 1}] end] {
+            lappend readings [waveform::value_at $time $cm $t]
+        }
+        set low [tcl::mathfunc::min {*}$readings]
+        set high [tcl::mathfunc::max {*}$readings]
+        set offset [expr {max($offset, abs($low - $target), abs($high - $target))}]
+        set first [expr {[lindex $before 0] - $settled_part}]
+        if {$t_start eq {} || $first < $t_start} {
+            set t_start $first
+        }
+        set stretches {}
         foreach t $before {
-            if {abs([waveform::value_at $time $cm $t] - $final) > $band} {
-                set t_settled [expr {max($t_settled, $t)}]
+            lappend stretches [list [expr {$t - $settled_part}] $t]
+        }
+        set stretches [lassign $stretches stretch]
+        foreach t $time v $cm {
+            while {$stretch ne {} && $t > [lindex $stretch 1]} {
+                set stretches [lassign $stretches stretch]
+            }
+            if {$stretch eq {}} {
+                break
+            }
+            if {$t < [lindex $stretch 0]} {
+                continue
+            }
+            if {($v < $low - $band || $v > $high + $band || abs($v - $target) > $window)
+                    && ($t_settled eq {} || $t > $t_settled)} {
+                set t_settled $t
             }
         }
     }
+    if {$t_settled eq {}} {
+        set t_settled $t_start
+    }
+    return [list [expr {1e6 * ($t_settled - [lindex $time 0])}] [expr {1e3 * $offset}]]
+}
+
+proc startup::check_ramp {table} {
+    set vdda [waveform::column $table vdda]
+    if {[lindex $vdda 0] > [waveform::peak $vdda] / 2.0} {
+        error "the table starts after the supply ramp"
+    }
+}
+
+# cm_settle_us and cm_offset_mv of the run with RST_N low, up to its release,
+# and the summing-node common mode over the first phases after release
+# (sum_cm_min_v, sum_cm_max_v).
+proc startup::figures {table} {
+    variable phases_after_release
+    check_ramp $table
+    set time [waveform::column $table time]
+    set sum_cm [waveform::column $table sum_cm]
+    set rst_n [waveform::column $table rst_n]
+    set releases [waveform::crossings $time $rst_n [expr {[waveform::peak $rst_n] / 2.0}] rise]
+    if {[llength $releases] != 1} {
+        error "expected one reset release, found [llength $releases]"
+    }
+    set t_release [lindex $releases 0]
+    set ends [phase_ends $table]
+    lassign [settling $table $ends $t_release] settle_us offset_mv
 
     set after {}
     foreach t [lsort -real [concat [dict get $ends p1e] [dict get $ends p2e]]] {
@@ -77,20 +135,44 @@ proc startup::figures {table} {
     if {[llength $after] < $phases_after_release} {
         error "only [llength $after] phases after reset release"
     }
-
     set samples {}
     foreach t $after {
         lappend samples [waveform::value_at $time $sum_cm $t]
     }
     return [dict create \
-        cm_settle_us [expr {1e6 * ($t_settled - [lindex $time 0])}] \
+        cm_settle_us $settle_us \
+        cm_offset_mv $offset_mv \
         sum_cm_min_v [tcl::mathfunc::min {*}$samples] \
         sum_cm_max_v [tcl::mathfunc::max {*}$samples]]
 }
 
+# The run with the clock through the ramp and RST_N high all along, judged
+# up to its end (free_cm_settle_us, free_cm_offset_mv).
+proc startup::free_figures {table} {
+    check_ramp $table
+    set time [waveform::column $table time]
+    set rst_n [waveform::column $table rst_n]
+    set vdda [waveform::column $table vdda]
+    set high [expr {[waveform::peak $rst_n] / 2.0}]
+    set up [expr {0.9 * [waveform::peak $vdda]}]
+    foreach t $time v $rst_n supply $vdda {
+        if {$supply > $up && $v < $high} {
+            error "RST_N is low at [format %.3g $t] s in the run without reset"
+        }
+    }
+    lassign [settling $table [phase_ends $table] [lindex $time end]] settle_us offset_mv
+    return [dict create free_cm_settle_us $settle_us free_cm_offset_mv $offset_mv]
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     post::guard startup {
-        set path [post::table_path $::argv startup_waves.txt]
+        if {[llength $::argv] == 2} {
+            lassign $::argv path free_path
+        } else {
+            set path [post::table_path {} startup_waves.txt]
+            set free_path [post::table_path {} startup_free_waves.txt]
+        }
         post::print [startup::figures [waveform::read_table $path]]
+        post::print [startup::free_figures [waveform::read_table $free_path]]
     }
 }
