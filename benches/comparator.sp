@@ -22,17 +22,20 @@ VHALF half 0 PWL(0 0.5m
 + 72.5u 0.5m 72.51u -100m
 + 82.5u -100m 82.51u 0.5m
 + 92.5u 0.5m 92.51u -0.5m)
-VCM cm 0 {vcm}
-EINP inp_source cm half 0 1
-EINN inn_source cm half 0 -1
+.param half0=0.5m
 
-* OTA output, 1 kOhm with its phase 1 load of about 0.5 pF
-RINP inp_source inp 1k
-RINN inn_source inn 1k
-XLOADP inp 0 cap_cmim w=18u l=18u
-XLOADN inn 0 cap_cmim w=18u l=18u
+* OTA held in phase 1 as the source, through 50 Ohm like every clock
+VDRIVE_P1 drive_p1_src 0 {vddd}
+RDRIVE_P1 drive_p1_src drive_p1 50
+VDRIVE_P1B drive_p1b_src 0 0
+RDRIVE_P1B drive_p1b_src drive_p1b 50
+VDRIVE_P2 drive_p2_src 0 0
+RDRIVE_P2 drive_p2_src drive_p2 50
+VDRIVE_P2B drive_p2b_src 0 {vddd}
+RDRIVE_P2B drive_p2b_src drive_p2b 50
+.include $ROOT/benches/strobe_drive.inc
 
-XDUT vdda 0 inp inn strobe q qb comparator
+XDUT vdda 0 drive_outp drive_outn strobe q qb comparator
 .ic v(q)=0
 
 * DAC register inputs and wire
@@ -59,7 +62,7 @@ VGRID9 grid9 0 PULSE(0 1 94.999u 24.5p 24.5p 1p 50p 240)
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vdda) v(inp) v(inn) v(strobe) v(q) v(qb) i(vdda)
+save v(vdda) v(drive_outp) v(drive_outn) v(strobe) v(q) v(qb) i(vdda)
 
 * signed inputs, as in VHALF
 let inputs = vector(10)
@@ -81,6 +84,7 @@ let missing = 0
 let kick_worst = 0
 let idle_worst = 0
 let energy_worst = 0
+let drive_worst = 0
 
 foreach common 0.6 0.45 0.75
   alterparam vcm = $common
@@ -91,7 +95,7 @@ foreach common 0.6 0.45 0.75
   if time[length(time) - 1] lt 103.9u
     let missing = missing + 1
   end
-  let difference = v(inp) - v(inn)
+  let difference = v(drive_outp) - v(drive_outn)
   let k = 0
   while k lt decisions
     let t_strobe = 5u + k * 10u
@@ -100,6 +104,20 @@ foreach common 0.6 0.45 0.75
     let t_kick = t_strobe + 50n
     let t_idle = t_strobe + 2u
     let t_idle_end = t_strobe + 4.5u
+
+    * The OTA must hold the input within 0.25 mV, and 1 percent of the
+    * large steps, as the strobe rises.
+    let t_input = t_strobe - 2n
+    let driven = 10
+    meas tran driven find difference at=$&t_input > /dev/null
+    let drive_error = abs(driven - inputs[k])
+    if drive_error gt drive_worst
+      let drive_worst = drive_error
+    end
+    if drive_error gt 0.25m + 0.01 * abs(inputs[k])
+      echo "comparator: input $&driven V at the strobe against $&inputs[k] V"
+      let missing = missing + 1
+    end
 
     * delay to Q and QB
     let delay_q = -1
@@ -182,11 +200,13 @@ if missing eq 0
   let kickback_mv = kick_worst * 1e3
   let idle_na = idle_worst * 1e9
   let energy_fj = energy_worst * 1e15
+  let drive_error_uv = drive_worst * 1e6
   echo "decide_ns = $&decide_ns"
   echo "errors = $&errors"
   echo "kickback_mv = $&kickback_mv"
   echo "idle_na = $&idle_na"
   echo "energy_fj = $&energy_fj"
+  echo "drive_error_uv = $&drive_error_uv"
 else
   echo "comparator: $&missing measurements missing or out of range"
   quit 1

@@ -7,8 +7,9 @@ source [file join [file dirname [info script]] post.tcl]
 namespace eval timing {}
 
 # Worst (smallest) figures over every complete period of the table. The
-# comparator input changes sign each period, so every strobe after the first
-# must flip the latch, and every register load after the first must flip DOUT.
+# comparator input (cmp) changes sign each period, so every strobe after the
+# first must flip the latch, and every register load after the first must
+# flip DOUT.
 proc timing::figures {table} {
     set time [waveform::column $table time]
     set edges [dict create]
@@ -74,6 +75,15 @@ proc timing::figures {table} {
     # decision after the strobe, against early phase 2 rising
     set decide_margins {}
     set strobes [dict get $edges p1e fall]
+
+    # The OTA must hold 1 mV, to within 0.25 mV, at every strobe.
+    set input [waveform::column $table cmp]
+    foreach t_strobe $strobes {
+        set value [waveform::value_at $time $input $t_strobe]
+        if {abs(abs($value) - 1e-3) > 0.25e-3} {
+            error "comparator input of [format %.3g $value] V at the strobe at [format %.4g $t_strobe] s, not 1 mV"
+        }
+    }
     for {set i 1} {$i < [llength $strobes] - 1} {incr i} {
         set t_strobe [lindex $strobes $i]
         set t_next_strobe [lindex $strobes [expr {$i + 1}]]

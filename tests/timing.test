@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] helpers.tcl]
 
 # Four periods of 1000 ns at 1.2 V, 1 ns edges centred on each event, all
 # times in ns. gap12 follows late phase 1 falling, gap21 late phase 2 falling.
-proc clock_table {gap12 gap21 lead1 lead2 dout_delay decide_delay {flip_q 1}} {
+proc clock_table {gap12 gap21 lead1 lead2 dout_delay decide_delay {flip_q 1} {drive 1e-3}} {
     set period 1000.0
     set events {p1 {} p2 {} p1e {} p2e {} dout {} q {}}
     set levels {p1 0 p2 0 p1e 0 p2e 0 dout 0 q 0}
@@ -25,7 +25,7 @@ proc clock_table {gap12 gap21 lead1 lead2 dout_delay decide_delay {flip_q 1}} {
         }
     }
     set names {p1 p2 p1e p2e dout q}
-    set rows [list "time $names"]
+    set rows [list "time $names cmp"]
     for {set step 0} {$step <= 8000} {incr step} {
         set t [expr {$step * 0.5}]
         set row [list [format %.4e [expr {$t * 1e-9}]]]
@@ -47,6 +47,9 @@ proc clock_table {gap12 gap21 lead1 lead2 dout_delay decide_delay {flip_q 1}} {
             }
             lappend row [format %.6f $value]
         }
+        # comparator input, +drive in periods 0 and 2, flipping in phase 2
+        set k [expr {int(($t + $period / 4) / $period)}]
+        lappend row [format %.6e [expr {$k % 2 ? -$drive : $drive}]]
         lappend rows [join $row " "]
     }
     return [join $rows "\n"]
@@ -83,6 +86,23 @@ test early-phase-late {an early phase that falls after its late phase gives a ne
 test no-decision {a comparator that does not flip fails} -body {
     timing::figures [waveform::read_table [write_case [clock_table 12 8 5 3 2 4 0]]]
 } -returnCodes error -match glob -result {*comparator*}
+
+test weak-drive {an input of 0.7 mV at the strobes fails} -body {
+    timing::figures [waveform::read_table [write_case [clock_table 10 12 5 6 20 30 1 0.7e-3]]]
+} -returnCodes error -match glob -result {comparator input of 0.0007 V at the strobe*}
+
+test strong-drive {an input of 1.3 mV at the strobes fails} -body {
+    timing::figures [waveform::read_table [write_case [clock_table 10 12 5 6 20 30 1 1.3e-3]]]
+} -returnCodes error -match glob -result {comparator input of 0.0013 V at the strobe*}
+
+test missing-input {a table without the comparator input fails} -body {
+    set lines [split [clock_table 10 12 5 6 20 30] "\n"]
+    set rows {}
+    foreach line $lines {
+        lappend rows [join [lrange $line 0 end-1] " "]
+    }
+    timing::figures [waveform::read_table [write_case [join $rows "\n"]]]
+} -returnCodes error -result {no vector cmp in the waveform table}
 
 test missing-vector {a table without DOUT fails} -body {
     timing::figures [waveform::read_table [write_case "time p1 p2 p1e p2e q\n0 0 0 0 0 0\n1e-9 0 0 0 0 0"]]
