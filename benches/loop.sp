@@ -62,46 +62,20 @@ let period = period_v
 let t_first = first_v
 let cycles = cycles_v
 let vlogic = vddd_v/2
+let uin_v = v(inp) - v(inn)
+let vref_v = v(vrefp) - v(vrefn)
 
-* bitstream mean
+* bits and states of every period
+* d in mid phase 1, x2 100 ns before phase 1 ends, x1 100 ns before phase 2
+* ends, with the input and the reference at the x2 instant
+echo "n d x1 x2 u vref" > loop_states.txt
 let ones = 0
 let n = 0
 while n < cycles
-  let t_bit = t_first + n*period + period/4
-  unlet bit
-  meas tran bit find v(dout) at=$&t_bit
-  if bit gt vlogic
-    let ones = ones + 1
-  end
-  let n = n + 1
-end
-let mean = (2*ones - cycles)/cycles
-echo "mean = $&mean"
-
-* power from every supply, reference and bias pin
-let t_end = t_first + cycles*period
-unlet i_vdda
-meas tran i_vdda avg i(vdda) from=$&t_first to=$&t_end
-unlet i_vddd
-meas tran i_vddd avg i(vddd) from=$&t_first to=$&t_end
-unlet i_refp
-meas tran i_refp avg i(vrefp_src) from=$&t_first to=$&t_end
-unlet i_refn
-meas tran i_refn avg i(vrefn_src) from=$&t_first to=$&t_end
-let power_uw = -1e6*(vdd_v*i_vdda + vddd_v*i_vddd + vrefp_cs*i_refp + vrefn_cs*i_refn)
-echo "power_uw = $&power_uw"
-
-* states for the loop-filter check
-let uin_v = v(inp) - v(inn)
-let vref_v = v(vrefp) - v(vrefn)
-* x1 at the end of phase 2, x2 at the end of phase 1, d in mid phase 1
-echo "n d x1 x2 u vref" > loop_states.txt
-let n = 0
-while n < 40
   let t_start = t_first + n*period
+  let t_bit = t_start + period/4
   let t_x2 = t_start + period/2 - 100n
   let t_x1 = t_start + period - 100n
-  let t_bit = t_start + period/4
   unlet bit
   meas tran bit find v(dout) at=$&t_bit
   unlet x2p
@@ -117,10 +91,27 @@ while n < 40
   unlet vref
   meas tran vref find vref_v at=$&t_x2
   let d = 2*(bit gt vlogic) - 1
+  let ones = ones + (bit gt vlogic)
   let x1 = x1p - x1n
   let x2 = x2p - x2n
   echo "$&n $&d $&x1 $&x2 $&uin $&vref" >> loop_states.txt
   let n = n + 1
 end
+let mean = (2*ones - cycles)/cycles
+echo "mean = $&mean"
+echo "periods = $&n"
+
+* power from every supply, reference and bias pin
+let t_end = t_first + cycles*period
+unlet i_vdda
+meas tran i_vdda avg i(vdda) from=$&t_first to=$&t_end
+unlet i_vddd
+meas tran i_vddd avg i(vddd) from=$&t_first to=$&t_end
+unlet i_refp
+meas tran i_refp avg i(vrefp_src) from=$&t_first to=$&t_end
+unlet i_refn
+meas tran i_refn avg i(vrefn_src) from=$&t_first to=$&t_end
+let power_uw = -1e6*(vdd_v*i_vdda + vddd_v*i_vddd + vrefp_cs*i_refp + vrefn_cs*i_refn)
+echo "power_uw = $&power_uw"
 .endc
 .end

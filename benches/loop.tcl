@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Loop bench: the 256-cycle transistor loop, its loop-filter check, and the model's mean for the same cycles
+# Loop bench: the 256-cycle transistor loop, its loop-filter check, and the model over the same cycles
 
 source [file join [file dirname [info script]] post.tcl]
 source [file join [file dirname [info script]] loop_filter.tcl]
@@ -86,20 +86,61 @@ proc loop::run_transistors {dir} {
     return [read_figures $log {mean power_uw}]
 }
 
-# The model's bitstream mean over the same cycles from reset, with its
-# parameters from this corner's (and sample's) own block runs. Devices make
-# no noise in an ngspice transient, so the model's noise terms are switched
-# off for this comparison (temperature zero removes its kT/C); gain,
-# bandwidth, slew and comparator offset stay.
-proc loop::model_mean {dir} {
+# The model over the same cycles from reset, with its parameters from this
+# corner's (and sample's) own block runs: its rows of d x1 x2, one a period.
+# Devices make no noise in an ngspice transient, so the model's noise terms
+# are switched off for this comparison (temperature zero removes its kT/C).
+# Gain, bandwidth, slew and comparator offset stay. The decision that the
+# register loads first is the comparator's on the cleared integrators, a tie
+# that the offset figure cannot settle, so the model takes the transistors'
+# first bit for it.
+proc loop::model_rows {dir first_bit} {
     variable cycles
     variable level
     set params [model_params::derive [file join $dir blocks]]
     dict set params white_vrms 0.0
     dict set params flicker_v2 0.0
     dict set params temperature 0.0
-    set bits [model_run::bits [file join $dir model] $params [model_run::seed] [dict create level $level] $cycles 1]
-    return [model_run::mean $bits]
+    dict set params reset_decision [expr {$first_bit == 1 ? 1 : 0}]
+    set folder [file join $dir model]
+    set bits [model_run::bits $folder $params [model_run::seed] [dict create level $level] $cycles 1]
+    set rows [model_run::read_states [file join $folder states.txt] $cycles]
+    foreach bit $bits row $rows {
+        if {$bit != [lindex $row 0]} {
+            error "the model's state table and bitstream disagree"
+        }
+    }
+    return $rows
+}
+
+# Model rows (d x1 x2) against transistor rows (d x1 x2 u, in units of the
+# reference) over the same periods: how many bits differ, and the largest
+# difference of x1 and of x2.
+proc loop::compare {model transistors} {
+    if {[llength $model] == 0 || [llength $model] != [llength $transistors]} {
+        error "the model has [llength $model] periods and the transistors [llength $transistors]"
+    }
+    set differ 0
+    set worst 0.0
+    foreach ours $model theirs $transistors {
+        lassign $ours d x1 x2
+        lassign $theirs d_t x1_t x2_t
+        foreach value [list $d $x1 $x2 $d_t $x1_t $x2_t] {
+            if {![string is double -strict $value] || [catch {expr {$value + 0.0}}]} {
+                error "unparsed state '$value'"
+            }
+        }
+        if {$d != $d_t} {
+            incr differ
+        }
+        set worst [expr {max($worst, abs($x1 - $x1_t), abs($x2 - $x2_t))}]
+    }
+    return [dict create bits_differ $differ state_error $worst]
+}
+
+# Mean of the d column of state rows
+proc loop::rows_mean {rows} {
+    return [model_run::mean [lmap row $rows {lindex $row 0}]]
 }
 
 # Model against transistors, as a distance: the row holds it at 0.01 or less.
@@ -115,12 +156,20 @@ proc loop::gap {transistor_mean model_mean} {
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     post::guard loop {
         set dir [loop::env SIGNOFF_DIR]
-        set model_mean [loop::model_mean $dir]
         set figures [loop::run_transistors $dir]
         set states [loop_filter::read_states [file join $dir loop_states.txt]]
+        if {[llength $states] != $loop::cycles} {
+            error "the loop run recorded [llength $states] periods, $loop::cycles expected"
+        }
+        if {abs([loop::rows_mean $states] - [dict get $figures mean]) > 1e-5} {
+            error "the loop run's state table and its mean disagree"
+        }
         dict set figures filter_error [loop_filter::worst_residual $states]
+        set model [loop::model_rows $dir [lindex $states 0 0]]
+        set model_mean [loop::rows_mean $model]
         dict set figures model_mean $model_mean
         dict set figures model_gap [loop::gap [dict get $figures mean] $model_mean]
+        dict set figures {*}[loop::compare $model $states]
         post::print $figures
     }
 }

@@ -21,6 +21,7 @@ post::guard model {
         error "SIGNOFF_DIR is not set"
     }
     set folder $::env(SIGNOFF_DIR)
+    puts [model_params::source_line]
 
     lassign [model_params::derive_all [file join $folder blocks]] params sources
     post::print $sources

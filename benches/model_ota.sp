@@ -5,8 +5,9 @@ OTA open-loop gain and the loop crossing of each phase, for the model
 .param vcmi=0.3 vrefp_level=0.9 vrefn_level=0.3 ibias_level=500n
 .param cbreak=1u lshort=1u
 
-* unit widths of cap_cmim for the integrator capacitors
-.param w_cu=9.075u w_cf2=25.77u w_cs1=22.23u w_cf1=44.46u
+* The integrator capacitors (w_cs1, l_cs1 and so on, each a rectangle of
+* the netlist's area and perimeter) and the measured summing-node
+* capacitance cp come in as parameters ahead of this deck.
 
 * Small-signal copies. Each closes its differential loop at DC only, through
 * an inductor from a source at VCMI plus half the output difference, so the
@@ -53,13 +54,13 @@ vstimn1 stimn1 0 dc 0 ac 0.5 180
 cstimn1 stimn1 sumn1 {cbreak}
 
 * feedback network: Cf2, Cs2 to the DAC reference, Cp
-xcfp1 outp1 retp1 cap_cmim w={w_cf2} l={w_cf2}
-xcsp1 retp1 vrefn1 cap_cmim w={w_cu} l={w_cu}
-xcpp1 retp1 0 cparasitic c=0.3p
+xcfp1 outp1 retp1 cap_cmim w={w_cf2} l={l_cf2}
+xcsp1 retp1 vrefn1 cap_cmim w={w_cs2} l={l_cs2}
+cpp1 retp1 0 {cp}
 lbleedp1 retp1 vcmi1 {lshort}
-xcfn1 outn1 retn1 cap_cmim w={w_cf2} l={w_cf2}
-xcsn1 retn1 vrefn1 cap_cmim w={w_cu} l={w_cu}
-xcpn1 retn1 0 cparasitic c=0.3p
+xcfn1 outn1 retn1 cap_cmim w={w_cf2} l={l_cf2}
+xcsn1 retn1 vrefn1 cap_cmim w={w_cs2} l={l_cs2}
+cpn1 retn1 0 {cp}
 lbleedn1 retn1 vcmi1 {lshort}
 
 * comparator input
@@ -103,18 +104,18 @@ vstimn2 stimn2 0 dc 0 ac 0.5 180
 cstimn2 stimn2 sumn2 {cbreak}
 
 * feedback network: Cf1, Cs1 to the DAC reference, Cp
-xcfp2 outp2 retp2 cap_cmim w={w_cf1} l={w_cf1}
-xcsp2 retp2 vrefn2 cap_cmim w={w_cs1} l={w_cs1}
-xcpp2 retp2 0 cparasitic c=0.3p
+xcfp2 outp2 retp2 cap_cmim w={w_cf1} l={l_cf1}
+xcsp2 retp2 vrefn2 cap_cmim w={w_cs1} l={l_cs1}
+cpp2 retp2 0 {cp}
 lbleedp2 retp2 vcmi2 {lshort}
-xcfn2 outn2 retn2 cap_cmim w={w_cf1} l={w_cf1}
-xcsn2 retn2 vrefn2 cap_cmim w={w_cs1} l={w_cs1}
-xcpn2 retn2 0 cparasitic c=0.3p
+xcfn2 outn2 retn2 cap_cmim w={w_cf1} l={l_cf1}
+xcsn2 retn2 vrefn2 cap_cmim w={w_cs1} l={l_cs1}
+cpn2 retn2 0 {cp}
 lbleedn2 retn2 vcmi2 {lshort}
 
 * Cs2 sampling the output, and the comparator input
-xcs2p2 outp2 vcmi2 cap_cmim w={w_cu} l={w_cu}
-xcs2n2 outn2 vcmi2 cap_cmim w={w_cu} l={w_cu}
+xcs2p2 outp2 vcmi2 cap_cmim w={w_cs2} l={l_cs2}
+xcs2n2 outn2 vcmi2 cap_cmim w={w_cs2} l={l_cs2}
 xcompp2 outp2 0 cparasitic c=20f
 xcompn2 outn2 0 cparasitic c=20f
 

@@ -7,13 +7,12 @@ namespace eval model_params {
     variable boltzmann 1.380649e-23
     variable options "reltol=1e-4 abstol=1e-11 vntol=1e-5"
     variable vref 0.6
-    # phase length less both non-overlap gaps, taken at their slow-corner value
-    variable t_phase 4.97e-6
 }
 
 # Writes folder/NAME.sp from a bench deck of the project, behind the corner's
-# header and netlist, runs it in ngspice and returns its log.
-proc model_params::simulate {folder name deck} {
+# header and netlist and any .param lines given, runs it in ngspice and
+# returns its log.
+proc model_params::simulate {folder name deck {parameters {}}} {
     variable root
     variable options
     foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -31,7 +30,9 @@ proc model_params::simulate {folder name deck} {
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".options $options" \
+        {*}$parameters \
         {*}[lrange $lines 1 end]] "\n"]
+    set text [string map [list {$ROOT} $root] $text]
     file mkdir $folder
     set path [file join $folder $name.sp]
     set channel [open $path w]
@@ -132,17 +133,65 @@ proc model_params::capacitance {entry carea} {
     return [expr {$carea * $area + 40e-18 * $perimeter}]
 }
 
+# Phase and gap lengths (s) from the log of benches/model_clock.sp. Each
+# must be positive, and together they must fill the 10 us period.
+proc model_params::clock_lengths {log} {
+    set lengths [dict create]
+    foreach name {t_phase1 t_gap1 t_phase2 t_gap2} {
+        set value [figure $log $name]
+        if {!($value > 0)} {
+            error "$name of $value s is not a positive length"
+        }
+        dict set lengths $name $value
+    }
+    set total [tcl::mathop::+ {*}[dict values $lengths]]
+    if {abs($total - 10e-6) > 10e-9} {
+        error "phases and gaps add up to [format %.5g $total] s, not the 10 us period"
+    }
+    return $lengths
+}
+
+# A rectangle of the given area (um2) and perimeter (um), as w and l in um.
+# A cap_cmim of that shape has the capacitance of the units that it stands
+# for at every corner's area and perimeter densities.
+proc model_params::rectangle {area perimeter} {
+    set half [expr {$perimeter / 4.0}]
+    set spread [expr {$half * $half - $area}]
+    if {!($area > 0) || $spread < -1e-9 * $area} {
+        error "no rectangle has an area of $area um2 and a perimeter of $perimeter um"
+    }
+    set spread [expr {sqrt(max(0.0, $spread))}]
+    return [list [expr {$half + $spread}] [expr {$half - $spread}]]
+}
+
+# .param lines of the model's decks: each integrator capacitor as one
+# cap_cmim rectangle of the netlist's geometry, and the summing-node
+# capacitance cp (F)
+proc model_params::deck_parameters {geometry cp} {
+    if {![string is double -strict $cp] || !($cp > 0)} {
+        error "summing-node capacitance '$cp' is not a positive number"
+    }
+    set lines {}
+    foreach name {cs1 cf1 cs2 cf2} {
+        lassign [dict get $geometry $name] area perimeter
+        lassign [rectangle $area $perimeter] width length
+        lappend lines [format ".param w_%s=%.6gu l_%s=%.6gu" $name $width $name $length]
+    }
+    lappend lines [format ".param cp=%.6g" $cp]
+    return $lines
+}
+
 # OTA unity-gain bandwidth from the loop crossing of each phase, through the
-# phase's feedback factor with the 0.3 pF summing node of benches/model_ota.sp.
+# phase's feedback factor with the summing-node capacitance cp of the deck.
 # The slower phase sets it.
-proc model_params::bandwidth {crossing1 crossing2 cs1 cf1 cs2 cf2} {
+proc model_params::bandwidth {crossing1 crossing2 cs1 cf1 cs2 cf2 cp} {
     foreach value [list $crossing1 $crossing2] {
         if {!($value > 0)} {
             error "loop crossing '$value' is not a positive frequency"
         }
     }
-    set beta1 [expr {$cf2 / ($cf2 + $cs2 + 0.3e-12)}]
-    set beta2 [expr {$cf1 / ($cf1 + $cs1 + 0.3e-12)}]
+    set beta1 [expr {$cf2 / ($cf2 + $cs2 + $cp)}]
+    set beta2 [expr {$cf1 / ($cf1 + $cs1 + $cp)}]
     return [expr {min($crossing1 / $beta1, $crossing2 / $beta2)}]
 }
 
@@ -159,26 +208,32 @@ proc model_params::noise_parameters {noise osr} {
         [expr {(1e-6 * $flicker) ** 2 / log(390.0 / 0.5)}]]
 }
 
-# The model's parameters from the ota, noise, slew and comparator runs and
-# the capacitors of the netlist. Returns the model's parameters in a dict,
-# and the figures that they come from in a second one, as a pair.
+# The model's parameters from the clock, noise, ota, slew and comparator runs
+# and the capacitors of the netlist. Returns the model's parameters in a
+# dict, and the figures that they come from in a second one, as a pair.
 proc model_params::derive_all {folder} {
     variable vref
-    variable t_phase
     file mkdir $folder
 
+    # phase and gap lengths of the clock generator
+    set clock [clock_lengths [simulate $folder clock benches/model_clock.sp]]
+    dict with clock {}
+
+    # noise terms and the summing-node capacitance, at the corner's own temperature
+    simulate $folder noise benches/noise.sp
+    set powers [noise_budget::read_powers [file join $folder noise_powers.txt]]
+    set noise [noise_budget::estimate $powers]
+    set cp [dict get $powers cp]
+    set geometry [capacitor_geometry $::env(SIGNOFF_NETLIST)]
+    set parameters [deck_parameters $geometry $cp]
+
     # OTA gain and the loop crossing of each phase
-    set log [simulate $folder ota benches/model_ota.sp]
+    set log [simulate $folder ota benches/model_ota.sp $parameters]
     set gain_db [figure $log dc_gain_db]
     set crossing1 [crossing $log loop1]
     set crossing2 [crossing $log loop2]
 
-    # noise terms, at the corner's own temperature
-    simulate $folder noise benches/noise.sp
-    set powers [noise_budget::read_powers [file join $folder noise_powers.txt]]
-    set noise [noise_budget::estimate $powers]
-
-    set log [simulate $folder slew benches/model_slew.sp]
+    set log [simulate $folder slew benches/model_slew.sp $parameters]
     set slew [figure $log slew_v_per_s]
     set carea [figure $log cap_carea]
 
@@ -186,21 +241,19 @@ proc model_params::derive_all {folder} {
     set offset [figure $log offset_v]
 
     # capacitors of the netlist at the corner's density
-    set geometry [capacitor_geometry $::env(SIGNOFF_NETLIST)]
     foreach name {cs1 cf1 cs2 cf2} {
         set $name [capacitance [dict get $geometry $name] $carea]
     }
-    set cp [dict get $powers cp]
     set temperature [expr {[dict get $powers temp_c] + 273.15}]
     set osr [dict get $powers osr]
 
-    set ugbw [bandwidth $crossing1 $crossing2 $cs1 $cf1 $cs2 $cf2]
+    set ugbw [bandwidth $crossing1 $crossing2 $cs1 $cf1 $cs2 $cf2 $cp]
     lassign [noise_parameters $noise $osr] white flicker
 
     set params [dict create \
         cs1 $cs1 cf1 $cf1 cs2 $cs2 cf2 $cf2 cp $cp vref $vref \
         ota_gain [expr {10 ** ($gain_db / 20.0)}] ota_ugbw $ugbw ota_slew $slew \
-        t_phase1 $t_phase t_phase2 $t_phase \
+        t_phase1 $t_phase1 t_phase2 $t_phase2 t_gap1 $t_gap1 t_gap2 $t_gap2 \
         white_vrms $white flicker_v2 $flicker temperature $temperature \
         comparator_offset $offset]
     set sources [dict create \
@@ -210,6 +263,46 @@ proc model_params::derive_all {folder} {
         cs1_units [lindex [dict get $geometry cs1] 2] cf1_units [lindex [dict get $geometry cf1] 2] \
         cs2_units [lindex [dict get $geometry cs2] 2] cf2_units [lindex [dict get $geometry cf2] 2]]
     return [list $params $sources]
+}
+
+# The commit that a model bench runs, as a line of its log, so that figures
+# made later from the log can name it
+proc model_params::source_line {} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short=7 HEAD} commit]} {
+        return "model bench run of commit unknown"
+    }
+    set changed [expr {[catch {exec git -C $root status --porcelain --untracked-files=no} status] || $status ne ""}]
+    return "model bench run of commit $commit[expr {$changed ? " with local changes" : ""}]"
+}
+
+# A model bench run named by its commit and the command that made it, from
+# the bench's log and its run folder (FOLDER/spec/model/CORNER)
+proc model_params::run_name {folder} {
+    set path [file join $folder command.log]
+    if {![file readable $path]} {
+        error "no model bench log at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^model bench run of commit ([0-9a-f]{7,40})( with local changes)?$} $text -> commit changes]} {
+        error "the model bench log at $path names no commit"
+    }
+    set parts [file split [file normalize $folder]]
+    if {[llength $parts] < 4 || [lindex $parts end-2] ne "spec" || [lindex $parts end-1] ne "model"} {
+        error "$folder is not a model bench run folder (OUT/spec/model/CORNER)"
+    }
+    set corner [lindex $parts end]
+    set out [lrange $parts 0 end-3]
+    if {[lrange $out end-2 end] eq {build signoff serapha}} {
+        set command "signoff run signoff/serapha.toml"
+    } else {
+        set first [lsearch -exact $out build]
+        set out [expr {$first >= 0 ? [file join {*}[lrange $out $first end]] : [lindex $out end]}]
+        set command "signoff sim signoff/serapha.toml model --corner $corner --out $out"
+    }
+    return "commit $commit$changes, $command"
 }
 
 # The model's parameters as a model bench's log printed them
@@ -222,7 +315,7 @@ proc model_params::from_log {path} {
     close $channel
     set params [dict create]
     foreach name {cs1 cf1 cs2 cf2 cp vref ota_gain ota_ugbw ota_slew t_phase1 t_phase2
-            white_vrms flicker_v2 temperature comparator_offset} {
+            t_gap1 t_gap2 white_vrms flicker_v2 temperature comparator_offset} {
         dict set params $name [figure $text $name]
     }
     return $params

@@ -2,8 +2,8 @@
 
 namespace eval model_run {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable names {cs1 cf1 cs2 cf2 cp vref ota_gain ota_ugbw ota_slew t_phase1 t_phase2
-        white_vrms flicker_v2 temperature comparator_offset}
+    variable names {cs1 cf1 cs2 cf2 cp vref ota_gain ota_ugbw ota_slew t_phase1 t_phase2 t_gap1 t_gap2
+        white_vrms flicker_v2 temperature comparator_offset reset_decision}
 }
 
 # Bitstream of the model as a list of +1 and -1, one a period, read on DOUT in
@@ -80,6 +80,37 @@ proc model_run::read_bits {path samples} {
         }
     }
     return $bits
+}
+
+# States of a model run from reset, as model/run_tb.sv writes them: one row
+# of d x1 x2 a period (x2 as phase 1 ends, x1 as phase 2 ends, in units of
+# the reference), count rows after the header n d x1 x2.
+proc model_run::read_states {path count} {
+    if {![file readable $path]} {
+        error "no state table at $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[lindex $lines 0] ne "n d x1 x2"} {
+        error "unexpected header in $path: [lindex $lines 0]"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != 4} {
+            error "unparsed line in $path: $line"
+        }
+        lassign $line n d x1 x2
+        if {$n != [llength $rows] || ($d ne "1" && $d ne "-1")
+                || ![string is double -strict $x1] || ![string is double -strict $x2]} {
+            error "unparsed line in $path: $line"
+        }
+        lappend rows [list $d $x1 $x2]
+    }
+    if {[llength $rows] != $count} {
+        error "state table at $path holds [llength $rows] periods, $count expected"
+    }
+    return $rows
 }
 
 # The model's seed: the run's mismatch seed under signoff, or 1

@@ -28,15 +28,18 @@ xota vdda 0 sump sumn outp outn bias vrefp vrefn ph1 ph1b ph2 ph2b ota
 * integrator with Cf1 and twice Cs1
 * Twice Cs1 steps the output by 0.6 V differential for a 1.2 V bottom-plate
 * step, so the needed slope is well above the slew rate and the 10 to 50
-* percent part of the edge is pure slewing.
-xcfp outp sump cap_cmim w=44.46u l=44.46u
-xcfn outn sumn cap_cmim w=44.46u l=44.46u
-xcsp sump drivep cap_cmim w=31.44u l=31.44u
-xcsn sumn driven cap_cmim w=31.44u l=31.44u
-xcpp sump 0 cparasitic c=0.3p
-xcpn sumn 0 cparasitic c=0.3p
-xcs2p outp vcmi cap_cmim w=9.075u l=9.075u
-xcs2n outn vcmi cap_cmim w=9.075u l=9.075u
+* percent part of the edge is pure slewing. The capacitors' w and l and the
+* measured summing-node capacitance cp come in ahead of this deck.
+xcfp outp sump cap_cmim w={w_cf1} l={l_cf1}
+xcfn outn sumn cap_cmim w={w_cf1} l={l_cf1}
+xcsp sump drivep cap_cmim w={w_cs1} l={l_cs1}
+xcsp_twin sump drivep cap_cmim w={w_cs1} l={l_cs1}
+xcsn sumn driven cap_cmim w={w_cs1} l={l_cs1}
+xcsn_twin sumn driven cap_cmim w={w_cs1} l={l_cs1}
+cpp sump 0 {cp}
+cpn sumn 0 {cp}
+xcs2p outp vcmi cap_cmim w={w_cs2} l={l_cs2}
+xcs2n outn vcmi cap_cmim w={w_cs2} l={l_cs2}
 xcompp outp 0 cparasitic c=20f
 xcompn outn 0 cparasitic c=20f
 

@@ -5,7 +5,10 @@ module sinc3_tb;
     localparam int ratio = 128;
     localparam int taps = 3 * (ratio - 1) + 1;
     localparam int words = 320;
-    localparam int cycles = (words + 2) * ratio;
+    localparam int sine_cycles = (words + 2) * ratio;
+    localparam int record = 4 * ratio;
+    localparam int cycles = sine_cycles + 2 * record;
+    localparam int full_scale = ratio * ratio * ratio;
     localparam int reset_cycles = 4;
     localparam real period = 10000.0;
     localparam real amplitude = 0.30;
@@ -32,8 +35,11 @@ module sinc3_tb;
     int failures = 0;
     int compared = 0;
     int last_strobe = -1;
+    int full_scale_words = 0;
     int loaded;
     int expected;
+    logic from_record = 1'b0;
+    logic recorded = 1'b0;
     logic [22:0] unknown_mask = '0;
 
     always #(period / 2) clk = ~clk;
@@ -54,8 +60,15 @@ module sinc3_tb;
     // DOUT changes just after the rising clock edge, so the decimator takes
     // it on the falling edge. Its input is unknown for as long as the reset
     // is held, to show that the reset clears every register on its own.
+    // After the sine comes a record of 512 ones, which makes at least one
+    // word of exactly 2^21, and then 512 zeros.
     assign decimator_clk = ~clk;
-    assign bitstream = rst_n ? dout : 1'bx;
+    assign bitstream = !rst_n ? 1'bx : (from_record ? recorded : dout);
+
+    always @(negedge decimator_clk) begin
+        from_record <= (cycle >= sine_cycles);
+        recorded <= (cycle < sine_cycles + record);
+    end
 
     sinc3 decimator (
         .clk(decimator_clk),
@@ -116,6 +129,12 @@ module sinc3_tb;
                     if (failures <= 5)
                         $display("word %0d at clock %0d: %0d, expected %0d", compared, loaded, word, expected);
                 end
+                if (expected == full_scale)
+                    full_scale_words++;
+                if (last_strobe < 0 && loaded != ratio - 1) begin
+                    failures++;
+                    $display("first strobe at clock %0d after release, %0d expected", loaded, ratio - 1);
+                end
                 if (last_strobe >= 0 && loaded - last_strobe != ratio) begin
                     failures++;
                     $display("strobe at clock %0d, %0d clocks after the last", loaded, loaded - last_strobe);
@@ -125,6 +144,10 @@ module sinc3_tb;
             end
         end
         if (cycle >= cycles) begin
+            if (full_scale_words == 0) begin
+                failures++;
+                $display("no word of 2^21 was expected, so the top bit went unchecked");
+            end
             $display("failures = %0d", failures);
             $display("compared = %0d", compared);
             $display("unknown_outputs = %0d", $countones(unknown_mask));

@@ -47,7 +47,7 @@ proc gnuplot {script} {
 
 proc plots {run params scratch} {
     global root fs samples band
-    set name $run
+    set name [model_params::run_name $run]
 
     # output spectrum at 0.30 of the reference
     set result [run_sine [file join $scratch sine] $params 0.30]
@@ -74,7 +74,7 @@ proc plots {run params scratch} {
         set grid
         set xlabel 'frequency (Hz)'
         set ylabel 'power per bin, dB of a full-scale sine'
-        set title "Model output, 100 Hz sine at 0.30 of the reference, 65536 samples, SNDR $sndr dB\\nparameters of the model bench run $name (model)"
+        set title "Model output, 100 Hz sine at 0.30 of the reference, 65536 samples, SNDR $sndr dB\\nmodel, parameters of the model bench run of $name"
         set object 1 rect from $low, graph 0 to $high, graph 1 fc rgb '#dde8f8' fs solid noborder behind
         set label 1 'signal band, 0.5 to 390 Hz' at 2, -10
         plot '$data' using 1:2 with lines lw 1 lc rgb '#1f4e9a' notitle
@@ -102,7 +102,7 @@ proc plots {run params scratch} {
         set xrange [-62:0]
         set xlabel 'sine amplitude, dB of the reference'
         set ylabel 'SNDR (dB), 0.5 to 390 Hz'
-        set title "Model SNDR against input level, 100 Hz sine, 65536 samples\\nparameters of the model bench run $name (model)"
+        set title "Model SNDR against input level, 100 Hz sine, 65536 samples\\nmodel, parameters of the model bench run of $name"
         plot '$data' using 1:2 with linespoints lw 1.5 pt 7 lc rgb '#1f4e9a' title 'model', 64 with lines dt 2 lc rgb '#b03030' title 'the specification at 0.30, 64 dB'
     }]
     puts "doc/model_sndr_level.png written"
@@ -121,7 +121,7 @@ proc budget {run params scratch} {
         thermal [dict create white_vrms [expr {10 * [dict get $params white_vrms]}]] \
         flicker [dict create flicker_v2 [expr {100 * [dict get $params flicker_v2]}]] \
         gain [dict merge $capacitors [dict create ota_gain [dict get $params ota_gain]]] \
-        settling [dict merge $capacitors [dict filter $params key ota_ugbw ota_slew t_phase1 t_phase2]] \
+        settling [dict merge $capacitors [dict filter $params key ota_ugbw ota_slew t_phase1 t_phase2 t_gap1 t_gap2]] \
         all $params]
     # Without noise the quantisation noise of a 1-bit loop is a fixed pattern
     # whose in-band power moves by a dB or more with any small change, so
@@ -147,10 +147,10 @@ proc budget {run params scratch} {
     set seed 1
     set ideal [dict get $sndr ideal]
     set quantisation [noise_uvrms $params $ideal]
-    puts "error budget of the model, 100 Hz sine at 0.30 of the reference, parameters of $run"
+    puts "error budget of the model, 100 Hz sine at 0.30 of the reference, parameters of the model bench run of [model_params::run_name $run]"
     puts [format "%-34s %8s %14s" term "SNDR dB" "in-band uVrms"]
     puts [format "%-34s %8.2f %14.1f" "quantisation (ideal loop, dithered)" $ideal $quantisation]
-    foreach {name label} {ktc "kT/C of Cs1 and Cs2" thermal "OTA thermal, sampled" flicker "OTA flicker"} {
+    foreach {name label} {ktc "kT/C, Cs1 phase 1 and Cs2" thermal "OTA thermal, sampled" flicker "OTA flicker"} {
         set total [noise_uvrms $params [dict get $sndr $name]]
         set added [expr {[added_uvrms $total $quantisation] / 10.0}]
         set alone [expr {-20 * log10(sqrt($quantisation ** 2 + $added ** 2) / $quantisation) + $ideal}]

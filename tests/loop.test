@@ -68,5 +68,82 @@ test gap-out-of-range {a mean beyond one is refused} -body {
     loop::gap 0.24 62
 } -returnCodes error -match glob -result {*not a mean*}
 
+# model rows are d x1 x2, transistor rows d x1 x2 u
+set model_rows {{-1 0.3125 0.125} {1 0.125 0.0390625} {1 -0.0625 -0.0703125}}
+set transistor_rows {{-1 0.3120 0.1260 0.25} {1 0.1252 0.0385 0.25} {1 -0.0630 -0.0700 0.25}}
+
+test compare-close {equal bits and states within 1e-3 of each other} -body {
+    set result [loop::compare $model_rows $transistor_rows]
+    list [dict get $result bits_differ] [format %.5f [dict get $result state_error]]
+} -result {0 0.00100}
+
+test compare-orders {the comparison reads the same in both orders} -body {
+    set flipped [lmap row $transistor_rows {lrange $row 0 2}]
+    set other [lmap row $model_rows {concat $row 0.25}]
+    expr {[loop::compare $model_rows $transistor_rows] eq [loop::compare $flipped $other]}
+} -result 1
+
+test compare-bit {one differing bit is counted, with its state step} -body {
+    set rows $transistor_rows
+    lset rows 1 0 -1
+    lset rows 1 1 0.6252
+    set result [loop::compare $model_rows $rows]
+    list [dict get $result bits_differ] [format %.4f [dict get $result state_error]]
+} -result {1 0.5002}
+
+test compare-x2 {an error in x2 alone is found} -body {
+    set rows $transistor_rows
+    lset rows 2 2 -0.0803125
+    format %.4f [dict get [loop::compare $model_rows $rows] state_error]
+} -result 0.0100
+
+test compare-short {a transistor table one period short fails} -body {
+    loop::compare $model_rows [lrange $transistor_rows 0 1]
+} -returnCodes error -match glob -result {*3 periods and the transistors 2}
+
+test compare-empty {no periods at all fail} -body {
+    loop::compare {} {}
+} -returnCodes error -match glob -result {*0 periods*}
+
+test compare-garbled {a state that is no number fails} -body {
+    set rows $transistor_rows
+    lset rows 0 1 nan
+    loop::compare $model_rows $rows
+} -returnCodes error -match glob -result {unparsed state*}
+
+test rows-mean {the mean of the d column} -body {
+    loop::rows_mean $model_rows
+} -result 0.3333333333333333
+
+test model-states {the model's state rows come back as d x1 x2} -body {
+    model_run::read_states [write_case "n d x1 x2\n0 -1 0.3125 0.125\n1 1 0.125 0.0390625\n"] 2
+} -result {{-1 0.3125 0.125} {1 0.125 0.0390625}}
+
+test model-states-short {a model state table one period short fails} -body {
+    model_run::read_states [write_case "n d x1 x2\n0 -1 0.3125 0.125\n"] 2
+} -returnCodes error -match glob -result {*holds 1 periods, 2 expected}
+
+test model-states-order {a period out of order fails} -body {
+    model_run::read_states [write_case "n d x1 x2\n1 -1 0.3125 0.125\n0 1 0.125 0.0390625\n"] 2
+} -returnCodes error -match glob -result {unparsed line*}
+
+test model-states-bit {a bit that is not +-1 fails} -body {
+    model_run::read_states [write_case "n d x1 x2\n0 0 0.3125 0.125\n"] 1
+} -returnCodes error -match glob -result {unparsed line*}
+
+test model-states-header {a table without its header fails} -body {
+    model_run::read_states [write_case "0 -1 0.3125 0.125\n"] 1
+} -returnCodes error -match glob -result {unexpected header*}
+
+# The model's own reset run: the first register load is the reset decision.
+test model-reset-decision {the reset decision is the first bit, and the ideal loop follows from it} -body {
+    set folder [file join [temporaryDirectory] reset_decision]
+    set plain [model_run::bits $folder {} 1 {level 0.25} 4 1]
+    set states [model_run::read_states [file join $folder states.txt] 4]
+    set other [model_run::bits $folder {reset_decision 1} 1 {level 0.25} 4 1]
+    file delete -force $folder
+    list $plain [lindex $states 0] $other
+} -result {{-1 1 1 -1} {-1 0.3125 0.125} {1 -1 -1 1}}
+
 file delete [file join [temporaryDirectory] loop_run.sp]
 cleanupTests

@@ -22,6 +22,15 @@ proc bench_run {name sources} {
     return [sinc3::run [::tcltest::makeDirectory $name] $sources]
 }
 
+# The decimator with a planted patch applied to a copy
+proc patched_copy {name patch} {
+    set folder [::tcltest::makeDirectory $name]
+    set copy [file join $folder sinc3.sv]
+    file copy -force [file join $sinc3::root rtl sinc3.sv] $copy
+    exec patch -s $copy [file join $::cases $patch] 2>@1
+    return $copy
+}
+
 test figures-known {the three counts of a finished run} -body {
     sinc3::figures "word 3 at clock 511: 5, expected 4\nfailures = 2\ncompared = 300\nunknown_outputs = 1\nsinc3 testbench finished\n"
 } -result {failures 2 compared 300 unknown_outputs 1}
@@ -44,14 +53,22 @@ test figures-unfinished {a run without its closing line fails} -body {
 
 test bench-clean {the decimator passes every comparison} -body {
     bench_run clean {}
-} -result {failures 0 compared 322 unknown_outputs 0}
+} -result {failures 0 compared 330 unknown_outputs 0}
 
 test bench-off-by-one {a word one too high is one failure} -body {
     bench_run off_by_one [list [clean_copy] [file join $cases sinc3_off_by_one.sv]]
-} -result {failures 1 compared 322 unknown_outputs 0}
+} -result {failures 1 compared 330 unknown_outputs 0}
 
 test bench-unknown-strobe {an unknown strobe is counted as one unknown output} -body {
     dict get [bench_run unknown_strobe [list [clean_copy] [file join $cases sinc3_unknown_strobe.sv]]] unknown_outputs
+} -result 1
+
+test bench-width-21 {registers cut to 21 bits fail on the word of 2^21} -body {
+    dict get [bench_run width21 [list [patched_copy width21_rtl sinc3_width21.patch]]] failures
+} -result 1
+
+test bench-phase-126 {a word loaded at phase 126 fails on the first strobe} -body {
+    dict get [bench_run phase126 [list [patched_copy phase126_rtl sinc3_phase126.patch]]] failures
 } -result 1
 
 test bench-no-decimator {a testbench that cannot compile fails} -body {
