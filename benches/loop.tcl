@@ -115,12 +115,15 @@ proc loop::model_rows {dir first_bit} {
 
 # Model rows (d x1 x2) against transistor rows (d x1 x2 u, in units of the
 # reference) over the same periods: how many bits differ, and the largest
-# difference of x1 and of x2.
+# difference of x1 and of x2 while the runs are in step. From the first
+# differing bit on, charge balance moves x1 by 2 b1 and x2 by 2 b2 in that
+# period, and the states then tell of that bit and not of the model.
 proc loop::compare {model transistors} {
     if {[llength $model] == 0 || [llength $model] != [llength $transistors]} {
         error "the model has [llength $model] periods and the transistors [llength $transistors]"
     }
     set differ 0
+    set in_step 0
     set worst 0.0
     foreach ours $model theirs $transistors {
         lassign $ours d x1 x2
@@ -133,9 +136,15 @@ proc loop::compare {model transistors} {
         if {$d != $d_t} {
             incr differ
         }
-        set worst [expr {max($worst, abs($x1 - $x1_t), abs($x2 - $x2_t))}]
+        if {$differ == 0} {
+            incr in_step
+            set worst [expr {max($worst, abs($x1 - $x1_t), abs($x2 - $x2_t))}]
+        }
     }
-    return [dict create bits_differ $differ state_error $worst]
+    if {$in_step == 0} {
+        error "the runs part at the first period, so no states can be compared"
+    }
+    return [dict create bits_differ $differ state_error $worst in_step $in_step]
 }
 
 # Mean of the d column of state rows
@@ -153,23 +162,29 @@ proc loop::gap {transistor_mean model_mean} {
     return [expr {abs($transistor_mean - $model_mean)}]
 }
 
+# Every figure of the bench from the deck's figures, its state rows and the
+# model's rows
+proc loop::figures {figures states model} {
+    variable cycles
+    if {[llength $states] != $cycles} {
+        error "the loop run recorded [llength $states] periods, $cycles expected"
+    }
+    if {abs([rows_mean $states] - [dict get $figures mean]) > 1e-5} {
+        error "the loop run's state table and its mean disagree"
+    }
+    dict set figures filter_error [loop_filter::worst_residual $states]
+    set model_mean [rows_mean $model]
+    dict set figures model_mean $model_mean
+    dict set figures model_gap [gap [dict get $figures mean] $model_mean]
+    return [dict merge $figures [compare $model $states]]
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     post::guard loop {
         set dir [loop::env SIGNOFF_DIR]
         set figures [loop::run_transistors $dir]
         set states [loop_filter::read_states [file join $dir loop_states.txt]]
-        if {[llength $states] != $loop::cycles} {
-            error "the loop run recorded [llength $states] periods, $loop::cycles expected"
-        }
-        if {abs([loop::rows_mean $states] - [dict get $figures mean]) > 1e-5} {
-            error "the loop run's state table and its mean disagree"
-        }
-        dict set figures filter_error [loop_filter::worst_residual $states]
         set model [loop::model_rows $dir [lindex $states 0 0]]
-        set model_mean [loop::rows_mean $model]
-        dict set figures model_mean $model_mean
-        dict set figures model_gap [loop::gap [dict get $figures mean] $model_mean]
-        dict set figures {*}[loop::compare $model $states]
-        post::print $figures
+        post::print [loop::figures $figures $states $model]
     }
 }

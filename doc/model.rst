@@ -20,20 +20,60 @@ integrator of period n is
 
 and the second one has the same form with Cs2, Cf2 and x1[n-1]. The Cp term
 is the charge that the shared summing node carries from the other phase.
-The result is the value that the OTA would reach with infinite time. Each
-phase then settles toward it for t_phase at the phase's own feedback factor,
-beta = Cf / (Cf + Cs + Cp), with a time constant of 1 / (2 pi beta f_u) and,
-where the step needs a steeper slope than the slew rate, a slewing stretch
-first. The whole residue is kept in the state, which overstates it by about
-1 / (1 - beta), and it stays far below the quantisation noise at every
-corner.
+The result is the value that the OTA would reach with infinite time.
+
+One OTA serves both integrators, so a phase does not start from its own
+integrator's last value. It starts from wherever the other phase left the
+OTA's output, which holds the other integrator's state. In the gap between
+the phases both feedback capacitors are off and the OTA runs open loop. Its
+summing nodes keep the error that they had as the phase ended, so the output
+goes on at the slope that it had then, and the phase starts from
+
+    v_start = v_end + s_end t_gap
+
+where v_end and s_end are the output and its slope at the end of the other
+phase. From there the output settles toward the charge-balance result for
+t_phase at the phase's own feedback factor, beta = Cf / (Cf + Cs + Cp), with a
+time constant of 1 / (2 pi beta f_u). Where the step needs a steeper slope
+than the slew rate, a slewing stretch comes first. For example, after a
+phase 1 that ended at x2 = -0.1 the first integrator's phase starts near
+-0.1 and not at its own x1, so a step of about 0.5 of the reference has to be
+covered in phase 2 when x1 moves from 0.4 to 0.37. The whole residue at the
+end of the phase is kept in the state, which overstates it by about
+1 / (1 - beta).
+
+With the tt figures of the model bench (1.34 MHz, 0.64 V/us) the longest step
+is slewing for about 0.5 us and then has some 28 time constants left, so
+settling costs nothing measurable. An OTA of 0.3 MHz and 0.06 V/us, on the
+other hand, loses about 25 dB of SNDR (73.8 dB ideal, 48.7 dB slow), and
+`tests/model_run.test` holds both cases: the slow OTA must lose more than
+10 dB and the budget's OTA less than 0.5 dB. The same test runs a copy of the
+model in which each phase settles from its own integrator's value, and that
+copy must lose less than 10 dB with the slow OTA, which shows that the test
+tells the two apart.
 
 Noise enters at the input of the first integrator as white OTA noise, 1/f
-noise and the sampled kT/C of Cs1 (4kT/Cs1 differential, sampling and
-transfer). The kT/C of Cs2 enters at x1. The 1/f generator adds sixteen
-one-pole sections, three to a decade from 0.5 Hz, which follow K/f within
-0.3 dB and stay flat below the band. Every generator is ``$dist_normal``
-from one seed parameter.
+noise and the sampled kT/C of Cs1. The noise bench takes the noise across
+Cf1 with every switch of the network in place, and in phase 2 the switches
+that connect Cs1 to the reference and to the summing node are in that
+circuit. Their thermal noise, band-limited by the closed loop, is the
+transfer half of Cs1's kT/C, and it is already in the sampled white term. The
+model therefore adds only the phase-1 sampling of Cs1, kT/Cs1 on each side or
+2kT/Cs1 differential. The kT/C of Cs2 is different. Cs2 samples the OTA output
+in phase 2 and gives up its charge in phase 1, and neither half reaches the
+noise across Cf1 or the phase-1 summing-node noise that the estimate carries
+over through Cp, so both halves stay in (4kT/Cs2). It enters at x1, behind
+the first integrator, and is small in band.
+
+The 1/f generator adds sixteen one-pole sections, three to a decade from
+0.5 Hz, which follow K/f within 0.3 dB and stay flat below the band. Every
+generator is ``$dist_normal`` from one seed parameter.
+
+In reset both integrators are cleared, and the comparator decides on x2 = 0.
+That decision is a tie, which the offset figure (31 uV, the middle of its
+last bisection interval) cannot settle, so the model takes it as the
+parameter ``reset_decision``. The DAC register loads it at the first clock
+after release, and its default of 0 is the ideal comparator's answer.
 
 With the default parameters the loop is ideal, and ``serapha_model`` can be
 instantiated with no override. x2 of the ideal filter then follows
@@ -75,7 +115,7 @@ Ports and parameters
      - cap_cmim units of sc_network in the netlist, at the corner's density
    * - cp
      - 0
-     - summing-node capacitance of the noise deck (``benches/noise.sp``)
+     - summing-node capacitance that the noise deck (``benches/noise.sp``) measures
    * - ota_gain
      - 1e300
      - DC gain of ``benches/model_ota.sp``, the ota bench's AC set-up
@@ -86,8 +126,11 @@ Ports and parameters
      - 1e300 V/s
      - differential slew of ``benches/model_slew.sp``, the slower edge
    * - t_phase1, t_phase2
-     - 4.97 us
-     - half a period less both non-overlap gaps
+     - 4.985 us
+     - from the later of a phase's late and early lines rising to its early line falling, ``benches/model_clock.sp``
+   * - t_gap1, t_gap2
+     - 15 ns
+     - from the other phase's early line falling to this phase's start, the same run
    * - white_vrms
      - 0
      - sampled thermal and leakage terms of the noise estimate, times OSR per sample
@@ -100,6 +143,9 @@ Ports and parameters
    * - comparator_offset
      - 0 V
      - bisection of ``benches/model_comparator.sp`` to about 60 uV
+   * - reset_decision
+     - 0
+     - the comparator's decision in reset, 1 for +1
    * - seed
      - 1
      - the run's seed
@@ -112,26 +158,119 @@ middle of its last interval (31 uV).
 Bench and figures
 -----------------
 
-The ``model`` bench (``benches/model.tcl``) runs the four block decks through
-the corner's header and netlist, prints every parameter, checks the loop
-filter, and prints ``sndr_db`` for a 100 Hz sine at 0.30 of the reference
-over 65536 samples. The SNDR comes from a four-term Blackman-Harris window
-and tcllib's FFT, with the tone's main lobe as signal and every other bin
-from 0.5 to 390 Hz as noise. A whole corner takes about a minute.
+The ``model`` bench (``benches/model.tcl``) runs five block decks through the
+corner's header and netlist, prints every parameter, checks the loop filter,
+and prints ``sndr_db`` for a 100 Hz sine at 0.30 of the reference over 65536
+samples. The SNDR comes from a four-term Blackman-Harris window and tcllib's
+FFT, with the tone's main lobe as signal and every other bin from 0.5 to
+390 Hz as noise. The first line of its log names the commit that it ran. A
+whole corner takes about 75 s.
+
+The decks take nothing that the netlist already says. ``model_clock.sp`` runs
+the clock generator for one period with the switches, the OTA, the DAC logic
+and the comparator on its lines, and prints both phase lengths and both gaps,
+which must fill the 10 us period. The noise deck runs first, because its
+measured summing-node capacitance (191 fF at tt) goes into the OTA and slew
+decks as the parameter ``cp``. Each integrator capacitor goes into them as one
+cap_cmim rectangle with the area and perimeter of its units in the netlist
+(Cs1 is 104.2 by 4.74 um for six 9.075 um units), so it has their capacitance
+at every corner. The OTA's own input capacitance is also in the summing-node
+figure, so those two decks count it twice, and the bandwidth that they give
+is a few percent low. ``tests/model_params.test`` checks that a netlist with
+two more units of Cs1 changes Cs1's rectangle and nothing else, and that the
+decks type no capacitor size.
 
 ``benches/model_params.tcl`` and ``benches/model_run.tcl`` hold the same steps
 as procedures for other benches: ``model_params::derive`` returns the
 parameters of a corner, and ``model_run::bits`` runs the model with them from
-reset, as the transistor loop bench does, and returns the bitstream. The
-netlist must hold ota, comparator, sc_network and dac_logic.
+reset, as the transistor loop bench does, and returns the bitstream. Each run
+also leaves its states, x2 as phase 1 ends and x1 as phase 2 ends, in
+``states.txt``. The netlist must hold ota, comparator, sc_network, dac_logic
+and clockgen.
 
-The error budget of the datasheet comes from ``make error-budget``, which runs
-the model with each term alone on top of the ideal loop. The flicker term
-reads low there because the record's 1.5 Hz bins leave out the band's first
-octave and a half. ``make model-plots`` and ``make error-budget`` take the parameters from the
-log of one model bench run (``MODEL_RUN``, by default
-``build/sim_model_tt/spec/model/tt``) and need gnuplot for the pictures.
+Model against transistors
+-------------------------
 
-.. image:: model_spectrum.png
+The loop bench runs the model for the same 256 cycles from reset as the
+transistor loop, at the same corner, with its noise terms off (devices make
+no noise in an ngspice transient) and with the transistors' first bit as its
+reset decision. The transistor deck prints the bit and both states of every
+period. The bench then prints three figures.
 
-.. image:: model_sndr_level.png
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - what it counts
+     - limit
+   * - model_gap
+     - the two 256-cycle means apart
+     - at most 0.01
+   * - bits_differ
+     - bits of the 256 that differ
+     - at most 32
+   * - state_error
+     - largest difference of x1 and of x2, in units of the reference, over the periods before the first differing bit
+     - at most 1/128
+
+The mean cannot tell the two apart. The first integrator's charge balance
+over the run makes the sum of the bits 64 - 4 x1 at its end, so for any
+stable loop the mean is 0.2422 or 0.25. The two new rows come from the same
+charge balances.
+
+At u = 0.25 with the specified coefficients every state of the ideal loop is
+a multiple of 1/128 of the reference, and x2 is never zero at a decision.
+Over each 16-period cycle of its pattern x2 sits one step (1/128) from zero
+at one decision, two steps at one more, and further at the rest. The model
+and the transistors hold the same charge balances, and differ only by what
+the model leaves out or approximates: the charge that the switches and the
+comparator leave, the gain of the OTA over its swing, the charge that the
+shared OTA carries from one phase to the next beyond Cp x/A, and the
+comparator offset to 31 uV. While their states stay within one step of each
+other, only a decision that sits within a step of zero can part, so the
+state difference is held under 1/128.
+
+Charge balance on Cf1 also bounds what a parted decision does. x1 of either
+run stays between about -0.2 and 0.5, so the bit sums of the two runs can
+differ by one step (two) at most, and every differing bit that opens a slip
+is followed by one that closes it. With one decision in each 16-period cycle
+open to a slip, at most 2 bits of every 16 can differ, so bits_differ is held
+at 32. After a slip the states are no longer in step: that period moves x1
+by 2 b1 = 0.5 and x2 by 2 b2 = 0.25, and x2 keeps a2 times 0.5 when the slip
+closes. The state difference is therefore compared only up to the first
+differing bit.
+
+A wrong model fails these rows. Cs1 2 percent too large moves x1 by about
+0.01 before any bit parts, the slow OTA above parts 76 bits of the 256, and a
+comparator offset of 5 mV parts 38.
+
+The transistor loop's own steps against the loop equations show where the
+two runs part. Over the 40 recorded periods of a tt run (extracted OTA) a
+least-squares fit of each step's error gives, in units of the reference,
+
+.. list-table::
+   :header-rows: 1
+
+   * - step error
+     - on u
+     - on x1[n-1]
+     - on x2[n-1]
+     - on d[n]
+   * - x1, transistors
+     - -1.7e-4
+     - -2.3e-4
+     - 1.7e-4
+     - 1.4e-4
+   * - x1, model
+     - -1.1e-4
+     - -1.0e-4
+     - 0.2e-4
+     - 1.1e-4
+
+so the first integrator's in-loop errors are one and a half to eight times
+the model's finite-gain terms, and the second integrator's step carries
+1.0e-4 of the reference on d[n] against the model's 0.5e-4. A schematic OTA
+in place of the extracted one gives the same fit within 15 percent, so the
+layout is not the cause. These errors are far inside the loop_filter row,
+and they move no SNDR figure, but at this input they drift the runs apart by
+about 1e-4 of the reference a period until a decision near zero parts.

@@ -74,8 +74,8 @@ set transistor_rows {{-1 0.3120 0.1260 0.25} {1 0.1252 0.0385 0.25} {1 -0.0630 -
 
 test compare-close {equal bits and states within 1e-3 of each other} -body {
     set result [loop::compare $model_rows $transistor_rows]
-    list [dict get $result bits_differ] [format %.5f [dict get $result state_error]]
-} -result {0 0.00100}
+    list [dict get $result bits_differ] [format %.5f [dict get $result state_error]] [dict get $result in_step]
+} -result {0 0.00100 3}
 
 test compare-orders {the comparison reads the same in both orders} -body {
     set flipped [lmap row $transistor_rows {lrange $row 0 2}]
@@ -83,13 +83,20 @@ test compare-orders {the comparison reads the same in both orders} -body {
     expr {[loop::compare $model_rows $transistor_rows] eq [loop::compare $flipped $other]}
 } -result 1
 
-test compare-bit {one differing bit is counted, with its state step} -body {
+test compare-bit {a differing bit is counted, and the states from it on are not} -body {
     set rows $transistor_rows
     lset rows 1 0 -1
     lset rows 1 1 0.6252
+    lset rows 2 0 -1
     set result [loop::compare $model_rows $rows]
-    list [dict get $result bits_differ] [format %.4f [dict get $result state_error]]
-} -result {1 0.5002}
+    list [dict get $result bits_differ] [format %.4f [dict get $result state_error]] [dict get $result in_step]
+} -result {2 0.0010 1}
+
+test compare-first-bit {runs that part at the first period fail} -body {
+    set rows $transistor_rows
+    lset rows 0 0 1
+    loop::compare $model_rows $rows
+} -returnCodes error -match glob -result {*part at the first period*}
 
 test compare-x2 {an error in x2 alone is found} -body {
     set rows $transistor_rows
@@ -134,6 +141,42 @@ test model-states-bit {a bit that is not +-1 fails} -body {
 test model-states-header {a table without its header fails} -body {
     model_run::read_states [write_case "0 -1 0.3125 0.125\n"] 1
 } -returnCodes error -match glob -result {unexpected header*}
+
+# rows of the ideal loop at 0.25 from a first bit of 1, as the deck and the
+# model write them
+proc ideal_rows {count} {
+    set x1 0.0
+    set x2 0.0
+    set y 1
+    set states {}
+    set model {}
+    for {set n 0} {$n < $count} {incr n} {
+        set d [expr {$y ? 1 : -1}]
+        set x2 [expr {$x2 + 0.125 * $x1 - 0.125 * $d}]
+        set y [expr {$x2 > 0}]
+        set x1 [expr {$x1 + 0.0625 - 0.25 * $d}]
+        lappend states [list $d $x1 $x2 0.25]
+        lappend model [list $d $x1 $x2]
+    }
+    return [list $states $model]
+}
+
+test figures-all {every figure of a run in step} -body {
+    lassign [ideal_rows 256] states model
+    set figures [loop::figures {mean 0.2421875 power_uw 4.9} $states $model]
+    list [dict keys $figures] [dict get $figures bits_differ] [dict get $figures model_gap] \
+        [dict get $figures in_step] [dict get $figures filter_error]
+} -result {{mean power_uw filter_error model_mean model_gap bits_differ state_error in_step} 0 0.0 256 0.0}
+
+test figures-mean {a state table that disagrees with the printed mean fails} -body {
+    lassign [ideal_rows 256] states model
+    loop::figures {mean 0.25 power_uw 4.9} $states $model
+} -returnCodes error -match glob -result {*disagree}
+
+test figures-short {a run that recorded 40 periods fails} -body {
+    lassign [ideal_rows 40] states model
+    loop::figures {mean 0.25 power_uw 4.9} $states $model
+} -returnCodes error -match glob -result {*40 periods, 256 expected}
 
 # The model's own reset run: the first register load is the reset decision.
 test model-reset-decision {the reset decision is the first bit, and the ideal loop follows from it} -body {
