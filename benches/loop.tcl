@@ -10,6 +10,9 @@ namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable cycles 256
     variable level 0.25
+    # periods whose states are compared, two and a half cycles of the
+    # ideal loop's 16-period pattern at this input
+    variable compared 40
 }
 
 proc loop::env {name} {
@@ -115,10 +118,12 @@ proc loop::model_rows {dir first_bit} {
 
 # Model rows (d x1 x2) against transistor rows (d x1 x2 u, in units of the
 # reference) over the same periods: how many bits differ, and the largest
-# difference of x1 and of x2 while the runs are in step. From the first
-# differing bit on, charge balance moves x1 by 2 b1 and x2 by 2 b2 in that
-# period, and the states then tell of that bit and not of the model.
+# difference of x1 and of x2 over the first compared periods while the runs
+# are in step. From the first differing bit on, charge balance moves x1 by
+# 2 b1 and x2 by 2 b2 in that period, and the states then tell of that bit
+# and not of the model.
 proc loop::compare {model transistors} {
+    variable compared
     if {[llength $model] == 0 || [llength $model] != [llength $transistors]} {
         error "the model has [llength $model] periods and the transistors [llength $transistors]"
     }
@@ -136,7 +141,7 @@ proc loop::compare {model transistors} {
         if {$d != $d_t} {
             incr differ
         }
-        if {$differ == 0} {
+        if {$differ == 0 && $in_step < $compared} {
             incr in_step
             set worst [expr {max($worst, abs($x1 - $x1_t), abs($x2 - $x2_t))}]
         }

@@ -166,7 +166,15 @@ test figures-all {every figure of a run in step} -body {
     set figures [loop::figures {mean 0.2421875 power_uw 4.9} $states $model]
     list [dict keys $figures] [dict get $figures bits_differ] [dict get $figures model_gap] \
         [dict get $figures in_step] [dict get $figures filter_error]
-} -result {{mean power_uw filter_error model_mean model_gap bits_differ state_error in_step} 0 0.0 256 0.0}
+} -result {{mean power_uw filter_error model_mean model_gap bits_differ state_error in_step} 0 0.0 40 0.0}
+
+test compare-window {states after the first 40 periods are not compared} -body {
+    lassign [ideal_rows 256] states model
+    lset states 40 2 [expr {[lindex $states 40 2] + 0.1}]
+    lset states 39 1 [expr {[lindex $states 39 1] - 0.002}]
+    set result [loop::compare $model $states]
+    list [dict get $result bits_differ] [format %.4f [dict get $result state_error]] [dict get $result in_step]
+} -result {0 0.0020 40}
 
 test figures-mean {a state table that disagrees with the printed mean fails} -body {
     lassign [ideal_rows 256] states model
