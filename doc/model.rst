@@ -35,22 +35,22 @@ where v_end and s_end are the output and its slope at the end of the other
 phase. From there the output settles toward the charge-balance result for
 t_phase at the phase's own feedback factor, beta = Cf / (Cf + Cs + Cp), with a
 time constant of 1 / (2 pi beta f_u). Where the step needs a steeper slope
-than the slew rate, a slewing stretch comes first. For example, after a
-phase 1 that ended at x2 = -0.1 the first integrator's phase starts near
--0.1 and not at its own x1, so a step of about 0.5 of the reference has to be
-covered in phase 2 when x1 moves from 0.4 to 0.37. The whole residue at the
-end of the phase is kept in the state, which overstates it by about
-1 / (1 - beta).
+than the slew rate, a slewing stretch comes first. For example, when x1
+moves from 0.0625 to 0.375 after a phase 1 that ended at x2 = -0.05, the
+output has to cover 0.425 of the reference in phase 2 and not 0.3125. The
+whole residue at the end of the phase is kept in the state, which overstates
+it by about 1 / (1 - beta).
 
 With the tt figures of the model bench (1.34 MHz, 0.64 V/us) the longest step
-is slewing for about 0.5 us and then has some 28 time constants left, so
+is slewing for about 0.4 us and then has some 29 time constants left, so
 settling costs nothing measurable. An OTA of 0.3 MHz and 0.06 V/us, on the
-other hand, loses about 25 dB of SNDR (73.8 dB ideal, 48.7 dB slow), and
-`tests/model_run.test` holds both cases: the slow OTA must lose more than
-10 dB and the budget's OTA less than 0.5 dB. The same test runs a copy of the
-model in which each phase settles from its own integrator's value, and that
-copy must lose less than 10 dB with the slow OTA, which shows that the test
-tells the two apart.
+other hand, loses about 25 dB of SNDR (model with its default capacitors,
+seed 1: 73.8 dB ideal, 48.7 dB slow). ``tests/model_run.test`` holds both
+cases: the slow OTA must lose more than 10 dB and the budget's OTA less than
+0.5 dB (it loses nothing at seed 1). The same test runs a copy of the model
+in which each phase settles from its own integrator's value, and that copy
+must lose less than 10 dB with the slow OTA, which shows that the test tells
+the two apart.
 
 Noise enters at the input of the first integrator as white OTA noise, 1/f
 noise and the sampled kT/C of Cs1. The noise bench takes the noise across
@@ -180,6 +180,13 @@ is a few percent low. ``tests/model_params.test`` checks that a netlist with
 two more units of Cs1 changes Cs1's rectangle and nothing else, and that the
 decks type no capacitor size.
 
+The tt figures in this document come from the model bench run of commit
+36ffffc (``signoff sim signoff/serapha.toml model --corner tt --out
+build/sim_model_tt``, extracted OTA), which read 70.9 dB of SNDR. Runs at
+slow and fast on commit 3c86bc1, whose model and benches are those of
+36ffffc, read 71.3 and 70.0 dB, with phases of 4.971 and 4.983 us and gaps
+of 29 and 17 ns.
+
 ``benches/model_params.tcl`` and ``benches/model_run.tcl`` hold the same steps
 as procedures for other benches: ``model_params::derive`` returns the
 parameters of a corner, and ``model_run::bits`` runs the model with them from
@@ -210,12 +217,12 @@ period. The bench then prints three figures.
      - bits of the 256 that differ
      - at most 32
    * - state_error
-     - largest difference of x1 and of x2, in units of the reference, over the periods before the first differing bit
+     - largest difference of x1 and of x2, in units of the reference, over the first 40 periods and before any differing bit
      - at most 1/128
 
 The mean cannot tell the two apart. The first integrator's charge balance
 over the run makes the sum of the bits 64 - 4 x1 at its end, so for any
-stable loop the mean is 0.2422 or 0.25. The two new rows come from the same
+stable loop the mean is 0.2422 or 0.25. The two other rows come from the same
 charge balances.
 
 At u = 0.25 with the specified coefficients every state of the ideal loop is
@@ -228,7 +235,12 @@ comparator leave, the gain of the OTA over its swing, the charge that the
 shared OTA carries from one phase to the next beyond Cp x/A, and the
 comparator offset to 31 uV. While their states stay within one step of each
 other, only a decision that sits within a step of zero can part, so the
-state difference is held under 1/128.
+state difference is held under 1/128. A per-period error e that the model
+leaves out sums in x2 to about a2 e n^2 / 2 over n periods, and the window of
+40 periods (two and a half cycles of the pattern) therefore holds e under
+about 1e-4 of the reference. A longer window would not be fairer, because
+the states of runs that stay in step longer drift further apart before a
+decision parts, so a run that parts early would score better.
 
 Charge balance on Cf1 also bounds what a parted decision does. x1 of either
 run stays between about -0.2 and 0.5, so the bit sums of the two runs can
@@ -237,40 +249,99 @@ is followed by one that closes it. With one decision in each 16-period cycle
 open to a slip, at most 2 bits of every 16 can differ, so bits_differ is held
 at 32. After a slip the states are no longer in step: that period moves x1
 by 2 b1 = 0.5 and x2 by 2 b2 = 0.25, and x2 keeps a2 times 0.5 when the slip
-closes. The state difference is therefore compared only up to the first
-differing bit.
+closes, so no state is compared after the first differing bit.
 
-A wrong model fails these rows. Cs1 2 percent too large moves x1 by about
-0.01 before any bit parts, the slow OTA above parts 76 bits of the 256, and a
-comparator offset of 5 mV parts 38.
+Against the transistor run at tt, model runs with one parameter wrong give
+the figures below (the tt parameters of the model bench otherwise).
+
+.. list-table::
+   :header-rows: 1
+
+   * - model
+     - bits_differ
+     - state_error
+   * - as derived
+     - 19
+     - 0.0041
+   * - Cs1 2 percent too large
+     - 20
+     - 0.019
+   * - OTA gain of 300
+     - 34
+     - 0.021
+   * - OTA of 0.3 MHz and 0.06 V/us
+     - 76
+     - 0.026
+   * - comparator offset of 5 mV
+     - 38
+     - 0.0015, parted at period 7
+   * - ideal loop
+     - 22
+     - 0.0029
+
+The ideal loop passes too. At tt the OTA's own terms move the states by less
+than the circuit's departures from the loop equations, so these rows catch a
+model that is wrong by a few percent of a capacitor, an order of magnitude of
+gain or bandwidth, or a millivolt-sized offset, and not the finer terms.
 
 The transistor loop's own steps against the loop equations show where the
-two runs part. Over the 40 recorded periods of a tt run (extracted OTA) a
-least-squares fit of each step's error gives, in units of the reference,
+two runs part. Over the 256 periods of the tt run a least-squares fit of
+each step's error gives, in units of the reference,
 
 .. list-table::
    :header-rows: 1
 
    * - step error
-     - on u
+     - constant
      - on x1[n-1]
      - on x2[n-1]
      - on d[n]
    * - x1, transistors
-     - -1.7e-4
-     - -2.3e-4
-     - 1.7e-4
+     - -0.44e-4 (-1.7e-4 u)
+     - -2.2e-4
+     - 1.6e-4
      - 1.4e-4
    * - x1, model
-     - -1.1e-4
+     - -0.26e-4 (-1.05e-4 u)
      - -1.0e-4
      - 0.2e-4
-     - 1.1e-4
+     - 1.05e-4
+   * - x2, transistors
+     - 1.0e-4
+     - -0.9e-4
+     - -1.7e-4
+     - 1.0e-4
+   * - x2, model
+     - 0
+     - -0.5e-4
+     - -1.0e-4
+     - 0.5e-4
 
-so the first integrator's in-loop errors are one and a half to eight times
-the model's finite-gain terms, and the second integrator's step carries
-1.0e-4 of the reference on d[n] against the model's 0.5e-4. A schematic OTA
-in place of the extracted one gives the same fit within 15 percent, so the
-layout is not the cause. These errors are far inside the loop_filter row,
-and they move no SNDR figure, but at this input they drift the runs apart by
-about 1e-4 of the reference a period until a decision near zero parts.
+The first integrator's in-loop errors are one and a half to eight times the
+model's finite-gain terms, and the second integrator gains about 1e-4 of the
+reference a period that the model does not hold. A 24-cycle run of the same
+deck with the schematic OTA in place of the extracted one gave the same
+coefficients within about 15 percent, so the layout is not their cause. They
+are far inside the loop_filter row and move no SNDR figure, but at this input
+they drift x1 of the two runs apart by about 4e-5 of the reference a period,
+x2 follows, and after 143 periods a decision near zero parts. Neither a lower
+gain for both phases nor for the first integrator alone keeps the runs in
+step longer (the first slip comes at period 55 to 71 instead), so the mend
+is a closed-loop measure of each phase's step error, which this model does
+not yet take.
+
+Error budget and plots
+----------------------
+
+The error budget of the datasheet comes from ``make error-budget``, which runs
+the model with each term alone on top of the ideal loop. The flicker term
+reads low there because the record's 1.5 Hz bins leave out the band's first
+octave and a half. ``make model-plots`` and ``make error-budget`` take the
+parameters from the log of one model bench run (``MODEL_RUN``, by default
+``build/sim_model_tt/spec/model/tt``), and name it by the commit that its log
+records and the signoff command that its folder implies. The pictures need
+gnuplot. Both below come from the tt run named above.
+
+.. image:: model_spectrum.png
+
+.. image:: model_sndr_level.png

@@ -48,6 +48,8 @@ proc gnuplot {script} {
 proc plots {run params scratch} {
     global root fs samples band
     set name [model_params::run_name $run]
+    set comma [string first ", " $name]
+    set name "[string range $name 0 [expr {$comma - 1}]]\\n[string range $name [expr {$comma + 2}] end]"
 
     # output spectrum at 0.30 of the reference
     set result [run_sine [file join $scratch sine] $params 0.30]
