@@ -251,8 +251,13 @@ at 32. After a slip the states are no longer in step: that period moves x1
 by 2 b1 = 0.5 and x2 by 2 b2 = 0.25, and x2 keeps a2 times 0.5 when the slip
 closes, so no state is compared after the first differing bit.
 
-Against the transistor run at tt, model runs with one parameter wrong give
-the figures below (the tt parameters of the model bench otherwise).
+The loop bench run at tt of commit 3c86bc1 (``signoff sim
+signoff/serapha.toml loop --corner tt --samples 0 --out build/sim_loop_tt``,
+extracted OTA, 23 minutes) read 19 differing bits, all in slip pairs from
+period 143 on, and a state difference of 0.0041 of the reference over the
+first 40 periods, against a mean gap of 0.0078. Model runs with one parameter
+wrong, against that run's state table and with the tt parameters of the
+model bench otherwise, give the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -285,8 +290,8 @@ model that is wrong by a few percent of a capacitor, an order of magnitude of
 gain or bandwidth, or a millivolt-sized offset, and not the finer terms.
 
 The transistor loop's own steps against the loop equations show where the
-two runs part. Over the 256 periods of the tt run a least-squares fit of
-each step's error gives, in units of the reference,
+two runs part. Over the 256 periods of the same tt run a least-squares fit
+of each step's error gives, in units of the reference,
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +325,8 @@ each step's error gives, in units of the reference,
 The first integrator's in-loop errors are one and a half to eight times the
 model's finite-gain terms, and the second integrator gains about 1e-4 of the
 reference a period that the model does not hold. A 24-cycle run of the same
-deck with the schematic OTA in place of the extracted one gave the same
+deck at tt with the schematic OTA in place of the extracted one (the netlist
+of a ``--schematic`` model bench run, run by hand in ngspice) gave the same
 coefficients within about 15 percent, so the layout is not their cause. They
 are far inside the loop_filter row and move no SNDR figure, but at this input
 they drift x1 of the two runs apart by about 4e-5 of the reference a period,
