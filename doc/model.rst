@@ -322,19 +322,54 @@ of each step's error gives, in units of the reference,
      - -1.0e-4
      - 0.5e-4
 
-The first integrator's in-loop errors are one and a half to eight times the
-model's finite-gain terms, and the second integrator gains about 1e-4 of the
-reference a period that the model does not hold. A 24-cycle run of the same
-deck at tt with the schematic OTA in place of the extracted one (the netlist
-of a ``--schematic`` model bench run, run by hand in ngspice) gave the same
+The first integrator's in-loop errors are 1.3 to 8 times the model's
+finite-gain terms, and the second integrator gains about 1e-4 of the reference
+a period that the model does not hold. A 24-cycle run of the same deck at tt
+with the schematic OTA in place of the extracted one (the netlist of a
+``--schematic`` model bench run, run by hand in ngspice) gave the same
 coefficients within about 15 percent, so the layout is not their cause. They
 are far inside the loop_filter row and move no SNDR figure, but at this input
 they drift x1 of the two runs apart by about 4e-5 of the reference a period,
 x2 follows, and after 143 periods a decision near zero parts. Neither a lower
-gain for both phases nor for the first integrator alone keeps the runs in
-step longer (the first slip comes at period 55 to 71 instead), so the mend
-is a closed-loop measure of each phase's step error, which this model does
-not yet take.
+gain for both phases nor for the first integrator alone keeps the runs in step
+longer (the first slip comes at period 55 to 71 instead), so the mend is a
+closed-loop measure of each phase's step error, which this model does not yet
+take.
+
+Runs at slow and fast of commit 9b35a4f, whose benches are those of 3c86bc1
+(``--corner slow`` and ``--corner fast``, 22 minutes each, two side by
+side), miss one row each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bits_differ
+     - state_error
+     - first differing bit
+   * - tt
+     - 19
+     - 0.0041
+     - 143
+   * - slow
+     - 10
+     - 0.021, missed
+     - 63
+   * - fast
+     - 36, missed
+     - 0.0050
+     - 55
+
+At slow the transistors' x1 leaves reset 0.0034 of the reference away from the
+model's cleared x1 (0.0007 at tt), and x2 takes a2 times that each period,
+0.021 after 40 periods. The model clears both integrators exactly, so the
+charge that the reset switches leave at release is the cause, and it lies in
+the circuit. At fast the transistor loop's step errors are about three times
+those at tt (on u -4.6e-4, on x1 -5.6e-4, on d 2.9e-4 for the first
+integrator), the runs drift apart by about 1.3e-4 of the reference a period,
+and they part first at period 55 and 18 times in all. Both rows stay open
+until the model takes the reset charge and the closed-loop step errors from
+block runs.
 
 Error budget and plots
 ----------------------
