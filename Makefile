@@ -7,12 +7,12 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: loop sim test layout layout-png flow signoff crossings model-plots error-budget results-table ci clean
 
-# the modulator loop at typical: bitstream mean and power
-loop:
+# the modulator loop at typical: bitstream mean, power and run time
+loop: build/layout/ota.gds
 	tclsh scripts/sim.tcl loop tt
 
 # one bench at one corner, e.g. make sim BENCH=ota CORNER=slow
-sim:
+sim: build/layout/ota.gds
 	tclsh scripts/sim.tcl $(BENCH) $(CORNER)
 
 # tests of the project's own measurements
@@ -26,6 +26,11 @@ layout:
 	rm -f build/layout/ota.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null
 	test -s build/layout/ota.gds
+
+# Every bench simulates the drawn OTA, so a bench run draws it first if the
+# script is newer than the GDS.
+build/layout/ota.gds: layout/ota.tcl
+	$(MAKE) layout
 
 # picture of the drawn OTA for the documents
 layout-png: layout
