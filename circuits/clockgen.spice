@@ -42,7 +42,10 @@ xp2e P2E e2b VDDD VSS sg13g2_inv_4 ; 6 NMOS switches and wire
 * rises, with CLK low and both early phases low, and is precharged for the
 * rest. A decision can then come only at a clock edge, also while the OTA
 * starts up in reset and its outputs cross the input pair's threshold slowly.
-xstrobe STROBE clkt P2E P1E VDDD VSS sg13g2_nor3_2 ; comparator clock gates only
+* The strobe rises one gate after P1E falls, through an inverter, so that the
+* tail and the precharge devices never conduct together for long.
+xstrobeb strobeb e1b e2b clkb VDDD VSS sg13g2_nand3_1
+xstrobe STROBE strobeb VDDD VSS sg13g2_inv_2 ; comparator clock gates only
 
 * reset
 xrst RST RST_N VDDD VSS sg13g2_inv_4 ; 15 NMOS switches and wire
