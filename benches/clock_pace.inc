@@ -10,11 +10,11 @@
 * shorter retry starts from the NaN until the step is too small. We keep the
 * step short wherever the modulator switches: near 0.13 ns from 1 ns before
 * each CLK edge to 7 ns after it, where the CLK input snaps the first gates
-* and the comparator decides, and under about 1 ns on to 37 ns, which covers
-* the RC-delayed phases at every corner, whose slow ramps warn the step
-* control ahead of their edges. The step is also near 90 ps for 16 ns from
-* the reset release. A sine burst on a capacitor that nothing else touches
-* does this through the truncation error control.
+* and the comparator decides, and near 0.35 ns on to 37 ns, which covers
+* the RC-delayed phases and the comparator's precharge at every corner. The
+* step is also near 90 ps for 16 ns from the reset release. A sine burst on
+* a capacitor that nothing else touches does this through the truncation
+* error control.
 
 * breakpoints at the start, the change of rate and the end of each burst
 * The first stops a long quiet step from striding into the burst and the
@@ -25,11 +25,11 @@ Rpace_edge pace_edge 0 1k
 Vpace_reset pace_reset 0 pwl(0 0 {t_release - 2n} 0 {t_release - 1.5n} 1 {t_release - 1n} 0)
 Rpace_reset pace_reset 0 1k
 
-* bursts, two periods of 250 MHz and one and a half of 50 MHz after each edge
+* bursts, two periods of 250 MHz and three of 100 MHz after each edge
 Bpace pace 0 V = 0.01 * (
 + (time - t_clock + 1n - floor((time - t_clock + 1n)/(period/2))*(period/2)) < 8n ?
 + sin(2*pi*250meg*(time - t_clock + 1n - floor((time - t_clock + 1n)/(period/2))*(period/2))) :
 + (time - t_clock + 1n - floor((time - t_clock + 1n)/(period/2))*(period/2)) < 38n ?
-+ sin(2*pi*50meg*(time - t_clock - 7n - floor((time - t_clock + 1n)/(period/2))*(period/2))) : 0)
++ sin(2*pi*100meg*(time - t_clock - 7n - floor((time - t_clock + 1n)/(period/2))*(period/2))) : 0)
 + + 0.01 * (time > t_release - 1n && time < t_release + 15n ? sin(2*pi*375meg*(time - t_release + 1n)) : 0)
 Cpace pace 0 1n
