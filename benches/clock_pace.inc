@@ -16,11 +16,14 @@
 * a capacitor that nothing else touches does this through the truncation
 * error control.
 
-* breakpoints at the start, the change of rate and the end of each burst
-* The first stops a long quiet step from striding into the burst and the
-* edge. The others take the kinks of the burst, which would otherwise each
-* cost a run of rejected steps.
-Vpace_edge pace_edge 0 pwl(0 0 8n 0 38n 0 {period/2} 0) td={t_clock - 1n} r=0
+* breakpoints ahead of, inside and at the end of each burst
+* A pulse from 2 ns to 1 ns before the burst brings the step down before
+* the burst starts. A lone breakpoint at its start was not enough: the first
+* step after it could still stride into the CLK edge, and four mismatch
+* samples stopped there. The breakpoints at the change of rate and at the
+* end take the kinks of the burst, which would otherwise each cost a run of
+* rejected steps.
+Vpace_edge pace_edge 0 pwl(0 0 0.5n 1 1n 0 9n 0 39n 0 {period/2} 0) td={t_clock - 2n} r=0
 Rpace_edge pace_edge 0 1k
 Vpace_reset pace_reset 0 pwl(0 0 {t_release - 2n} 0 {t_release - 1.5n} 1 {t_release - 1n} 0)
 Rpace_reset pace_reset 0 1k
