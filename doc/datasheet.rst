@@ -43,8 +43,8 @@ Block diagram
 
 The capacitors are built from one 125 fF cap_cmim unit: Cs1 is 6 units
 (0.75 pF), Cf1 24, Cs2 1 and Cf2 8, on each side. The OTA has a PMOS input
-pair of 18/2 um at a 640 nA tail, 1.2 uA output stages, 1 pF Miller
-capacitors with 75 kOhm nulling resistors, switched-capacitor common-mode
+pair of 18/2 um at a 640 nA tail, 1.2 uA output stages with 0.9/1.5 um
+drivers, 1 pF Miller capacitors with 135 kOhm nulling resistors, switched-capacitor common-mode
 feedback to the reference mid-point and a bias mirror from IBIAS. The
 comparator is a StrongARM latch with an SR latch, and the clock generator
 makes non-overlapping late and early phases with an 8 to 15 ns gap.
@@ -165,9 +165,17 @@ corners. The mismatch row covers four fixed-seed samples at tt.
 
 The noise row is an estimate from .noise of the extracted OTA plus sampled
 kT/C, at 70 C at each corner, because ngspice has no periodic noise
-analysis. The OTA current is a stretch row and is missed: the first stage and
+analysis. The noise across Cf1 is taken with the real switches closed, so it
+already holds the phase 2 kT/C as far as the OTA's bandwidth lets it
+through, and only the phase 1 sampling, 2kT/(Cs1 OSR), is added on top. The
+leakage term is the 1/f^2 part of the spectrum across Cf1, fitted from its
+spot densities at 250 Hz and 1 kHz, so that a white floor there is not
+counted as leakage. Counted this way the estimate reads 1.5 to 1.8 uVrms
+lower than with both phases' kT/C and the 1 kHz spot alone (31.89 against
+30.13 uVrms at fast, in the same runs of ``signoff sim signoff/serapha.toml
+noise``). The OTA current is a stretch row and is missed: the first stage and
 the output stages were made larger to meet the noise row. A loop run at tt
-takes about 21 minutes on one thread, over the 15 minutes planned, and stays
+takes about 14 minutes on one thread, over the 7 minutes asked, and stays
 open in ``signoff/pending`` with the other open items.
 
 The model's bitstream mean is taken over the same 256 cycles from reset as
@@ -178,7 +186,14 @@ the reference, from cleared integrators), and the sum is even. At an input
 of 0.25, x1 stays between about -0.2 and 0.5, so either mean can only be
 0.2422 or 0.25, and the two can differ by one step (0.0078) and no more. At tt they do, and at slow and fast
 they agree (the 5e-07 left there is the rounding of the printed transistor
-mean).
+mean). Because the mean can tell so little, two rows of the project compare
+the model with the transistors period by period: the number of the 256 bits
+that differ (at most 32) and the largest difference of x1 and x2 over the
+first 40 periods before any differing bit (at most 1/128 of the reference).
+The model document gives the argument for both limits. Both hold at tt and
+are missed at slow, where the transistors' first integrator leaves reset a
+few millivolts away from zero, and bits_differ also at fast. Both stand open
+in ``signoff/pending``.
 
 Error budget
 ------------
@@ -241,7 +256,8 @@ Layout
 ------
 
 The OTA with its CMFB and bias mirror is drawn by ``layout/ota.tcl`` from the
-kit's device generators, in 8115 um2, with an ABBA input pair between dummies.
+kit's device generators, in 9409 um2, with an ABBA input pair between
+dummies and the load row between dummies of its own.
 The picture comes from ``make layout-png``. The rest of the modulator is not
 drawn in this release.
 

@@ -299,6 +299,300 @@ same time, so none of the times is of an idle machine.
 The row stays open in ``signoff/pending`` as ``loop_runtime``.
 
 
+Loop run over a third of the landed cost
+----------------------------------------
+
+A 256-cycle loop run at tt should take at most 7 minutes on one thread, a
+third of the landed deck, so that the seven loop runs of CI fit a 2-core
+machine. Nearly all of the time is the kit's PSP models evaluated through
+OSDI at every Newton iteration, so the cost is the number of MOS devices
+times the number of Newton iterations. Solver settings alone had given at
+most 1.6 times and moved bits, so every change tried below is in the
+circuits or in the clock pace. The leaner circuit reached 1.7 times, but it
+stopped in two of the four mismatch samples (next entries), so this release
+keeps the landed circuits with the new wire loads, and the row stays open.
+The leaner circuit was this:
+
+#. Every switch that passes 0.3 V (VCMI, VREFN and the summing nodes) was a
+   lone NMOS, and every VREFP switch a lone PMOS. The other half of each
+   transmission gate was off at that level. On-resistance at ss, 0 C and
+   1.08 V is 2.6 kOhm for the 1/0.3 um NMOS at 0.3 V, as the gate had, and
+   3.8 kOhm for the 2/0.3 um PMOS at 0.9 V, so the sizes stay. The lone
+   NMOS sits at a fixed 0.3 V and opens on the early phase, so its channel
+   charge is the same at every opening and nearly the same on both sides.
+   Over 40 periods the states moved by at most 0.19 mV (x1) and 0.7 mV
+   (x2) against the landed switches.
+#. The reset switches were lone NMOS too. At 0.6 V the 1/0.3 um NMOS has
+   47 kOhm at slow, which is 0.14 us on Cf1 against a reset of eight
+   periods.
+#. The clock generator dropped the drivers of P1EB, P2EB and RSTB, which no
+   longer have loads, the inverter ahead of each RC delay (the NOR drives
+   the rppd itself) and the reset buffer.
+#. Each DAC gate pair was a NAND and an inverter in place of an AND and a
+   NAND, the register clock one inversion of P2 in place of three, and
+   DOUT was driven by an inverter from QN in place of a buffer from Q.
+#. The comparator strobe was a NAND3 of CLK and both early phases with an
+   inverter, so the comparator evaluated only from early phase 1 falling to
+   early phase 2 rising and was precharged for the rest (see the stop in
+   reset below).
+#. The clock pace kept its rates, with breakpoints at its change of rate
+   and at its end in place of the kinks that cost a run of rejected steps.
+
+The MOS count went from 286 to 223:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - landed
+     - now
+   * - sc_network
+     - 78
+     - 47
+   * - clockgen
+     - 60
+     - 50
+   * - dac_logic
+     - 84
+     - 62
+   * - comparator
+     - 23
+     - 23
+   * - ota (extracted)
+     - 41
+     - 41
+
+The sc_network's plate nets also got estimated wire loads (11 to 25 fF each)
+until the array is drawn.
+
+Each attempt below was a scratch deck of 16 cycles after reset at tt on the
+netlists that signoff writes (extracted OTA), one ngspice thread, up to three
+runs side by side on the shared 8-core machine. Because the machine was
+loaded, the Newton iterations of the transient are the better measure, and
+the bits are the 16 after reset against the landed deck's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - MOS
+     - Newton iterations
+     - accepted, rejected points
+     - time
+     - bits
+   * - landed deck
+     - 286
+     - 86406
+     - 19045, 7507
+     - 118 s
+     - reference
+   * - lone switches at 0.3 and 0.9 V
+     - 260
+     - 86240
+     - 19088, 7495
+     - 127 s
+     - same
+   * - and the DAC gates as NAND and inverter
+     - 244
+     - 86231
+     - 19157, 7605
+     - 108 s
+     - same
+   * - and the second burst at 50 MHz in place of 100 MHz
+     - 244
+     - 79112
+     - 17262, 6684
+     - 97 s
+     - same
+   * - and bursts of 125 and 50 MHz
+     - 244
+     - 77062
+     - 16509, 6510
+     - 92 s
+     - same
+   * - and bursts of 62.5 and 33 MHz
+     - 244
+     - 75217
+     - 15563, 6180
+     - 90 s
+     - same
+   * - bursts under a smooth envelope, 33 MHz (the first step after the
+       breakpoint strode over the whole burst, so this was no pace at all)
+     - 244
+     - 74276
+     - 14776, 6139
+     - 99 s
+     - same
+   * - and the lean clock generator and register clock, landed pace
+     - 232
+     - 80979
+     - 18247, 7044
+     - 104 s
+     - same
+   * - the same with a smooth 36.6 MHz burst
+     - 232
+     - 68329
+     - 14076, 5527
+     - 85 s
+     - same
+   * - ideal clock phases from sources (to see the clock generator's share)
+     - 180
+     - 49804
+     - 12932, 3430
+     - 53 s
+     - same
+   * - NOR into RC, lone-NMOS reset, DOUT from QN, 50 MHz burst with
+       breakpoints at both ends
+     - 219
+     - 65977
+     - 13023, 5051
+     - 81 s
+     - same
+   * - the same with a 37.5 MHz burst
+     - 219
+     - 64764
+     - 12483, 4832
+     - 99 s
+     - same
+   * - Schmitt triggers on CLK and after both RC delays
+     - 231
+     - 84657
+     - 13706, 5008
+     - 114 s
+     - same
+   * - strobe as NOR of both early phases
+     - 219
+     - 72091
+     - 13899, 5469
+     - 88 s
+     - differ from bit 2, a wrong decision (see below)
+   * - strobe as NOR of CLK and both early phases
+     - 221
+     - 65427
+     - 12950, 5042
+     - 74 s
+     - same
+   * - and 250 MHz again for the first 8 ns (see the stop at a CLK edge),
+       strobe through a NAND3 and an inverter (final)
+     - 223
+     - 72341
+     - 15029, 5553
+     - 91 s
+     - same
+
+Each row above is a scratch deck of 16 cycles after reset at tt on the
+netlists that signoff writes (extracted OTA), one ngspice thread, up to
+three runs side by side on the shared 8-core machine. Because the machine
+was loaded, the Newton iterations are the better measure, and the bits are
+the 16 after reset against the landed deck's. Devices times iterations fell
+to 0.59 of the landed deck's, not to a third. Most of the points sit in
+three dense runs after each CLK edge, about 0.5 ns each of 10 to 15 ps
+steps: the CLK input crossing of the first inverter and the two RC-delayed
+crossings of the receiving inverters, each followed by its chain of gates,
+the register and the switches. Ideal clock phases from sources removed only
+27 percent of the iterations, so the rest is the switches, the register, the
+comparator and the extracted OTA answering each edge. A Schmitt trigger
+after each RC delay, to snap the slow crossing, took more Newton iterations
+a point and cost 28 percent more. Coarser pace rates stopped the loop (next
+entry).
+
+The 256-cycle runs of the leaner circuit (``signoff sim
+signoff/serapha.toml loop``, extracted OTA of the first drawing) read as
+follows. At tt its transient took 13.6 minutes on one thread beside two
+other loop runs, and the landed deck 23.3 and 23.6 minutes on the same
+machine, about 25 minutes apart, so the circuit ran 1.7 times faster.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - mean
+     - power
+     - loop-filter error
+   * - tt
+     - 0.242
+     - 4.92 uW
+     - 0.00022
+   * - slow
+     - 0.242
+     - 4.15 uW
+     - 0.00019
+   * - fast
+     - 0.242
+     - 6.00 uW
+     - 0.00051
+   * - four mismatch samples at tt, with a NOR3 strobe and a coarser second
+       burst
+     - 0.242 to 0.250
+     - 4.91 to 5.03 uW
+     - 0.00023 to 0.00043
+
+With the NOR3 strobe the settling bench stopped at tt, and with the NAND3
+strobe that cured it two of the samples stopped (below).
+
+With the lone switches, 8 of the 256 bits at tt differ from the landed
+deck's, as swapped neighbour pairs (87 and 88, 95 and 96, 239 and 240, 247
+and 248). In a 100-cycle copy of the deck x2 at the strobe of bit 87 reads
+-0.42 mV, against 21 to 67 mV at the neighbouring strobes, which is a tie
+within the difference of the two decks, and the 95/96 swap undoes its
+offset. x2 was not dumped for bits 239 and 247, so that second pair of
+swaps is not shown to be a tie.
+
+Loop stop at a CLK edge with a coarse pace
+------------------------------------------
+
+With about 1 ns steps allowed from 1 ns before each CLK edge, the 256-cycle
+loop stopped with "timestep too small" at fast (206.002 us) and at slow
+(571.002 us), both 2 ns after a CLK edge. The trace of the fast run shows
+steps of 0.8 and 0.56 ns from the breakpoint up to 2.12 ns, with CLK at
+0.76 V, and the next step went across the CLK input's first inverter and
+everything behind it. The CLK ramp of the testbench gives the step control
+no warning, unlike the RC-delayed ramps, whose receiving inverters start to
+move well before they switch. The pace kept its 0.13 ns steps for the
+first 8 ns after each edge, and the coarser rate was dropped.
+
+The leaner circuit then stopped in the fixed-seed mismatch samples at tt,
+with every corner running through. With breakpoints at the start, the change
+of rate and the end of each burst, samples 2 and 3 stopped with "timestep
+too small" at a rising CLK edge (1541.000 and 901.002 us, in the clean-clone
+CI run of commit 87fddd6, which had the landed pulse ahead of each burst
+back). With the landed pace file unchanged, a copy of the third sample's
+deck ran past 931 us, but the second sample stopped at 711.002 us, again at
+a rising CLK edge. Every stop sat within 2 ns of a rising CLK edge, where
+early phase 2 opens its switches, which in the leaner circuit are lone NMOS
+devices with no PMOS half to take back part of their channel charge. The
+cause was not found in the time, and the leaner circuit was not kept.
+
+Loop stop during the OTA start-up in reset
+------------------------------------------
+
+At slow, a short run of the leaner circuit stopped at 10.47 us, in reset,
+4.5 us into a phase 2, where no clock edge is near. The OTA starts up over
+the first tens of microseconds of reset from an operating point with its
+outputs near 0 V. With the old strobe the comparator evaluated through the
+whole of phase 2, so when the OTA outputs rose through the input pair's
+threshold the StrongARM and the SR latch switched in the middle of the quiet
+part of the phase, on 10 ns steps, and the Newton iterates ran to NaN. In
+the landed deck the same crossing falls near a clock edge by chance. In the
+leaner circuit the strobe was therefore high only from early phase 1 falling
+until early phase 2 rises, so a decision could only start inside the paced
+window. The first try, a NOR of the two early phases, also strobed in the
+gap after phase 2 and overwrote the decision before the register loaded it,
+so CLK is the third input.
+
+Settling bench stop at a tie in reset
+-------------------------------------
+
+A NOR3 strobe, whose three PMOS in series let the strobe rise over about
+0.4 ns, stopped the settling bench at tt with "timestep too small" at
+26.004 us, 4 ns after a falling CLK edge, in reset. There the OTA outputs
+are shorted, both near 0.37 V while the OTA starts up, so every strobe in
+reset meets a tie. The StrongARM outputs fell together on 40 to 80 ps steps
+while the strobe was still half way up, with the tail and the precharge
+devices conducting together, until the first step of the regeneration ran
+to NaN. A NAND3 and an inverter, whose edge is as sharp as the landed
+strobe's, cured it.
+
 Start-up check refused the extracted OTA at slow
 ------------------------------------------------
 
@@ -384,3 +678,97 @@ line, the slew rate from the slope of whatever edge the OTA makes, and the
 SNDR from the bins of the known input frequency, with a record that holds
 nothing there reading -200 dB. On a patched copy the slow corner then read
 -200 dB, and the clean corners kept their figures (70.9 dB at tt).
+
+Supply-current transient stopped under mismatch
+-----------------------------------------------
+
+With 16 mismatch samples at fast and 16 at slow, the ota bench's
+supply-current transient stopped with "timestep too small" at the clock
+edges (5 us, 10 us, 65 us) in 11 of the 32 samples, naming
+``vstimn2#branch``. The small-signal copies sit in the same deck during that
+transient, and each AC stimulus was an ideal source on a 1 uF break
+capacitor that meets a 1 uH break inductor at the summing node, a loss-free
+tank. The stimulus sources now have a 50 Ohm output like every other source
+of the benches. The failing samples 2, 3 and 6 at fast then ran to the end
+(4.03, 3.93 and 3.98 uA), and so did all 16 samples of the mismatch rows.
+
+Start-up judged only against its own last reading
+-------------------------------------------------
+
+The start-up figure compared each phase end with that phase's last reading
+before reset release, on a 5 us grid, with the references already up when
+the supply started. It now judges every point of the last 2 us of each
+phase, against the range of that phase's last eight readings and against
+50 mV around the CMFB's target of 0.6 V. The references and the input
+common mode come up after the supply, so no PMOS switch junction is forward
+biased, and a second run starts the clock at 2 us, inside the ramp, with
+RST_N high. With the loop running, the output common mode moves by up to
+10 mV with the bit pattern (0.571 and 0.581 V in turn at fast), so a last
+reading alone is no reference there.
+
+Noise counted twice and the leakage read at one frequency
+---------------------------------------------------------
+
+The estimate added 4kT/(Cs1 OSR), the kT/C of both phases, to the noise
+across Cf1, which is taken with the real phase 2 switches closed. A check
+run at tt and 70 C on the extracted OTA, with the 16 phase 2 switch devices
+of the first integrator (the DAC, summing-node and output transmission gates
+of both sides) replaced by noiseless 3 kOhm resistors, took that noise from
+3.245e-9 to 2.940e-9 V^2, so the phase 2 switches give 6.2 uVrms of the
+thermal term, about 40 percent of the full 2kT/(Cs1 OSR) of 9.9 uVrms,
+because the OTA's bandwidth limits it. Only the phase 1 kT/C is added now.
+
+The same check took the spot density across Cf1 at 250 Hz from 2.84e-12 to
+5.46e-13 V^2/Hz, so about 80 percent of the leakage term comes from the
+switch devices. That part is no white noise: the spectrum across Cf1 falls
+as 1/f^2 from 50 Hz to about 3 kHz, and the two-frequency fit puts the white
+floor at 1.7 percent of the 1 kHz density at tt (0 at fast, 10 percent at
+slow). The kit's models give the summing-node switches gate-current shot
+noise, which is charge on the floating summing node like any other leakage,
+so it stays in the leakage term, and the fit moves that term by less than
+1 percent.
+
+OTA bench with the wrong summing-node capacitance
+-------------------------------------------------
+
+The ota bench put 0.3 pF at each summing node on top of the extracted OTA.
+The noise bench measures 185 to 191 fF for the whole summing node, and the
+OTA's own input, measured the same way on the extracted OTA alone, is 159
+to 166 fF of it. The bench now adds only the network's 25 fF. On the first
+drawn OTA this moved the phase 2 margin at fast from 68.5 to 69.4 deg and the
+CMFB margin from 58.5 to 59.9 deg.
+
+Comparator benches driven by an ideal source
+--------------------------------------------
+
+The comparator and timing benches drove the comparator from an ideal source
+through 1 kOhm and 0.5 pF. Both now include ``benches/strobe_drive.inc``, an
+OTA with its phase 1 capacitors (Cf2, Cs2 and the network's share of Cp) and
+output wires, whose input steps go in as charge through Cs2 as the DAC puts
+them in. The OTA is held in phase 1 in the comparator bench and clocked by
+the modulator's phases in the timing bench, and each bench checks the input
+that the OTA holds at every strobe (within 0.25 mV of 1 mV, and 1 percent of
+the 200 mV steps). The first cut of the include set the CMFB control node
+through 10 GOhm only, and with the clocks starting in phase 2 the PMOS
+switch junctions held that node up and the operating point had both outputs
+at ground. The control servo now acts through 1 kOhm for the first 100 ns.
+With the OTA as the source the kickback reads 7.9 mV at tt and 8.8 mV at
+fast, the decision 0.93 and 0.78 ns, and the decision margin 20.9 ns at tt
+27.9 ns at slow and 16.6 ns at fast, the same as with the ideal source
+(16.6 ns at fast in the clean-clone CI run). The landed comparator bench,
+with the ideal source, reads 4.5 mV of kickback and 0.97 ns at tt on the same
+schematic, so the real source nearly doubles the kickback and leaves every
+decision right.
+
+Model settled each phase from its own integrator
+------------------------------------------------
+
+The first model started each phase's settling from that integrator's own
+value at the end of its last phase. The shared OTA's output at the start of
+a phase holds the other integrator's state, so the model could not see a
+slow OTA, the architecture's main hazard: with 0.3 MHz of unity-gain
+bandwidth and 0.06 V/us of slew it still read 74.1 dB. The model now carries
+the OTA's output and slope from one phase to the next, with the drift over
+the gap, and the same OTA reads 48.7 dB against 73.8 dB for the ideal loop
+(``tests/model_run.test``). The OTA of the error budget loses nothing
+measurable.

@@ -6,7 +6,10 @@ the plan alone. Each reviewer worked concrete cases by hand or with short runs
 of the loop equations and charge balances, and reported only faults that it
 could show with a failing case. A second review of the plan later added DR8
 to DR10, a review of the first landing added DR11 to DR15, and a review of
-the resized capacitors, OTA and noise method added DR16. The table keeps
+the resized capacitors, OTA and noise method added DR16. A review of the
+second and third landings, which reran CI, profiled the loop deck and ran the
+model against a separate floating-point copy of the loop equations, added
+DR17 to DR25. The table keeps
 every finding with the test or run that covers it and its state in this
 release. "Open" means that the covering run exists but does
 not pass yet, or does not exist yet, and the item is listed in
@@ -196,3 +199,115 @@ not pass yet, or does not exist yet, and the item is listed in
        node to VREFN in a copy of the fast deck raised the term by 0.816
        uV^2 against 0.808 uV^2 from 2 (4kT/R) (Tw/Cs1)^2 over 389.5 Hz
      - fixed: the term reads 3.0 uVrms at fast
+
+   * - DR17
+     - A 256-cycle loop run costs 21 minutes on one thread and CI 245
+       minutes of CPU, about two hours on a 2-core machine. 88 percent of the
+       time is PSP evaluation, at 760 accepted points a period with 28
+       percent of the steps rejected, and solver settings alone give at most
+       1.6 times and move bits.
+     - serious
+     - Fewer devices and fewer points: lone switches at 0.3 and 0.9 V,
+       leaner clock and DAC logic, a strobe only in the decision window,
+       breakpoints at the pace's kinks (see the design failures). The
+       ``loop_filter`` row is tightened to 0.005 of the reference.
+     - the loop and CI times recorded in the README; the ``loop_filter`` row
+       at every corner and in every sample
+     - @@DR17@@
+   * - DR18
+     - The model starts each phase's settling from that integrator's own old
+       value, while the shared OTA's output holds the other integrator's
+       state. With 0.3 MHz and 0.06 V/us the model reads 74.1 dB, so it
+       cannot flag a slow OTA.
+     - serious
+     - The model carries the OTA's output and slope across phases, with the
+       drift over the gap.
+     - ``tests/model_run.test``: the slow OTA loses more than 10 dB against
+       the ideal model, the error budget's OTA less than 0.5 dB, and a copy
+       that starts from the own integrator loses less than 10 dB
+     - fixed: the slow OTA reads 48.7 dB against 73.8 dB, and the budget's
+       OTA loses nothing measurable
+   * - DR19
+     - For a stable loop the 256-cycle sum is 64 - 4 x1[255] in units of the
+       bit, so both means can read only 0.2422 or 0.25, and
+       ``model_agreement`` cannot fail.
+     - serious
+     - The row stays, and the loop bench adds the number of differing bits
+       and the largest state difference, with limits argued in the model
+       document (at most 32 bits, and 1/128 of the reference over the first
+       40 periods before any differing bit).
+     - the ``bits_differ`` and ``state_error`` rows of the loop bench;
+       ``tests/loop.test``
+     - @@DR19@@
+   * - DR20
+     - The sinc3 bench never makes a word of 2^21 or more, and its kernel
+       check aligns to whichever strobe it sees. Registers cut to 21 bits,
+       and the word loaded at phase 126, both passed with 0 failures.
+     - serious
+     - 512 ones then 512 zeros after the sine, so that one word is exactly
+       2^21, and the first strobe checked at 127 clocks after release.
+     - the ``sinc3`` bench; ``tests/cases/sinc3_width21.patch`` and
+       ``tests/cases/sinc3_phase126.patch``, which ``make test`` must see
+       fail
+     - @@DR20@@
+   * - DR21
+     - The model's phase length (4.97 us), a 0.3 pF summing-node capacitance
+       and the capacitor widths of its decks are typed, so a changed
+       netlist leaves the model inconsistent with no error.
+     - minor
+     - The phase and gap lengths come from a clock generator run at the
+       corner (``benches/model_clock.sp``), the capacitors from the netlist
+       that signoff hands over, and the summing-node capacitance from the
+       noise bench's measurement.
+     - ``tests/model_params.test``: a netlist with two more Cs1 units
+       changes only Cs1's parameters, and no deck types a capacitor size
+     - fixed
+   * - DR22
+     - The noise across Cf1 with real switches already holds the phase 2
+       kT/C, and 4kT/(Cs1 OSR) adds it again. About 80 percent of the
+       leakage term is the switches' own noise.
+     - minor
+     - Only the phase 1 kT/C is added, in the noise estimate and in the
+       model, and the leakage is fitted from the 1/f^2 slope at 250 Hz and
+       1 kHz. The switches' part of the leakage is gate-current shot noise
+       on the floating summing node, which is leakage, and stays.
+     - the ``noise`` bench's printed terms, checked at tt and 70 C against a
+       run with noiseless 3 kOhm resistors in place of the 16 phase 2
+       switch devices of the first integrator; ``tests/noise_budget.test``
+     - @@DR22@@
+   * - DR23
+     - The start-up row judges the output common mode only against its own
+       last reading, on a 5 us grid, and only with RST_N low, and the
+       references come up before the supplies.
+     - minor
+     - Every 20 ns point of the last 2 us of each phase is judged against
+       that phase's final range and against 50 mV around the CMFB's target.
+       The references follow the supply, and a second run has the clock
+       running through the ramp with no reset.
+     - the ``startup`` bench with the ``startup``, ``startup_offset``,
+       ``startup_free`` and ``startup_free_offset`` rows;
+       ``tests/startup.test``
+     - @@DR23@@
+   * - DR24
+     - The drawn OTA's load row has no end dummies, its gate tracks give one
+       summing node 18.2 fF to the tail and the other 6.2 fF, and at ff and
+       70 C the loads sit 18 mV from triode, with the top of the bias stack
+       in triode.
+     - minor
+     - Dummies at both ends of the load row, the summing-node tracks
+       swapped at the centre, 0.9/1.5 um output drivers with 135 kOhm
+       nulling resistors, and the OTA's gain and margins under eight
+       mismatch samples at fast and at slow.
+     - LVS and DRC of ``signoff/ota.toml``; the ``ota_*_mismatch`` rows
+     - @@DR24@@
+   * - DR25
+     - The ota bench puts 0.3 pF at the summing node against about 0.19 pF
+       measured, the comparator's decision bench is driven by an ideal
+       source, and sc_network's inner nets have no wire loads.
+     - minor
+     - The ota bench adds only the network's 25 fF to the extracted OTA's
+       own input, the comparator and timing benches are driven by an OTA
+       with its phase 1 capacitors (``benches/strobe_drive.inc``), and the
+       16 plate nets of the array get 11 to 25 fF.
+     - the ``ota``, ``timing`` and ``comparator`` benches
+     - @@DR25@@

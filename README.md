@@ -113,10 +113,17 @@ in `doc/crossings.rst`.
 
 `model/serapha.sv` is a real-number SystemVerilog model of the loop, one
 charge balance a phase, with the OTA's finite gain, bandwidth and slew rate,
-its white and flicker noise, the sampled kT/C of Cs1 and Cs2 and the
-comparator's offset. The `model` bench takes each of them from short block
-runs at the corner and runs the model in Icarus for the SNDR rows, and the
-loop bench runs it for the same 256 cycles as the transistors. With its
+its white and flicker noise, the kT/C of Cs1 sampled in phase 1 and of Cs2,
+and the comparator's offset. Each phase settles from where the other phase
+left the shared OTA's output, after its drift over the gap, so a slow OTA
+shows: one of 0.3 MHz and 0.06 V/us loses 25 dB. The `model` bench takes
+every parameter from short block runs at the corner: the phase and gap
+lengths from a clock generator run (`benches/model_clock.sp`), the
+capacitors from the netlist that signoff hands over, the summing-node
+capacitance from the noise bench's measurement, and gain, bandwidth, slew,
+noise and offset from the OTA, noise, slew and comparator decks. It runs the
+model in Icarus for the SNDR rows. The loop bench runs it for the same 256
+cycles as the transistors and compares the two period by period. With its
 default parameters the model is the ideal loop. `doc/model.rst` describes
 it, and the datasheet gives its error budget.
 
@@ -128,9 +135,15 @@ wire by hand. `make layout` writes `build/layout/ota.gds`, and
 `signoff/ota.toml` signs that layout off alone, on Magic's extracted netlist
 with capacitance only. The input pair is an ABBA row of four 9/2 um halves
 with a shorted dummy at each end. The first-stage loads and their bottom
-devices are interdigitated in the same ABBA order, the output devices sit side
-by side, and the Miller capacitors, the CMFB capacitors and the nulling
-resistors mirror each other about the centre line. The inner nets vcmc and
+devices are interdigitated in the same ABBA order between two shorted
+3.2/1 um dummies, so no load half is an edge device. The gate tracks of SUMP
+and SUMN trade places at the centre of the pair row, which gives each
+summing node 12.2 fF to the tail on the extracted netlist (the first drawing
+had 6.2 and 18.2 fF). The output devices sit side by side, and the Miller
+capacitors, the CMFB capacitors and the nulling resistors mirror each other
+about the centre line. The 0.9/1.5 um output drivers keep the self-cascoded
+loads 43 mV out of triode at ff and 70 C, and the 45 um rhigh nulling
+resistors (about 135 kOhm) win back the phase that the weaker drivers cost. The inner nets vcmc and
 tailgate are labelled in the top cell, so the benches can probe them on the
 extracted netlist.
 
@@ -173,11 +186,16 @@ decimator on the falling edge. The testbench (`benches/sinc3_tb.sv`, run in
 Icarus by `benches/sinc3.tcl`) drives the model with its default, ideal loop
 and a 50 Hz sine at 0.30 of the reference, and compares every word with the
 kernel sum of the bits that the decimator took, and every strobe with the
-one 128 clocks before. The decimator's input is unknown (X) while the reset
+one 128 clocks before. The first strobe must come 127 clocks after release.
+After the sine the testbench drives 512 ones and then 512 zeros, which makes
+one word of exactly 2^21 and so reaches the top bit of every register. The decimator's input is unknown (X) while the reset
 is held, and every output bit is checked for X or Z at each clock after
-release. The first integrator counts ones and stays under the 41,216 clocks
-of the run, so a slip in its top bit would go unseen. The top bits of the other two wrap many
-times and are covered, and the planted fault drops the top bit of the third.
+release. Registers cut to 21 bits with the word zero-extended, and the word
+loaded at phase 126, are kept as patches in `tests/cases/` that the bench
+must fail, and `make test` applies each to a copy. The first integrator
+counts ones and stays under the 42,240 clocks of the run, so a slip in its
+top bit alone would go unseen. The top bits of the other two wrap many times
+and are covered, and the planted fault drops the top bit of the third.
 
 `flow/flow.tcl` (`make flow`) runs the stock OpenROAD flow on ihp-sg13g2 at a
 20 MHz clock in `build/flow`, with repair at the slow and fast Liberty corners.
@@ -208,8 +226,8 @@ The flow took about 3 minutes of wall time on two cores.
 
 | file | block |
 |---|---|
-| `circuits/ota.spice` | two-stage Miller OTA, PMOS input pair (18/2 um, 640 nA tail), self-cascoded NMOS mirrors, 1.2 uA output stages, 1 pF Miller capacitors with 75 kOhm nulling resistors, SC CMFB to the reference mid-point, bias mirror from IBIAS |
-| `circuits/sc_network.spice` | Cs1 (6 units, 0.75 pF), Cf1 (24 units, 3 pF), Cs2 (1 unit) and Cf2 (8 units) of both sides from one 125 fF cap_cmim unit (78 units), transmission-gate switches, both DAC switch sets and the reset switches |
+| `circuits/ota.spice` | two-stage Miller OTA, PMOS input pair (18/2 um, 640 nA tail), self-cascoded NMOS mirrors, 1.2 uA output stages with 0.9/1.5 um drivers, 1 pF Miller capacitors with 135 kOhm nulling resistors, SC CMFB to the reference mid-point, bias mirror from IBIAS |
+| `circuits/sc_network.spice` | Cs1 (6 units, 0.75 pF), Cf1 (24 units, 3 pF), Cs2 (1 unit) and Cf2 (8 units) of both sides from one 125 fF cap_cmim unit (78 units), transmission-gate switches, both DAC switch sets, the reset switches and estimated wire loads on the array's plate nets |
 | `circuits/comparator.spice` | StrongARM latch with an NMOS input pair and an SR latch |
 | `circuits/clockgen.spice` | non-overlapping two-phase generator with RC delays, early phases, complements, strobe and reset buffers |
 | `circuits/dac_logic.spice` | DAC register on the falling edge of late phase 2 and the DAC switch gating, from kit standard cells |
@@ -230,7 +248,8 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in
 decimator Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under
 `$FLOW_HOME`. The model's pictures need gnuplot.
 
-The loop at typical, printing the bitstream mean and the power:
+The loop at typical, printing the bitstream mean, the power and the run
+time (it draws the OTA first, as `make sim` does):
 
     make loop
 
