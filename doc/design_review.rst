@@ -213,7 +213,13 @@ not pass yet, or does not exist yet, and the item is listed in
        ``loop_filter`` row is tightened to 0.005 of the reference.
      - the loop and CI times recorded in the README; the ``loop_filter`` row
        at every corner and in every sample
-     - @@DR17@@
+     - open: a leaner circuit (223 MOS in place of 286) ran the tt loop in 13.6
+       minutes against 23.3 for the landed deck, but stopped in two of the
+       four mismatch samples and was not kept. The landed circuits take 21 to
+       23 minutes a run, and the clean-clone CI run of commit c391ead took
+       34.7 minutes of wall time and 236 minutes of CPU. ``loop_filter``
+       reads at most 0.00046 at every corner and 0.00056 in the samples
+       (limit 0.005). ``loop_runtime`` stays in ``signoff/pending``
    * - DR18
      - The model starts each phase's settling from that integrator's own old
        value, while the shared OTA's output holds the other integrator's
@@ -238,7 +244,11 @@ not pass yet, or does not exist yet, and the item is listed in
        40 periods before any differing bit).
      - the ``bits_differ`` and ``state_error`` rows of the loop bench;
        ``tests/loop.test``
-     - @@DR19@@
+     - open: both rows are in. At tt 18 bits differ and the states agree within
+       0.0030 of the reference; at slow 39 bits and 0.0149, at fast 38 bits
+       and 0.0046, so ``bits_differ`` is missed at slow and fast and
+       ``state_error`` at slow. Both stand in ``signoff/pending`` with their
+       causes
    * - DR20
      - The sinc3 bench never makes a word of 2^21 or more, and its kernel
        check aligns to whichever strobe it sees. Registers cut to 21 bits,
@@ -249,7 +259,8 @@ not pass yet, or does not exist yet, and the item is listed in
      - the ``sinc3`` bench; ``tests/cases/sinc3_width21.patch`` and
        ``tests/cases/sinc3_phase126.patch``, which ``make test`` must see
        fail
-     - @@DR20@@
+     - fixed: 0 failures in 330 words compared, and each slip fails the bench
+       (one comparison each); the dropped-bit fault fails 169 of 330
    * - DR21
      - The model's phase length (4.97 us), a 0.3 pF summing-node capacitance
        and the capacitor widths of its decks are typed, so a changed
@@ -274,7 +285,9 @@ not pass yet, or does not exist yet, and the item is listed in
      - the ``noise`` bench's printed terms, checked at tt and 70 C against a
        run with noiseless 3 kOhm resistors in place of the 16 phase 2
        switch devices of the first integrator; ``tests/noise_budget.test``
-     - @@DR22@@
+     - fixed: at 70 C the estimate reads 30.3 uVrms at fast (thermal 23.3,
+       flicker 16.0, kT/C 10.5, leakage 3.0), 29.2 at tt and 28.7 at slow,
+       1.5 to 1.8 uVrms under the old split on the same runs
    * - DR23
      - The start-up row judges the output common mode only against its own
        last reading, on a 5 us grid, and only with RST_N low, and the
@@ -287,7 +300,10 @@ not pass yet, or does not exist yet, and the item is listed in
      - the ``startup`` bench with the ``startup``, ``startup_offset``,
        ``startup_free`` and ``startup_free_offset`` rows;
        ``tests/startup.test``
-     - @@DR23@@
+     - fixed: 64.9 us at every corner with the reset held (the CMFB moves the
+       common mode once a period, so every corner needs the same number of
+       periods) and at most 66.9 us with no reset; the offsets from the
+       CMFB's target are at most 31.5 and 32.6 mV (limit 50 mV)
    * - DR24
      - The drawn OTA's load row has no end dummies, its gate tracks give one
        summing node 18.2 fF to the tail and the other 6.2 fF, and at ff and
@@ -299,7 +315,12 @@ not pass yet, or does not exist yet, and the item is listed in
        nulling resistors, and the OTA's gain and margins under eight
        mismatch samples at fast and at slow.
      - LVS and DRC of ``signoff/ota.toml``; the ``ota_*_mismatch`` rows
-     - @@DR24@@
+     - mostly fixed: LVS match and no DRC error; the summing nodes see 12.16
+       and 12.24 fF to the tail; the loads have 43 mV to triode at ff and
+       70 C; under the 16 mismatch samples the gain is at least 70.9 dB, the
+       phase margins 83.7 and 70.5 deg and the CMFB margin 59.9 deg. The
+       top of the bias stack is still 22 mV inside triode at ff and 70 C and
+       stands in ``signoff/pending`` as ``ota_bias_triode``
    * - DR25
      - The ota bench puts 0.3 pF at the summing node against about 0.19 pF
        measured, the comparator's decision bench is driven by an ideal
@@ -310,4 +331,6 @@ not pass yet, or does not exist yet, and the item is listed in
        with its phase 1 capacitors (``benches/strobe_drive.inc``), and the
        16 plate nets of the array get 11 to 25 fF.
      - the ``ota``, ``timing`` and ``comparator`` benches
-     - @@DR25@@
+     - fixed: phase 2 margin 70.4 deg at fast with the measured summing-node
+       capacitance; decision margin 16.6 ns at fast driven by the OTA, with
+       no wrong decision; the array's plate nets carry 11 to 25 fF

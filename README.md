@@ -40,34 +40,36 @@ and its OpenROAD flow. Everything that is not met or not built is listed in
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit ff63f8f with an empty HOME (the `signoff run` of
-`signoff/serapha.toml` inside it), which ended `SIGNOFF PASS` for both
-configurations. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, res
-and cap wcs) and fast (ff, 1.32 V, 70 C, res and cap bcs). The OTA is its
-extracted layout in every analog bench, and the other blocks are schematics
-with estimated wire loads, which the "from" column calls "extracted OTA". The
-model rows take their parameters from block runs at the same corner. The
-worst corner is the one that sets the figure. The datasheet,
-`doc/datasheet.rst`, gives every row at every corner, the error budget and
-the plots.
+commit c391ead with an empty HOME (the `signoff run` of
+`signoff/serapha.toml` inside it). It ended `SIGNOFF PASS` for the OTA's
+configuration and `SIGNOFF OPEN` for the modulator's, whose two open rows,
+the model against the transistors period by period, are listed in
+`signoff/pending`. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
+res and cap wcs) and fast (ff, 1.32 V, 70 C, res and cap bcs). The OTA is
+its extracted layout in every analog bench, and the other blocks are
+schematics with estimated wire loads, which the "from" column calls
+"extracted OTA". The model rows take their parameters from block runs at the
+same corner. The worst corner is the one that sets the figure. The
+datasheet, `doc/datasheet.rst`, gives every row at every corner, the error
+budget and the plots.
 
 | row | limit | figure | worst corner | from |
 |---|---|---|---|---|
-| SNDR on the model | at least 64 dB | 70.2 dB (70.9 tt, 70.6 slow) | fast | model |
-| OTA DC gain | at least 60 dB | 69.3 dB | slow | extracted OTA |
-| OTA phase margin, phase 1 | at least 60 deg | 81.1 deg | fast | extracted OTA |
-| OTA phase margin, phase 2 | at least 60 deg | 68.5 deg | fast | extracted OTA |
-| CMFB phase margin | at least 45 deg | 58.5 deg | fast | extracted OTA |
-| integrator settling to 0.1 percent | at most 4 us | 1.78 us | slow | extracted OTA |
-| OTA start-up, output common mode within 10 mV | at most 200 us | 54.9 us | slow | extracted OTA |
-| in-band input-referred noise at 70 C, an estimate from .noise | at most 40 uVrms | 31.4 uVrms (30.2 tt, 29.5 slow) | fast | extracted OTA |
-| bitstream mean at 0.25, typical | 0.23 to 0.27 | 0.242 | tt | extracted OTA |
-| bitstream mean at 0.25, every corner | 0.23 to 0.27 | 0.242 at tt, slow and fast | every corner | extracted OTA |
-| bitstream mean under mismatch, 4 samples | 0.23 to 0.27 | 0.242 in every sample | tt | extracted OTA |
+| SNDR on the model | at least 64 dB | 70.2 dB (70.8 tt, 71.0 slow) | fast | model |
+| OTA DC gain | at least 60 dB | 71.2 dB (72.1 tt, 72.2 fast) | slow | extracted OTA |
+| OTA phase margin, phase 1 | at least 60 deg | 88.8 deg (112.3 tt, 88.9 slow) | fast | extracted OTA |
+| OTA phase margin, phase 2 | at least 60 deg | 70.4 deg (88.1 tt, 98.1 slow) | fast | extracted OTA |
+| CMFB phase margin | at least 45 deg | 60.0 deg (71.2 tt, 81.7 slow) | fast | extracted OTA |
+| integrator settling to 0.1 percent | at most 4 us | 2.15 us | slow | extracted OTA |
+| OTA start-up, output common mode within 10 mV | at most 200 us | 64.9 us at every corner | every corner | extracted OTA |
+| in-band input-referred noise at 70 C, an estimate from .noise | at most 40 uVrms | 30.3 uVrms (29.2 tt, 28.7 slow) | fast | extracted OTA |
+| bitstream mean at 0.25, typical | 0.23 to 0.27 | 0.250 | tt | extracted OTA |
+| bitstream mean at 0.25, every corner | 0.23 to 0.27 | 0.242 (0.250 tt and fast) | slow | extracted OTA |
+| bitstream mean under mismatch, 4 samples | 0.23 to 0.27 | 0.242 in three samples, 0.250 in one | tt | extracted OTA |
 | total power at 1.2 V, 27 C | at most 20 uW | 4.94 uW | tt | extracted OTA |
-| model against transistors, 256-cycle mean | at most 0.01 | 0.0078 (0 at slow and fast) | tt | model and extracted OTA |
+| model against transistors, 256-cycle mean | at most 0.01 | 0.0078 (0 at tt and fast) | slow | model and extracted OTA |
 | sinc3 bench, failed comparisons | 0 | 0 | | RTL and model |
-| sinc3 bench, words compared | at least 256 | 322 | | RTL and model |
+| sinc3 bench, words compared | at least 256 | 330 | | RTL and model |
 | reset test, unknown output bits | 0 | 0 | | RTL |
 | routed decimator, violations | 0 | 0 | | routed decimator |
 | routed decimator, worst slack at slow, 5 percent derate | at least 0 ns | 0.434 ns (hold) | | routed decimator |
@@ -75,8 +77,9 @@ the plots.
 | SNDR on the model, stretch | at least 68 dB | 70.2 dB | fast | model |
 | OTA current, stretch | at most 3 uA | **4.09 uA, missed** (3.70 at slow) | fast | extracted OTA |
 
-At fast the noise estimate splits into 22.4 uVrms of sampled OTA thermal
-noise, 16.0 of flicker, 14.8 of kT/C and 3.0 of leakage shot noise, with a
+At fast the noise estimate splits into 23.3 uVrms of sampled OTA thermal
+noise, 16.0 of flicker, 10.5 of kT/C (the phase 1 sampling of Cs1 alone,
+since the noise across Cf1 already holds phase 2) and 3.0 of leakage, with a
 summing-node capacitance of 191 fF on the extracted OTA. The OTA current row
 is a stretch row and gates nothing. It was traded for the noise row, which
 needed the larger first stage and output stages (see the design failures).
@@ -88,25 +91,44 @@ behaviour that the design review asked for.
 
 | row | limit | figure | worst corner |
 |---|---|---|---|
-| non-overlap gap | 5 to 100 ns | 8.51 ns (14.5 ns at slow) | fast |
-| early-phase lead | at least 3 ns | 8.47 ns | fast |
-| DAC margin before late phase 1 | at least 0 ns | 8.13 ns | fast |
-| decision margin before early phase 2, 1 mV input | at least 0 ns | 16.6 ns | fast |
-| comparator wrong decisions at 1 mV | 0 | 0 | every corner |
-| loop filter against the loop equations, in units of the reference | at most 0.02 | 0.00054 (0.00019 slow, 0.00023 tt) | fast |
-| summing-node common mode after reset release | 0.25 to 0.35 V | 0.289 to 0.313 V | fast |
+| non-overlap gap | 5 to 100 ns | 8.50 ns (14.45 ns at slow) | fast |
+| early-phase lead | at least 3 ns | 8.46 ns | fast |
+| DAC margin before late phase 1 | at least 0 ns | 8.12 ns | fast |
+| decision margin before early phase 2, 1 mV from the OTA | at least 0 ns | 16.6 ns | fast |
+| comparator wrong decisions at 1 mV, driven by the OTA | 0 | 0 | every corner |
+| loop filter against the loop equations, in units of the reference | at most 0.005 | 0.00046 (0.00016 slow, 0.00018 tt) | fast |
+| summing-node common mode after reset release | 0.25 to 0.35 V | 0.289 to 0.312 V | fast |
+| start-up offset from the CMFB target, reset held | at most 50 mV | 31.5 mV | fast |
+| start-up with the clock through the ramp and no reset | at most 200 us | 66.9 us | fast |
+| start-up offset from the CMFB target, no reset | at most 50 mV | 32.6 mV | fast |
+| OTA DC gain, 8 mismatch samples at fast and at slow | at least 60 dB | 70.9 dB | slow |
+| OTA phase margin, phase 1, the same samples | at least 60 deg | 83.7 deg | slow |
+| OTA phase margin, phase 2, the same samples | at least 60 deg | 70.5 deg | fast |
+| CMFB phase margin, the same samples | at least 45 deg | 59.9 deg | fast |
 | model's ideal loop filter against L(z), in units of the reference | at most 1e-9 | 3.6e-15 | every corner |
+| bits of 256 that differ, model against transistors | at most 32 | **39, missed** (18 tt, 38 fast, also missed) | slow |
+| state difference over 40 periods, model against transistors | at most 1/128 | **0.0149, missed** (0.0030 tt, 0.0046 fast) | slow |
+
+The two rows that compare the model with the transistors period by period
+are missed at slow and fast and stand open in `signoff/pending`. At slow the
+transistors' first integrator leaves reset a few millivolts from zero, which
+the model clears exactly, and at fast the transistor loop's own step errors
+are about three times those at tt. At tt 18 of the 256 bits differ from the
+model, in slip pairs from period 87 on. Against the landed release's tt run
+17 bits differ, in the same kind of pairs: each pair opens at a decision
+where x2 sits within about 7 mV of zero at the strobe (-0.9, -0.1, 3.2, 5.4,
+-6.7 and 5.6 mV, against a median of 33 mV), a tie of the loop equations,
+and the other pairs close the slip that the runs' states then carry.
 
 All four planted faults were caught in the same run. The Miller capacitor of
 one side returned to the other side's first-stage output, in the schematic
-and in the layout, leaves the CMFB loop with no phase margin at every corner,
-and a CMFB sense capacitor wired to the other output in the layout fails LVS.
-The input pair width typed 100 times too small, in the schematic and in the
-layout, raises the in-band flicker noise to 257 uVrms and drops the model's
-SNDR to 55.3 dB at tt and 54.5 dB at fast. At slow the faulted OTA has no
-gain left, its bitstream sticks at one level and the SNDR reads at its
--200 dB floor. The top bit dropped from the decimator's third integrator fails
-165 of the 322 comparisons. The crossings of the specification's ranges are
+and in the layout, leaves the ota bench with no CMFB margin to print at any
+corner, and a CMFB sense capacitor wired to the other output in the layout
+fails LVS. The input pair width typed 100 times too small, in the schematic
+and in the layout, drops the model's SNDR to at most 55.0 dB, and at slow
+the faulted OTA has no gain left, its bitstream sticks at one level and the
+SNDR reads at its -200 dB floor. The top bit dropped from the decimator's
+third integrator fails 169 of the 330 comparisons. The crossings of the specification's ranges are
 in `doc/crossings.rst`.
 
 ## Model
@@ -151,16 +173,16 @@ extracted netlist.
 
 The picture is written by `layout/ota_png.py` (`make layout-png`).
 
-The figures below come from one run of `signoff run signoff/ota.toml -j 2` on
-the extracted layout, which took 42 s of wall time (DRC 26 s, the three
-corners of the ota bench 38 s side by side).
+The figures below come from the `signoff run signoff/ota.toml` inside the
+same clean-clone CI run of commit c391ead, which ended `SIGNOFF PASS` on the
+extracted layout.
 
 | check | limit | result |
 |---|---|---|
 | DRC, the kit's KLayout deck | no error | 0 errors |
 | LVS against `circuits/ota.spice` | match | match |
-| OTA phase margin, phase 2, extracted | at least 60 deg | 79.3 deg tt, 89.5 deg slow, 68.5 deg fast |
-| area | | 8115 um2 |
+| OTA phase margin, phase 2, extracted | at least 60 deg | 88.1 deg tt, 98.1 deg slow, 70.4 deg fast |
+| area | | 9409 um2 |
 | planted fault, XCsensep's top plate wired to OUTN | caught | caught by LVS |
 
 ## Decimator
@@ -267,14 +289,17 @@ of one model bench run, `build/sim_model_tt/spec/model/tt` unless
 prints the open items, and `.ci/run` installs what it needs, runs the tests
 and then `make signoff`.
 
-The wall time below was measured before the model bench was added, which
-takes about a minute a corner and was not yet part of a full `.ci/run`.
-The whole of `.ci/run` took 2133 s (35.6 minutes) of wall time on an 8-core
-machine, from a clean clone of commit ff63f8f with an empty HOME, over the
-30 minutes aimed at. Most of it went to the seven loop runs (three corners
-and four mismatch samples) side by side, each about 30 minutes long on the
-loaded machine. A loop run at tt alone takes 21 minutes on one thread, over
-the 15 minutes planned for it. Both stay open in `signoff/pending`.
+The whole of `.ci/run` took 2081 s (34.7 minutes) of wall time and 236
+minutes of CPU (14165 s, user plus sys, as `.ci/run` prints them) on an
+8-core machine, from a clean clone of commit c391ead with an empty HOME,
+against the 20 minutes of wall time and 120 minutes of CPU aimed at. Most of
+it went to the seven loop runs (three corners and four mismatch samples)
+side by side, each 21 to 22 minutes long on the loaded machine. A loop run
+at tt alone takes 21 to 23 minutes on one thread, against 7. A leaner
+circuit ran 1.7 times faster (13.6 against 23.3 minutes for the landed
+deck on the same machine) but stopped in two of the four mismatch samples
+and was not kept, see the design failures. The loop time and the CI time
+stay open in `signoff/pending`.
 
 `make results-table` writes the datasheet's table (`doc/results.rst`) from a
 whole signoff run, `build/signoff/serapha` unless `SIGNOFF_RUN` names another.
