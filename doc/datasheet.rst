@@ -151,7 +151,7 @@ The benches drive the references through 100 Ohm and CLK through 50 Ohm with
 Results
 -------
 
-Every figure in the table comes from the clean-clone CI run of commit ff63f8f (run folder build/signoff/serapha of that clone). The OTA is its extracted
+Every figure in the table comes from the clean-clone CI run of commit c391ead (run folder build/signoff/serapha of that clone). The OTA is its extracted
 layout (capacitance only) in every analog bench, and the other blocks are
 schematics with estimated wire loads. "Extracted OTA" marks those rows,
 "schematic" the timing rows, whose bench holds the clock generator, DAC logic
@@ -159,7 +159,7 @@ and comparator without the OTA. The model rows run the real-number model with
 the parameters that its bench takes from block runs at the same corner. The
 decimator's rows run once, because Icarus and the flow take no corner, and
 the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-corners. The mismatch row covers four fixed-seed samples at tt.
+corners. The loop's mismatch row covers four fixed-seed samples at tt, and the OTA's eight samples each at fast and at slow.
 
 .. include:: results.rst
 
@@ -198,12 +198,14 @@ in ``signoff/pending``.
 Error budget
 ------------
 
-The budget comes from ``make error-budget`` on the tt parameters of
-the clean-clone CI run of commit ff63f8f (run folder build/signoff/serapha of that clone), from the model with one term at a time switched on over the ideal
-loop. Each figure is the mean noise power over seeds 1 to 8 (1 to 4 for the
-noise terms), 65536 samples each, with 10 uV of dither, and a noise term's
-SNDR is that of the dithered ideal loop with the term added in power. The ideal loop alone moves by about 2 dB between seeds, so SNDR losses
-under about 0.5 dB are not resolved.
+The budget comes from ``make error-budget`` on the tt parameters of the
+clean-clone CI run of commit c391ead (run folder build/signoff/serapha of
+that clone), from the model with one term at a time switched on over the
+ideal loop. Each figure is the mean noise power over seeds 1 to 8 (1 to 4
+for the noise terms), 65536 samples each, with 10 uV of dither, and a noise
+term's SNDR is that of the dithered ideal loop with the term added in power.
+The ideal loop alone moves by about 2 dB between seeds (71.6 to 73.7 dB), so
+SNDR losses under about 0.5 dB are not resolved.
 
 .. list-table:: Error budget at tt, model, 100 Hz sine at 0.30 of the reference
    :header-rows: 1
@@ -214,36 +216,42 @@ under about 0.5 dB are not resolved.
    * - quantisation, ideal loop with dither
      - 28.6 uVrms
      - 73.0 dB
-   * - kT/C of Cs1 and Cs2
-     - 12.9 uVrms
-     - 72.2 dB
+   * - kT/C of Cs1 in phase 1 and of Cs2
+     - 9.3 uVrms
+     - 72.5 dB
    * - OTA thermal and leakage, sampled
-     - 18.7 uVrms
-     - 71.4 dB
+     - 19.6 uVrms
+     - 71.3 dB
    * - OTA flicker
      - 13.5 uVrms
      - 72.1 dB
-   * - finite gain (69.8 dB)
+   * - finite gain
      -
-     - 0.2 dB lost
-   * - settling and slew
+     - 0.4 dB lost
+   * - settling and slew, each phase from the other phase's output
      -
      - 0.0 dB lost
    * - every term, as in the model bench
-     - 38.8 uVrms
-     - 70.3 dB
+     - 39.6 uVrms
+     - 70.2 dB
 
-The flicker figure reads under the noise bench's estimate, because the
-record's 1.5 Hz bins leave out the band below 1.5 Hz. Finite gain of about
-70 dB and the settling of each phase, which reaches far below 0.1 percent in
-the 4.97 us of a phase, cost almost nothing. The in-band noise is set by the
-sampled OTA thermal noise, flicker and the kT/C of Cs1 and Cs2, in that order, and the
+The kT/C term counts only the phase 1 sampling of Cs1, because the transfer
+half is the switches' thermal noise, which the noise across Cf1 already
+holds. The flicker figure reads under the noise bench's estimate, because
+the record's 1.5 Hz bins leave out the band below 1.5 Hz. Each phase settles
+from the OTA's output at the end of the other phase, after its drift over
+the gap, for the clock generator's own phase length at the corner. With the
+OTA of this corner that costs nothing measurable, while an OTA of 0.3 MHz
+and 0.06 V/us would lose about 25 dB. The in-band noise is set by the
+sampled OTA thermal noise, flicker and the kT/C, in that order, and the
 total of every term leaves about 6 dB above the 64 dB row.
 
 Spectrum and input level
 ------------------------
 
-The plots come from ``make model-plots`` on the tt parameters of the clean-clone CI run of commit ff63f8f (run folder build/signoff/serapha of that clone).
+The plots come from ``make model-plots`` on the tt parameters of the
+clean-clone CI run of commit c391ead (run folder build/signoff/serapha of
+that clone), model, and their titles name that run.
 The first shows the model's output spectrum for a 100 Hz sine at 0.30 of the
 reference, with the 390 Hz band marked. The second shows the SNDR against
 input level at 100 Hz.
