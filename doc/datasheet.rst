@@ -155,7 +155,8 @@ Every figure in the table comes from the clean-clone CI run of commit c391ead (r
 layout (capacitance only) in every analog bench, and the other blocks are
 schematics with estimated wire loads. "Extracted OTA" marks those rows,
 "schematic" the timing rows, whose bench holds the clock generator, DAC logic
-and comparator without the OTA. The model rows run the real-number model with
+and comparator, driven by the extracted OTA with its phase 1
+capacitors. The model rows run the real-number model with
 the parameters that its bench takes from block runs at the same corner. The
 decimator's rows run once, because Icarus and the flow take no corner, and
 the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
