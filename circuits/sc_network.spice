@@ -175,6 +175,7 @@ xprcmn SUMN RSTB VCMI VDDD sg13_lv_pmos w=1u l=0.3u ; sum-node TG, 2.6k at 0.3 V
 * output short in reset
 xnrout OUTP RST OUTN VSS sg13_lv_nmos w=1u l=0.3u ; reset only, speed not needed
 xprout OUTP RSTB OUTN VDDD sg13_lv_pmos w=2u l=0.3u ; reset only, speed not needed
+
 * wire loads
 * Estimated until the array is drawn. The 78 units at a 12 um pitch make an
 * array about 110 um a side, and each plate net runs one trunk across it with
