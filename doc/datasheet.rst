@@ -176,7 +176,8 @@ lower than with both phases' kT/C and the 1 kHz spot alone (31.89 against
 30.13 uVrms at fast, in the same runs of ``signoff sim signoff/serapha.toml
 noise``). The OTA current is a stretch row and is missed: the first stage and
 the output stages were made larger to meet the noise row. A loop run at tt
-takes 21 to 23 minutes on one thread, over the 7 minutes asked, and stays
+takes 21 to 23 minutes on one thread (the tt loop runs of this CI run and
+of a ``signoff sim`` run of commit 218a192), over the 7 minutes asked, and stays
 open in ``signoff/pending`` with the other open items.
 
 The model's bitstream mean is taken over the same 256 cycles from reset as

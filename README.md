@@ -114,8 +114,9 @@ are missed at slow and fast and stand open in `signoff/pending`. At slow the
 transistors' first integrator leaves reset a few millivolts from zero, which
 the model clears exactly, and at fast the transistor loop's own step errors
 are about three times those at tt. At tt 18 of the 256 bits differ from the
-model, in slip pairs from period 87 on. Against the landed release's tt run
-17 bits differ, in the same kind of pairs: each pair opens at a decision
+model, in slip pairs from period 87 on. Against the tt loop run of the
+landed commit 218a192 (`signoff sim signoff/serapha.toml loop --corner tt`,
+extracted OTA) 17 bits differ, in the same kind of pairs: each pair opens at a decision
 where x2 sits within about 7 mV of zero at the strobe (-0.9, -0.1, 3.2, 5.4,
 -6.7 and 5.6 mV, against a median of 33 mV), a tie of the loop equations,
 and the other pairs close the slip that the runs' states then carry.
@@ -160,11 +161,12 @@ with a shorted dummy at each end. The first-stage loads and their bottom
 devices are interdigitated in the same ABBA order between two shorted
 3.2/1 um dummies, so no load half is an edge device. The gate tracks of SUMP
 and SUMN trade places at the centre of the pair row, which gives each
-summing node 12.2 fF to the tail on the extracted netlist (the first drawing
-had 6.2 and 18.2 fF). The output devices sit side by side, and the Miller
+summing node 12.2 fF to the tail on Magic's extracted netlist of `make layout` (the
+first drawing had 6.2 and 18.2 fF). The output devices sit side by side, and the Miller
 capacitors, the CMFB capacitors and the nulling resistors mirror each other
 about the centre line. The 0.9/1.5 um output drivers keep the self-cascoded
-loads 43 mV out of triode at ff and 70 C, and the 45 um rhigh nulling
+loads 43 mV out of triode at ff and 70 C (operating point of the ota bench
+on the extracted OTA, `signoff sim signoff/serapha.toml ota --corner fast`), and the 45 um rhigh nulling
 resistors (about 135 kOhm) win back the phase that the weaker drivers cost. The inner nets vcmc and
 tailgate are labelled in the top cell, so the benches can probe them on the
 extracted netlist.
@@ -295,11 +297,13 @@ minutes of CPU (14165 s, user plus sys, as `.ci/run` prints them) on an
 against the 20 minutes of wall time and 120 minutes of CPU aimed at. Most of
 it went to the seven loop runs (three corners and four mismatch samples)
 side by side, each 21 to 22 minutes long on the loaded machine. A loop run
-at tt alone takes 21 to 23 minutes on one thread, against 7. A leaner
-circuit ran 1.7 times faster (13.6 against 23.3 minutes for the landed
-deck on the same machine) but stopped in two of the four mismatch samples
-and was not kept, see the design failures. The loop time and the CI time
-stay open in `signoff/pending`.
+at tt takes 21 to 23 minutes on one thread (the tt runs of this CI run and
+of a `signoff sim` run of commit 218a192, each beside other loop runs),
+against 7. A leaner circuit ran 1.7 times faster (13.6 against 23.3 minutes
+for the landed deck on the same machine, each a `signoff sim
+signoff/serapha.toml loop --corner tt` run with other runs beside it) but
+stopped in two of the four mismatch samples and was not kept, see the design
+failures. The loop time and the CI time stay open in `signoff/pending`.
 
 `make results-table` writes the datasheet's table (`doc/results.rst`) from a
 whole signoff run, `build/signoff/serapha` unless `SIGNOFF_RUN` names another.
