@@ -50,9 +50,7 @@ Xw_p1b p1b VSS cparasitic c=10f
 Xw_p2 p2 VSS cparasitic c=10f
 Xw_p2b p2b VSS cparasitic c=10f
 Xw_p1e p1e VSS cparasitic c=10f
-Xw_p1eb p1eb VSS cparasitic c=10f
 Xw_p2e p2e VSS cparasitic c=10f
-Xw_p2eb p2eb VSS cparasitic c=10f
 Xw_d1p d1p VSS cparasitic c=5f
 Xw_d1pb d1pb VSS cparasitic c=5f
 Xw_d1n d1n VSS cparasitic c=5f
@@ -62,7 +60,6 @@ Xw_d2pb d2pb VSS cparasitic c=5f
 Xw_d2n d2n VSS cparasitic c=5f
 Xw_d2nb d2nb VSS cparasitic c=5f
 Xw_rst rst VSS cparasitic c=5f
-Xw_rstb rstb VSS cparasitic c=5f
 Xw_strobe strobe VSS cparasitic c=5f
 Xw_y y VSS cparasitic c=2f
 Xw_yb yb VSS cparasitic c=2f
