@@ -9,7 +9,9 @@ to DR10, a review of the first landing added DR11 to DR15, and a review of
 the resized capacitors, OTA and noise method added DR16. A review of the
 second and third landings, which reran CI, profiled the loop deck and ran the
 model against a separate floating-point copy of the loop equations, added
-DR17 to DR25. The table keeps
+DR17 to DR25. A review of the third-order plan added DR26 to DR31, and a
+review of the fourth landing, which reran the loop deck and the leaner
+circuit with other tolerances and paces, added DR32 to DR36. The table keeps
 every finding with the test or run that covers it and its state in this
 release. "Open" means that the covering run exists but does
 not pass yet, or does not exist yet, and the item is listed in
@@ -334,3 +336,84 @@ not pass yet, or does not exist yet, and the item is listed in
      - fixed: phase 2 margin 70.4 deg at fast with the measured summing-node
        capacitance; decision margin 16.6 ns at fast driven by the OTA, with
        no wrong decision; the array's plate nets carry 11 to 25 fF
+   * - DR26
+     - A three-phase loop run of the third-order variant costs far more than
+       1.5 of Serapha's (six clock edges a sample, about 470 MOS), an
+       estimated 50 to 100 minutes a run on the landed deck.
+     - serious
+     - The variant's loop at tt in at most 15 minutes on one thread, timed on
+       20 periods first, with only the edges that switch something paced,
+       and no transistor mismatch run of the variant.
+     - the variant's loop bench and the README's recorded loop and CI times
+     - open: the third-order variant is not built (``serapha3`` in
+       ``signoff/pending``)
+   * - DR27
+     - A plain ring of three flip-flops does not start itself, and holding it
+       in reset stops the clocks and the CMFB refresh.
+     - serious
+     - A self-correcting ring (D1 = NOR(Q1, Q2)), free-running and never
+       held by RST_N.
+     - the variant's timing bench from each power-up state, and its planted
+       plain-ring fault
+     - open: the variant is not built
+   * - DR28
+     - DC inputs of 0.68 to 0.74 from reset drive the variant's x3 beyond the
+       OTA's range, and at 0.80 the unclipped loop diverges.
+     - minor
+     - The stable range is stated, and the model clips at the OTA's range
+       and prints the overload recovery.
+     - the variant model's DC-step and overload runs
+     - open: the variant is not built
+   * - DR29
+     - With Serapha's OTA noise the variant reads 72.0 dB at 0.30, so a 74 dB
+       stretch could not be met.
+     - minor
+     - The variant's stretch row is 72 dB.
+     - the variant's ``model_sndr_stretch`` row
+     - open: the variant is not built
+   * - DR30
+     - The planned slips of the variant move no model figure.
+     - minor
+     - The variant's planted slip is a ring without its self-correction,
+       caught by the timing bench.
+     - the variant's ``[[fault]]`` entry
+     - open: the variant is not built
+   * - DR31
+     - The variant's "exactly 0.25" was the mean of the decisions, while
+       DOUT counted from reset gives 0.2422.
+     - minor
+     - Model and bench count the same DOUT bits, as Serapha's loop bench
+       does.
+     - the variant's loop bench and its ``model_gap``
+     - open: the variant is not built
+   * - DR33
+     - The stated full scale of +-0.6 V differential is not carried by the
+       OTA's swing at 1.08 V. At slow and a DC input of 0.70 OUTP spans
+       0.329 to 0.940 V, and no bench drives the modulator above 0.70.
+     - serious
+     - State the usable input range at every corner, with a row of the OTA's
+       linear swing against the model's peak states at the top of that range
+       and a short transistor run at slow there.
+     - a row of the OTA's swing at every corner; the datasheet's input range
+     - open: not built in this release. The README and the datasheet still
+       give the full scale of the plan, and no row covers the OTA's swing at
+       the top of the input range
+   * - DR34
+     - With the 135 kOhm nulling resistor the Miller zero sits under the
+       phase 1 crossing at slow, which moves from 1.65 MHz at tt to 5.45 MHz
+       at slow, and the ota bench's feedback networks have no switch
+       resistance.
+     - minor
+     - Size the nulling resistor for the slow corner or show the crossing as
+       designed, with the switches' resistance in the ota bench.
+     - the ota bench's phase 1 margin and crossing at every corner
+     - open: not built in this release. The phase 1 margin reads 88.8 deg at
+       fast and more elsewhere, without the switch resistance
+   * - DR35
+     - The pending row ``kit_rhigh_vmax`` read as voltage stress on the
+       nulling resistors, but the warning marks Newton iterates.
+     - minor
+     - Rewrite the row with what was seen.
+     - ``signoff/pending``
+     - fixed: the row now says that every warning of a tt loop run stands
+       before the transient starts, in the operating-point search
