@@ -44,7 +44,9 @@ Cdout dout 0 100f
 
 .control
 set num_threads=1
-tran 0.1n $&stop_v 0 2n
+
+* Every edge lies where the clock pace holds the step short.
+tran 0.1n $&stop_v 0 500n
 let level = vddd_v/2
 let t_from = clock_v - 100n
 let t_middle = clock_v + period_v/2 - 100n

@@ -79,7 +79,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let t_stop = stop_v
-tran 0.1n $&t_stop 0 2n
+
+* Every figure is read on an edge, where the clock pace holds the step short.
+tran 0.1n $&t_stop 0 500n
 let p1 = v(p1)
 let p2 = v(p2)
 let p1e = v(p1e)
