@@ -55,8 +55,10 @@ set wr_singlescale
 set wr_vecnames
 
 * clock from the end of the ramp, reset held
+* Points at most 100 ns apart in the judged stretches time the settling to
+* 0.1 us, and the clock pace covers the edges.
 let t_stop = stop_v
-tran 20n $&t_stop 0 20n
+tran 20n $&t_stop 0 100n
 let cm = (v(xdut.outp) + v(xdut.outn))/2
 let sum_cm = (v(xdut.sump) + v(xdut.sumn))/2
 let rst_n = v(rst_n)
@@ -69,7 +71,7 @@ wrdata startup_waves.txt cm sum_cm rst_n p1e p2e vdda
 alterparam free=1
 reset
 let t_stop = stop_v
-tran 20n $&t_stop 0 20n
+tran 20n $&t_stop 0 100n
 let cm = (v(xdut.outp) + v(xdut.outn))/2
 let sum_cm = (v(xdut.sump) + v(xdut.sumn))/2
 let rst_n = v(rst_n)
