@@ -59,6 +59,19 @@ VGRID7 grid7 0 PULSE(0 1 74.999u 24.5p 24.5p 1p 50p 240)
 VGRID8 grid8 0 PULSE(0 1 84.999u 24.5p 24.5p 1p 50p 240)
 VGRID9 grid9 0 PULSE(0 1 94.999u 24.5p 24.5p 1p 50p 240)
 
+* solver pace on each falling strobe edge
+* With only a 100 ns maximum step, a run stopped with "timestep too small"
+* 1.2 ns into the precharge. A 250 MHz burst on a capacitor of its own holds
+* the step near 0.13 ns from 1 ns before each falling edge to 11 ns after it,
+* through the truncation error control, and a pulse 2 ns ahead brings the
+* step down before the burst starts.
+Vpace_fall pace_fall 0 pwl(0 0 0.5n 1 1n 0 13n 0 10u 0) td={10u - 2n} r=0
+Rpace_fall pace_fall 0 1k
+Bpace pace 0 V = 0.01 * (time > 10u - 1n &&
++ (time - 10u + 1n - floor((time - 10u + 1n)/10u)*10u) < 12n ?
++ sin(2*pi*250meg*(time - 10u + 1n - floor((time - 10u + 1n)/10u)*10u)) : 0)
+Cpace pace 0 1n
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
@@ -89,7 +102,7 @@ let drive_worst = 0
 foreach common 0.6 0.45 0.75
   alterparam vcm = $common
   reset
-  tran 0.1n 104u 0 20n
+  tran 0.1n 104u 0 100n
 
   let half_vdd = v(vdda)[0] / 2
   if time[length(time) - 1] lt 103.9u
