@@ -38,6 +38,14 @@ RDRIVE_P2B drive_p2b_src drive_p2b 50
 XDUT vdda 0 drive_outp drive_outn strobe q qb comparator
 .ic v(q)=0
 
+* output buffer trip point
+* Both StrongARM outputs are forced together for a DC sweep after the
+* transients. The resistors are set to 1 Ohm only for that sweep and leak
+* under 1.5 pA in the transients.
+Vtrip trip 0 0
+Rtrip_p trip xdut.outp 1e12
+Rtrip_n trip xdut.outn 1e12
+
 * DAC register inputs and wire
 XREGQ regq regqn 0 q vddd vddd 0 sg13g2_dfrbp_1
 XREGQB regqb regqbn 0 qb vddd vddd 0 sg13g2_dfrbp_1
@@ -74,8 +82,11 @@ Cpace pace 0 1n
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option method=gear reltol=1e-4
 save v(vdda) v(drive_outp) v(drive_outn) v(strobe) v(q) v(qb) i(vdda)
+save v(xdut.outp) v(xdut.outn) v(xdut.setn) v(xdut.resetn)
 
 * signed inputs, as in VHALF
 let inputs = vector(10)
@@ -98,6 +109,7 @@ let kick_worst = 0
 let idle_worst = 0
 let energy_worst = 0
 let drive_worst = 0
+let index = 0
 
 foreach common 0.6 0.45 0.75
   alterparam vcm = $common
@@ -108,6 +120,15 @@ foreach common 0.6 0.45 0.75
   if time[length(time) - 1] lt 103.9u
     let missing = missing + 1
   end
+
+  * held side through each precharge, for the hold margin
+  let index = index + 1
+  set run = "$&index"
+  let strobe = v(strobe)
+  let outp = v(xdut.outp)
+  let outn = v(xdut.outn)
+  wrdata comparator_hold_{$run}.txt strobe outp outn
+
   let difference = v(drive_outp) - v(drive_outn)
   let k = 0
   while k lt decisions
@@ -207,6 +228,16 @@ foreach common 0.6 0.45 0.75
     let energy_worst = energy
   end
 end
+
+* trip point of both output buffers, with the strobe low as in precharge
+let supply = 2 * half_vdd
+alter rtrip_p = 1
+alter rtrip_n = 1
+dc vtrip 0 $&supply 2m
+let forced = v(xdut.outp)
+let setn = v(xdut.setn)
+let resetn = v(xdut.resetn)
+wrdata comparator_trip.txt forced setn resetn
 
 if missing eq 0
   let decide_ns = worst * 1e9
