@@ -41,9 +41,11 @@ Rrst rst_src rst_n 50
 * solver pace over the judged periods
 * The settling time is interpolated between points anywhere in a phase, so
 * the step is held near 8 ns, and at most 10 ns, from t_first on, and may
-* grow to 500 ns through reset. At tt this reads the settling time within
-* 0.3 ns of a 5 ns step. Two 7 MHz bursts in quadrature do this through the truncation
-* error control. Each sits on a DC offset, because a burst that crosses zero
+* grow to 500 ns through reset. Against a 5 ns step the settling time moves
+* by under 0.4 ns, except at fast in phase 2 (6.4 ns), where a ring of the
+* tail peaks 5 to 10 uV above the band and the crossing follows it. Two
+* 7 MHz bursts in quadrature hold the step through the truncation error
+* control. Each sits on a DC offset, because a burst that crosses zero
 * shrinks its own relative tolerance and the step with it.
 Bpace_sin pace_sin 0 V = 0.01 * (2 + (time > t_first - 1n ? sin(2*pi*7meg*(time - t_first + 1n)) : 0))
 Cpace_sin pace_sin 0 1n
