@@ -772,3 +772,24 @@ the OTA's output and slope from one phase to the next, with the drift over
 the gap, and the same OTA reads 48.7 dB against 73.8 dB for the ideal loop
 (``tests/model_run.test``). The OTA of the error budget loses nothing
 measurable.
+
+Comparator bench stop at the falling strobe edge
+------------------------------------------------
+
+The comparator bench held its step to 20 ns throughout, and only the rising
+strobe edge had a grid of its own. With the maximum step raised to 100 ns
+and nothing else changed, it stopped at tt with "timestep too small" at
+20.0012 us, 1.2 ns into the strobe's falling edge, in its first run at a
+common mode of 0.6 V (``signoff sim signoff/serapha.toml comparator --corner
+tt``, extracted OTA). As the strobe falls, the four precharge PMOS turn on
+and the low StrongARM output and its buffer switch, so this edge needs the
+short steps that the modulator's clock edges get. With a 500 ns maximum
+step the same deck ran through at tt, so the stop depends on where the
+steps happen to fall. Each falling strobe edge now has a 250 MHz pace burst
+from 1 ns before it to 11 ns after it, led in by a pulse 2 ns ahead as in
+``benches/clock_pace.inc``, and the maximum step is 100 ns. The OTA's drive
+error at the strobe then reads 205.5 uV at tt against 190.6 uV with the
+20 ns step, where a 500 ns step gave 235.5 uV for the same CPU time. The
+bench ran through at tt, slow and fast, and its CPU time at tt fell from
+224 s to 176 s (user plus sys of the ``signoff sim`` run on a loaded
+machine).
