@@ -38,6 +38,14 @@ RDRIVE_P2B drive_p2b_src drive_p2b 50
 XDUT vdda 0 drive_outp drive_outn strobe q qb comparator
 .ic v(q)=0
 
+* output buffer trip point
+* Both StrongARM outputs are forced together for a DC sweep after the
+* transients. The resistors are set to 1 Ohm only for that sweep and leak
+* under 1.5 pA in the transients.
+Vtrip trip 0 0
+Rtrip_p trip xdut.outp 1e12
+Rtrip_n trip xdut.outn 1e12
+
 * DAC register inputs and wire
 XREGQ regq regqn 0 q vddd vddd 0 sg13g2_dfrbp_1
 XREGQB regqb regqbn 0 qb vddd vddd 0 sg13g2_dfrbp_1
@@ -59,10 +67,26 @@ VGRID7 grid7 0 PULSE(0 1 74.999u 24.5p 24.5p 1p 50p 240)
 VGRID8 grid8 0 PULSE(0 1 84.999u 24.5p 24.5p 1p 50p 240)
 VGRID9 grid9 0 PULSE(0 1 94.999u 24.5p 24.5p 1p 50p 240)
 
+* solver pace on each falling strobe edge
+* With only a 100 ns maximum step, a run stopped with "timestep too small"
+* 1.2 ns into the precharge. A 250 MHz burst on a capacitor of its own holds
+* the step near 0.13 ns from 1 ns before each falling edge to 11 ns after it,
+* through the truncation error control, and a pulse 2 ns ahead brings the
+* step down before the burst starts.
+Vpace_fall pace_fall 0 pwl(0 0 0.5n 1 1n 0 13n 0 10u 0) td={10u - 2n} r=0
+Rpace_fall pace_fall 0 1k
+Bpace pace 0 V = 0.01 * (time > 10u - 1n &&
++ (time - 10u + 1n - floor((time - 10u + 1n)/10u)*10u) < 12n ?
++ sin(2*pi*250meg*(time - 10u + 1n - floor((time - 10u + 1n)/10u)*10u)) : 0)
+Cpace pace 0 1n
+
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option method=gear reltol=1e-4
 save v(vdda) v(drive_outp) v(drive_outn) v(strobe) v(q) v(qb) i(vdda)
+save v(xdut.outp) v(xdut.outn) v(xdut.setn) v(xdut.resetn)
 
 * signed inputs, as in VHALF
 let inputs = vector(10)
@@ -85,16 +109,26 @@ let kick_worst = 0
 let idle_worst = 0
 let energy_worst = 0
 let drive_worst = 0
+let index = 0
 
 foreach common 0.6 0.45 0.75
   alterparam vcm = $common
   reset
-  tran 0.1n 104u 0 20n
+  tran 0.1n 104u 0 100n
 
   let half_vdd = v(vdda)[0] / 2
   if time[length(time) - 1] lt 103.9u
     let missing = missing + 1
   end
+
+  * held side through each precharge, for the hold margin
+  let index = index + 1
+  set run = "$&index"
+  let strobe = v(strobe)
+  let outp = v(xdut.outp)
+  let outn = v(xdut.outn)
+  wrdata comparator_hold_{$run}.txt strobe outp outn
+
   let difference = v(drive_outp) - v(drive_outn)
   let k = 0
   while k lt decisions
@@ -194,6 +228,16 @@ foreach common 0.6 0.45 0.75
     let energy_worst = energy
   end
 end
+
+* trip point of both output buffers, with the strobe low as in precharge
+let supply = 2 * half_vdd
+alter rtrip_p = 1
+alter rtrip_n = 1
+dc vtrip 0 $&supply 2m
+let forced = v(xdut.outp)
+let setn = v(xdut.setn)
+let resetn = v(xdut.resetn)
+wrdata comparator_trip.txt forced setn resetn
 
 if missing eq 0
   let decide_ns = worst * 1e9
