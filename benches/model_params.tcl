@@ -212,33 +212,54 @@ proc model_params::noise_parameters {noise osr} {
 # and the capacitors of the netlist. Returns the model's parameters in a
 # dict, and the figures that they come from in a second one, as a pair.
 proc model_params::derive_all {folder} {
-    variable vref
     file mkdir $folder
+    simulate $folder clock benches/model_clock.sp
+
+    # The noise run measures the summing-node capacitance that the OTA and
+    # slew decks take, so it goes first.
+    simulate $folder noise benches/noise.sp
+    set powers [noise_budget::read_powers [file join $folder noise_powers.txt]]
+    set geometry [capacitor_geometry $::env(SIGNOFF_NETLIST)]
+    set parameters [deck_parameters $geometry [dict get $powers cp]]
+    simulate $folder ota benches/model_ota.sp $parameters
+    simulate $folder slew benches/model_slew.sp $parameters
+    simulate $folder comparator benches/model_comparator.sp
+
+    return [from_blocks $folder $::env(SIGNOFF_NETLIST)]
+}
+
+# The same pair from the logs that those runs left in folder, and the netlist
+# that they ran on
+proc model_params::from_blocks {folder netlist} {
+    variable vref
+    foreach name {clock ota slew comparator} {
+        set path [file join $folder $name.log]
+        if {![file readable $path]} {
+            error "no $name run at $path"
+        }
+        set channel [open $path r]
+        set logs($name) [read $channel]
+        close $channel
+    }
 
     # phase and gap lengths of the clock generator
-    set clock [clock_lengths [simulate $folder clock benches/model_clock.sp]]
+    set clock [clock_lengths $logs(clock)]
     dict with clock {}
 
     # noise terms and the summing-node capacitance, at the corner's own temperature
-    simulate $folder noise benches/noise.sp
     set powers [noise_budget::read_powers [file join $folder noise_powers.txt]]
     set noise [noise_budget::estimate $powers]
     set cp [dict get $powers cp]
-    set geometry [capacitor_geometry $::env(SIGNOFF_NETLIST)]
-    set parameters [deck_parameters $geometry $cp]
+    set geometry [capacitor_geometry $netlist]
 
     # OTA gain and the loop crossing of each phase
-    set log [simulate $folder ota benches/model_ota.sp $parameters]
-    set gain_db [figure $log dc_gain_db]
-    set crossing1 [crossing $log loop1]
-    set crossing2 [crossing $log loop2]
+    set gain_db [figure $logs(ota) dc_gain_db]
+    set crossing1 [crossing $logs(ota) loop1]
+    set crossing2 [crossing $logs(ota) loop2]
 
-    set log [simulate $folder slew benches/model_slew.sp $parameters]
-    set slew [figure $log slew_v_per_s]
-    set carea [figure $log cap_carea]
-
-    set log [simulate $folder comparator benches/model_comparator.sp]
-    set offset [figure $log offset_v]
+    set slew [figure $logs(slew) slew_v_per_s]
+    set carea [figure $logs(slew) cap_carea]
+    set offset [figure $logs(comparator) offset_v]
 
     # capacitors of the netlist at the corner's density
     foreach name {cs1 cf1 cs2 cf2} {

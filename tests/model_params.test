@@ -218,5 +218,16 @@ test source-line {the bench names its own commit} -body {
     regexp {^model bench run of commit [0-9a-f]{7}( with local changes)?$} [model_params::source_line]
 } -result 1
 
+test from-blocks-missing {a block folder without its comparator run fails} -body {
+    set folder [file join [temporaryDirectory] blocks]
+    file mkdir $folder
+    foreach name {clock ota slew} {
+        close [open [file join $folder $name.log] w]
+    }
+    set failed [catch {model_params::from_blocks $folder /nowhere/cells.spice} message]
+    file delete -force $folder
+    list $failed $message
+} -match glob -result {1 {no comparator run at *}}
+
 file delete -force [file join [temporaryDirectory] clone]
 cleanupTests
