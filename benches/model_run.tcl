@@ -26,16 +26,7 @@ proc model_run::bits {folder params seed input samples {from_reset 1}} {
     if {![string is integer -strict $seed]} {
         error "seed must be an integer, not '$seed'"
     }
-    set options {}
-    dict for {name value} $params {
-        if {$name ni $names} {
-            error "unknown model parameter $name"
-        }
-        if {![string is double -strict $value]} {
-            error "model parameter $name is not a number: '$value'"
-        }
-        lappend options -Pserapha_run_tb.$name=[format %.17g $value]
-    }
+    set options [parameter_options serapha_run_tb $params]
     dict for {name value} $input {
         if {$name ni {level amplitude frequency}} {
             error "unknown input setting $name"
@@ -62,6 +53,104 @@ proc model_run::bits {folder params seed input samples {from_reset 1}} {
         error "vvp failed: $message"
     }
     return [read_bits $output $samples]
+}
+
+# iverilog options that set the model's parameters on a testbench
+proc model_run::parameter_options {top params} {
+    variable names
+    set options {}
+    dict for {name value} $params {
+        if {$name ni $names} {
+            error "unknown model parameter $name"
+        }
+        if {![string is double -strict $value]} {
+            error "model parameter $name is not a number: '$value'"
+        }
+        lappend options -P$top.$name=[format %.17g $value]
+    }
+    return $options
+}
+
+# The model stepped over a transistor record (model/step_tb.sv). rows are
+# d x1 x2 u a period, in units of the reference. With step, every period
+# from 1 on starts from the record's previous period. Otherwise the model
+# takes period 0 from the record and runs free. Returns one row of
+# d x1 x2 y a period: the model's bit, its states and its decision on x2.
+proc model_run::steps {folder params rows step} {
+    variable root
+    foreach command {iverilog vvp} {
+        if {[auto_execok $command] eq ""} {
+            error "$command is not installed"
+        }
+    }
+    if {[llength $rows] < 2} {
+        error "a record of [llength $rows] periods is too short to step"
+    }
+    set lines {}
+    foreach row $rows {
+        if {[llength $row] < 4} {
+            error "record row '$row' is not d x1 x2 u"
+        }
+        lassign $row d x1 x2 u
+        if {$d ne "1" && $d ne "-1"} {
+            error "record row '$row' has no bit of +-1"
+        }
+        foreach value [list $x1 $x2 $u] {
+            if {![string is double -strict $value] || [catch {expr {abs($value) < 1e3}} sane] || !$sane} {
+                error "record row '$row' holds no state"
+            }
+        }
+        lappend lines [format "%d %.17g %.17g %.17g" $d $x1 $x2 $u]
+    }
+    file mkdir $folder
+    set channel [open [file join $folder given.txt] w]
+    puts $channel [join $lines "\n"]
+    close $channel
+
+    set options [parameter_options serapha_step_tb $params]
+    lappend options -Pserapha_step_tb.periods=[llength $rows] -Pserapha_step_tb.step=[expr {$step ? 1 : 0}]
+    set image [file join $folder step.vvp]
+    set output [file join $folder steps.txt]
+    file delete $image $output
+    exec iverilog -g2012 -o $image {*}$options \
+        [file join $root model serapha.sv] [file join $root model step_tb.sv] 2>@1
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec vvp -n step.vvp > step.log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "vvp failed on the stepped model: $message"
+    }
+    return [read_steps $output [llength $rows]]
+}
+
+# Rows of d x1 x2 y from model/step_tb.sv, count of them after the header
+proc model_run::read_steps {path count} {
+    if {![file readable $path]} {
+        error "no stepped model table at $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[lindex $lines 0] ne "n d x1 x2 y"} {
+        error "unexpected header in $path: [lindex $lines 0]"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != 5} {
+            error "unparsed line in $path: $line"
+        }
+        lassign $line n d x1 x2 y
+        if {$n != [llength $rows] || $d ni {1 -1} || $y ni {1 -1}
+                || ![string is double -strict $x1] || ![string is double -strict $x2]} {
+            error "unparsed line in $path: $line"
+        }
+        lappend rows [list $d $x1 $x2 $y]
+    }
+    if {[llength $rows] != $count} {
+        error "stepped model table at $path holds [llength $rows] periods, $count expected"
+    }
+    return $rows
 }
 
 proc model_run::read_bits {path samples} {
