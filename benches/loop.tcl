@@ -9,10 +9,6 @@ source [file join [file dirname [info script]] model_run.tcl]
 namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable cycles 256
-    variable level 0.25
-    # periods whose states are compared, two and a half cycles of the
-    # ideal loop's 16-period pattern at this input
-    variable compared 40
 }
 
 proc loop::env {name} {
@@ -89,67 +85,96 @@ proc loop::run_transistors {dir} {
     return [read_figures $log {mean power_uw}]
 }
 
-# The model over the same cycles from reset, with its parameters from this
-# corner's (and sample's) own block runs: its rows of d x1 x2, one a period.
-# Devices make no noise in an ngspice transient, so the model's noise terms
-# are switched off for this comparison (temperature zero removes its kT/C).
-# Gain, bandwidth, slew and comparator offset stay. The decision that the
-# register loads first is the comparator's on the cleared integrators, a tie
-# that the offset figure cannot settle, so the model takes the transistors'
-# first bit for it.
-proc loop::model_rows {dir first_bit} {
-    variable cycles
-    variable level
+# The model's parameters from this corner's (and sample's) own block runs.
+# Devices make no noise in an ngspice transient, so the noise terms are off
+# (temperature zero removes the kT/C). Gain, bandwidth, slew and comparator
+# offset stay.
+proc loop::model_parameters {dir} {
     set params [model_params::derive [file join $dir blocks]]
     dict set params white_vrms 0.0
     dict set params flicker_v2 0.0
     dict set params temperature 0.0
-    dict set params reset_decision [expr {$first_bit == 1 ? 1 : 0}]
-    set folder [file join $dir model]
-    set bits [model_run::bits $folder $params [model_run::seed] [dict create level $level] $cycles 1]
-    set rows [model_run::read_states [file join $folder states.txt] $cycles]
-    foreach bit $bits row $rows {
-        if {$bit != [lindex $row 0]} {
-            error "the model's state table and bitstream disagree"
-        }
-    }
-    return $rows
+    return $params
 }
 
-# Model rows (d x1 x2) against transistor rows (d x1 x2 u, in units of the
-# reference) over the same periods: how many bits differ, and the largest
-# difference of x1 and of x2 over the first compared periods while the runs
-# are in step. From the first differing bit on, charge balance moves x1 by
-# 2 b1 and x2 by 2 b2 in that period, and the states then tell of that bit
-# and not of the model.
-proc loop::compare {model transistors} {
-    variable compared
-    if {[llength $model] == 0 || [llength $model] != [llength $transistors]} {
-        error "the model has [llength $model] periods and the transistors [llength $transistors]"
+# The limit of the state_error row in signoff/serapha.toml. A decision on a
+# transistor x2 closer to zero than this is a tie that the model may decide
+# either way, so bits_differ takes its band from the same figure.
+proc loop::tie_band {{path {}}} {
+    variable root
+    if {$path eq {}} {
+        set path [file join $root signoff serapha.toml]
     }
-    set differ 0
-    set in_step 0
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach block [split [string map {[[ \x01} $text] \x01] {
+        if {[string match {spec]]*} $block] && [regexp -line {^name\s*=\s*"state_error"\s*$} $block]} {
+            if {![regexp -line {^max\s*=\s*(\S+)\s*$} $block -> limit]} {
+                error "the state_error row in $path has no max"
+            }
+            lappend found $limit
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$path holds [llength $found] state_error rows, one expected"
+    }
+    set limit [lindex $found 0]
+    if {![string is double -strict $limit] || !($limit > 0)} {
+        error "the state_error limit '$limit' is not a positive number"
+    }
+    return $limit
+}
+
+# Model against transistors, one period at a time. steps are the model's rows
+# (d x1 x2 y) stepped from the transistor rows (d x1 x2 u, in units of the
+# reference): row n holds the model's x1 and x2 from the transistors'
+# period n-1, and y its decision on that x2. state_error is the largest
+# difference of x1 and of x2 from period 1 on. A decision of the model that
+# differs from the transistors' next bit counts in bits_differ, unless the
+# transistors' x2 lies within tie of zero, where it counts as a tie.
+proc loop::compare {steps transistors tie} {
+    if {[llength $transistors] < 3 || [llength $steps] != [llength $transistors]} {
+        error "the model has [llength $steps] periods and the transistors [llength $transistors]"
+    }
+    if {![string is double -strict $tie] || $tie < 0} {
+        error "tie band '$tie' is not a distance"
+    }
     set worst 0.0
-    foreach ours $model theirs $transistors {
-        lassign $ours d x1 x2
-        lassign $theirs d_t x1_t x2_t
-        foreach value [list $d $x1 $x2 $d_t $x1_t $x2_t] {
+    set worst_period 0
+    set differ 0
+    set ties 0
+    set last [expr {[llength $transistors] - 1}]
+    for {set n 0} {$n <= $last} {incr n} {
+        lassign [lindex $steps $n] d x1 x2 y
+        lassign [lindex $transistors $n] d_t x1_t x2_t
+        foreach value [list $d $x1 $x2 $y $d_t $x1_t $x2_t] {
             if {![string is double -strict $value] || [catch {expr {$value + 0.0}}]} {
-                error "unparsed state '$value'"
+                error "unparsed state '$value' in period $n"
             }
         }
         if {$d != $d_t} {
+            error "the model ran period $n with a bit of $d, the transistors with $d_t"
+        }
+        if {$n == 0} {
+            continue
+        }
+        set error [expr {max(abs($x1 - $x1_t), abs($x2 - $x2_t))}]
+        if {$error > $worst} {
+            set worst $error
+            set worst_period $n
+        }
+        if {$n == $last} {
+            continue
+        }
+        if {abs($x2_t) <= $tie} {
+            incr ties
+        } elseif {$y != [lindex $transistors [expr {$n + 1}] 0]} {
             incr differ
         }
-        if {$differ == 0 && $in_step < $compared} {
-            incr in_step
-            set worst [expr {max($worst, abs($x1 - $x1_t), abs($x2 - $x2_t))}]
-        }
     }
-    if {$in_step == 0} {
-        error "the runs part at the first period, so no states can be compared"
-    }
-    return [dict create bits_differ $differ state_error $worst in_step $in_step]
+    return [dict create bits_differ $differ ties $ties state_error $worst worst_period $worst_period]
 }
 
 # Mean of the d column of state rows
@@ -167,9 +192,9 @@ proc loop::gap {transistor_mean model_mean} {
     return [expr {abs($transistor_mean - $model_mean)}]
 }
 
-# Every figure of the bench from the deck's figures, its state rows and the
-# model's rows
-proc loop::figures {figures states model} {
+# Every figure of the bench from the deck's figures, its state rows, the
+# stepped model and the free-running model
+proc loop::figures {figures states steps free tie} {
     variable cycles
     if {[llength $states] != $cycles} {
         error "the loop run recorded [llength $states] periods, $cycles expected"
@@ -177,19 +202,25 @@ proc loop::figures {figures states model} {
     if {abs([rows_mean $states] - [dict get $figures mean]) > 1e-5} {
         error "the loop run's state table and its mean disagree"
     }
+    if {[llength $free] != $cycles || [lindex $free 0 0] != [lindex $states 0 0]} {
+        error "the free-running model does not start from the transistors' first bit"
+    }
     dict set figures filter_error [loop_filter::worst_residual $states]
-    set model_mean [rows_mean $model]
+    set model_mean [rows_mean $free]
     dict set figures model_mean $model_mean
     dict set figures model_gap [gap [dict get $figures mean] $model_mean]
-    return [dict merge $figures [compare $model $states]]
+    return [dict merge $figures [compare $steps $states $tie]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     post::guard loop {
         set dir [loop::env SIGNOFF_DIR]
+        set tie [loop::tie_band]
         set figures [loop::run_transistors $dir]
         set states [loop_filter::read_states [file join $dir loop_states.txt]]
-        set model [loop::model_rows $dir [lindex $states 0 0]]
-        post::print [loop::figures $figures $states $model]
+        set params [loop::model_parameters $dir]
+        set steps [model_run::steps [file join $dir model_steps] $params $states 1]
+        set free [model_run::steps [file join $dir model_free] $params $states 0]
+        post::print [loop::figures $figures $states $steps $free $tie]
     }
 }

@@ -68,59 +68,122 @@ test gap-out-of-range {a mean beyond one is refused} -body {
     loop::gap 0.24 62
 } -returnCodes error -match glob -result {*not a mean*}
 
-# model rows are d x1 x2, transistor rows d x1 x2 u
-set model_rows {{-1 0.3125 0.125} {1 0.125 0.0390625} {1 -0.0625 -0.0703125}}
-set transistor_rows {{-1 0.3120 0.1260 0.25} {1 0.1252 0.0385 0.25} {1 -0.0630 -0.0700 0.25}}
+# transistor rows are d x1 x2 u, stepped model rows d x1 x2 y
+set transistor_rows {{1 0.1 -0.05 0.25} {-1 0.4 0.02 0.25} {1 0.2 -0.03 0.25} {-1 0.5 0.06 0.25}}
+set model_rows {{1 0.1 -0.05 -1} {-1 0.4002 0.0199 1} {1 0.2 -0.0305 -1} {-1 0.5 0.06 1}}
 
-test compare-close {equal bits and states within 1e-3 of each other} -body {
-    set result [loop::compare $model_rows $transistor_rows]
-    list [dict get $result bits_differ] [format %.5f [dict get $result state_error]] [dict get $result in_step]
-} -result {0 0.00100 3}
+proc compared {steps transistors tie} {
+    set result [loop::compare $steps $transistors $tie]
+    list [dict get $result bits_differ] [dict get $result ties] \
+        [format %.5f [dict get $result state_error]] [dict get $result worst_period]
+}
 
-test compare-orders {the comparison reads the same in both orders} -body {
-    set flipped [lmap row $transistor_rows {lrange $row 0 2}]
-    set other [lmap row $model_rows {concat $row 0.25}]
-    expr {[loop::compare $model_rows $transistor_rows] eq [loop::compare $flipped $other]}
-} -result 1
+test compare-close {states within 5e-4 and equal decisions} -body {
+    compared $model_rows $transistor_rows 1e-3
+} -result {0 0 0.00050 2}
 
-test compare-bit {a differing bit is counted, and the states from it on are not} -body {
-    set rows $transistor_rows
-    lset rows 1 0 -1
-    lset rows 1 1 0.6252
+test compare-x1-first {the worst in x1, ahead of a smaller one in x2} -body {
+    set rows $model_rows
+    lset rows 1 1 0.4009
+    compared $rows $transistor_rows 1e-3
+} -result {0 0 0.00090 1}
+
+test compare-x2-later {the worst in x2, after a smaller one in x1} -body {
+    set rows $model_rows
+    lset rows 3 2 0.0593
+    compared $rows $transistor_rows 1e-3
+} -result {0 0 0.00070 3}
+
+test compare-sign {a state of the other sign shows its whole distance} -body {
+    set rows $model_rows
+    lset rows 2 2 0.03
+    compared $rows $transistor_rows 1e-3
+} -result {0 0 0.06000 2}
+
+test compare-first-period {period 0 is the record's own and is not compared} -body {
+    set rows $model_rows
+    lset rows 0 1 0.3
+    lset rows 0 3 1
+    compared $rows $transistor_rows 1e-3
+} -result {0 0 0.00050 2}
+
+test compare-decision {a decision against the transistors' next bit is counted} -body {
+    set rows $model_rows
+    lset rows 1 3 -1
+    compared $rows $transistor_rows 1e-3
+} -result {1 0 0.00050 2}
+
+test compare-decision-next {the decision is held against the next period's bit, not its own} -body {
+    set rows $model_rows
+    lset rows 2 3 1
+    compared $rows $transistor_rows 1e-3
+} -result {1 0 0.00050 2}
+
+test compare-last {the last period's decision has no bit to meet} -body {
+    set rows $model_rows
+    lset rows 3 3 -1
+    compared $rows $transistor_rows 1e-3
+} -result {0 0 0.00050 2}
+
+test compare-tie {a differing decision within the tie band of zero is a tie} -body {
+    set rows $model_rows
+    lset rows 1 3 -1
+    list [compared $rows $transistor_rows 0.021] [compared $rows $transistor_rows 0.019]
+} -result {{0 1 0.00050 2} {1 0 0.00050 2}}
+
+test compare-tie-negative {the band holds on both sides of zero} -body {
+    set rows $model_rows
+    lset rows 2 3 1
+    compared $rows $transistor_rows 0.031
+} -result {0 2 0.00050 2}
+
+test compare-bit {a model run on another bit than the transistors' fails} -body {
+    set rows $model_rows
     lset rows 2 0 -1
-    set result [loop::compare $model_rows $rows]
-    list [dict get $result bits_differ] [format %.4f [dict get $result state_error]] [dict get $result in_step]
-} -result {2 0.0010 1}
+    loop::compare $rows $transistor_rows 1e-3
+} -returnCodes error -match glob -result {*period 2 with a bit of -1*}
 
-test compare-first-bit {runs that part at the first period fail} -body {
-    set rows $transistor_rows
-    lset rows 0 0 1
-    loop::compare $model_rows $rows
-} -returnCodes error -match glob -result {*part at the first period*}
-
-test compare-x2 {an error in x2 alone is found} -body {
-    set rows $transistor_rows
-    lset rows 2 2 -0.0803125
-    format %.4f [dict get [loop::compare $model_rows $rows] state_error]
-} -result 0.0100
-
-test compare-short {a transistor table one period short fails} -body {
-    loop::compare $model_rows [lrange $transistor_rows 0 1]
-} -returnCodes error -match glob -result {*3 periods and the transistors 2}
+test compare-short {a model table one period short fails} -body {
+    loop::compare [lrange $model_rows 0 2] $transistor_rows 1e-3
+} -returnCodes error -match glob -result {*3 periods and the transistors 4}
 
 test compare-empty {no periods at all fail} -body {
-    loop::compare {} {}
+    loop::compare {} {} 1e-3
 } -returnCodes error -match glob -result {*0 periods*}
 
 test compare-garbled {a state that is no number fails} -body {
     set rows $transistor_rows
-    lset rows 0 1 nan
-    loop::compare $model_rows $rows
+    lset rows 1 2 nan
+    loop::compare $model_rows $rows 1e-3
 } -returnCodes error -match glob -result {unparsed state*}
+
+test compare-band {a tie band that is no distance fails} -body {
+    loop::compare $model_rows $transistor_rows -1e-3
+} -returnCodes error -match glob -result {tie band*}
+
+test tie-band {the band is the state_error row's limit} -body {
+    loop::tie_band [write_case "\[\[spec\]\]\nname = \"bits_differ\"\nmax = 0\n\n\[\[spec\]\]\nname = \"state_error\"\nfigure = \"loop.state_error\"\nmax = 0.0004\n\n\[\[fault\]\]\nmax = 7\n"]
+} -result 0.0004
+
+test tie-band-project {the project's own configuration holds one positive limit} -body {
+    expr {[loop::tie_band] > 0 && [loop::tie_band] < 0.01}
+} -result 1
+
+test tie-band-missing {a configuration without the row fails} -body {
+    loop::tie_band [write_case "\[\[spec\]\]\nname = \"bits_differ\"\nmax = 0\n"]
+} -returnCodes error -match glob -result {*0 state_error rows*}
+
+test tie-band-no-max {a row without its limit fails} -body {
+    loop::tie_band [write_case "\[\[spec\]\]\nname = \"state_error\"\nmin = 0\n"]
+} -returnCodes error -match glob -result {*has no max}
+
+test tie-band-twice {two rows of the name fail} -body {
+    loop::tie_band [write_case "\[\[spec\]\]\nname = \"state_error\"\nmax = 1\n\[\[spec\]\]\nname = \"state_error\"\nmax = 2\n"]
+} -returnCodes error -match glob -result {*2 state_error rows*}
 
 test rows-mean {the mean of the d column} -body {
     loop::rows_mean $model_rows
-} -result 0.3333333333333333
+} -result 0.0
 
 test model-states {the model's state rows come back as d x1 x2} -body {
     model_run::read_states [write_case "n d x1 x2\n0 -1 0.3125 0.125\n1 1 0.125 0.0390625\n"] 2
@@ -142,59 +205,109 @@ test model-states-header {a table without its header fails} -body {
     model_run::read_states [write_case "0 -1 0.3125 0.125\n"] 1
 } -returnCodes error -match glob -result {unexpected header*}
 
-# rows of the ideal loop at 0.25 from a first bit of 1, as the deck and the
-# model write them
-proc ideal_rows {count} {
-    set x1 0.0
-    set x2 0.0
+# rows of the ideal loop at 0.25 from a first bit of 1, as the deck writes them
+proc ideal_rows {count {x1 0.0} {x2 0.0}} {
     set y 1
     set states {}
-    set model {}
     for {set n 0} {$n < $count} {incr n} {
         set d [expr {$y ? 1 : -1}]
         set x2 [expr {$x2 + 0.125 * $x1 - 0.125 * $d}]
         set y [expr {$x2 > 0}]
         set x1 [expr {$x1 + 0.0625 - 0.25 * $d}]
         lappend states [list $d $x1 $x2 0.25]
-        lappend model [list $d $x1 $x2]
     }
-    return [list $states $model]
+    return $states
 }
 
-test figures-all {every figure of a run in step} -body {
-    lassign [ideal_rows 256] states model
-    set figures [loop::figures {mean 0.2421875 power_uw 4.9} $states $model]
-    list [dict keys $figures] [dict get $figures bits_differ] [dict get $figures model_gap] \
-        [dict get $figures in_step] [dict get $figures filter_error]
-} -result {{mean power_uw filter_error model_mean model_gap bits_differ state_error in_step} 0 0.0 40 0.0}
+set steps_folder [file join [temporaryDirectory] steps]
 
-test compare-window {states after the first 40 periods are not compared} -body {
-    lassign [ideal_rows 256] states model
-    lset states 40 2 [expr {[lindex $states 40 2] + 0.1}]
-    lset states 39 1 [expr {[lindex $states 39 1] - 0.002}]
-    set result [loop::compare $model $states]
-    list [dict get $result bits_differ] [format %.4f [dict get $result state_error]] [dict get $result in_step]
-} -result {0 0.0020 40}
+test steps-ideal {the ideal model stepped over the ideal loop's record meets it} -body {
+    set states [ideal_rows 64]
+    set steps [model_run::steps $steps_folder {} $states 1]
+    set result [loop::compare $steps $states 1e-4]
+    list [dict get $result bits_differ] [dict get $result ties] [expr {[dict get $result state_error] < 1e-12}]
+} -result {0 0 1}
+
+# One step of the ideal loop moves x1 by a1 u - b1 d and x2 by a2 x1 - b2 d.
+# A record that adds 0.001 to one x1 shows it in that period's x1, and the
+# next period, which starts from it, shows it again in x1 and a2 times it,
+# 0.000125, in x2. The period after that starts clean.
+test steps-one-period {a lone error shows in its own period and the next only} -body {
+    set states [ideal_rows 64]
+    lset states 20 1 [expr {[lindex $states 20 1] + 0.001}]
+    set steps [model_run::steps $steps_folder {} $states 1]
+    list [format %.6f [expr {[lindex $steps 20 1] - [lindex $states 20 1]}]] \
+        [format %.6f [expr {[lindex $steps 21 2] - [lindex $states 21 2]}]] \
+        [format %.6f [expr {[lindex $steps 21 1] - [lindex $states 21 1]}]] \
+        [format %.6f [expr {abs([lindex $steps 22 2] - [lindex $states 22 2]) + abs([lindex $steps 22 1] - [lindex $states 22 1])}]]
+} -result {-0.001000 0.000125 0.001000 0.000000}
+
+test steps-free {the free-running model keeps period 0's bit and follows the ideal loop from its states} -body {
+    set states [ideal_rows 64 0.004 -0.002]
+    set free [model_run::steps $steps_folder {} $states 0]
+    list [lindex $free 0 0] [expr {[lmap row $free {lindex $row 0}] eq [lmap row $states {lindex $row 0}]}] \
+        [format %.6f [lindex $free 63 1]] [format %.6f [lindex $states 63 1]]
+} -result [list 1 1 [format %.6f [lindex [ideal_rows 64 0.004 -0.002] 63 1]] [format %.6f [lindex [ideal_rows 64 0.004 -0.002] 63 1]]]
+
+test steps-free-parts {a free run from other states parts from the record} -body {
+    set states [ideal_rows 64 0.004 -0.002]
+    set free [model_run::steps $steps_folder {} [ideal_rows 64] 0]
+    expr {[lmap row $free {lindex $row 0}] ne [lmap row $states {lindex $row 0}]}
+} -result 1
+
+test steps-short-record {a record of one period fails} -body {
+    model_run::steps $steps_folder {} [lrange [ideal_rows 4] 0 0] 1
+} -returnCodes error -match glob -result {*too short*}
+
+test steps-garbled-record {a record row with no state fails} -body {
+    set states [ideal_rows 4]
+    lset states 2 2 inf
+    model_run::steps $steps_folder {} $states 1
+} -returnCodes error -match glob -result {*holds no state}
+
+test steps-bad-bit {a record row whose bit is not +-1 fails} -body {
+    set states [ideal_rows 4]
+    lset states 1 0 0
+    model_run::steps $steps_folder {} $states 1
+} -returnCodes error -match glob -result {*no bit of +-1}
+
+test steps-table-short {a stepped table one period short fails} -body {
+    model_run::read_steps [write_case "n d x1 x2 y\n0 1 0.1 0.2 1\n"] 2
+} -returnCodes error -match glob -result {*holds 1 periods, 2 expected}
+
+test steps-table-garbled {a stepped row with a garbled decision fails} -body {
+    model_run::read_steps [write_case "n d x1 x2 y\n0 1 0.1 0.2 x\n"] 1
+} -returnCodes error -match glob -result {unparsed line*}
+
+test steps-table-missing {a missing stepped table fails} -body {
+    model_run::read_steps [file join [temporaryDirectory] no_steps.txt] 1
+} -returnCodes error -match glob -result {no stepped model table*}
+
+test figures-all {every figure of a run that the ideal model meets} -body {
+    set states [ideal_rows 256]
+    set steps [model_run::steps $steps_folder {} $states 1]
+    set free [model_run::steps $steps_folder {} $states 0]
+    set figures [loop::figures {mean 0.2421875 power_uw 4.9} $states $steps $free 1e-4]
+    list [dict keys $figures] [dict get $figures bits_differ] [dict get $figures model_gap] \
+        [expr {[dict get $figures state_error] < 1e-12}] [dict get $figures filter_error]
+} -result {{mean power_uw filter_error model_mean model_gap bits_differ ties state_error worst_period} 0 0.0 1 0.0}
+
+test figures-free-start {a free run that does not start on the transistors' first bit fails} -body {
+    set states [ideal_rows 256]
+    set free [lmap row $states {list [expr {-[lindex $row 0]}] 0 0 1}]
+    loop::figures {mean 0.2421875 power_uw 4.9} $states $states $free 1e-4
+} -returnCodes error -match glob -result {*first bit}
 
 test figures-mean {a state table that disagrees with the printed mean fails} -body {
-    lassign [ideal_rows 256] states model
-    loop::figures {mean 0.25 power_uw 4.9} $states $model
+    set states [ideal_rows 256]
+    loop::figures {mean 0.25 power_uw 4.9} $states $states $states 1e-4
 } -returnCodes error -match glob -result {*disagree}
 
 test figures-short {a run that recorded 40 periods fails} -body {
-    lassign [ideal_rows 40] states model
-    loop::figures {mean 0.25 power_uw 4.9} $states $model
+    set states [ideal_rows 40]
+    loop::figures {mean 0.25 power_uw 4.9} $states $states $states 1e-4
 } -returnCodes error -match glob -result {*40 periods, 256 expected}
 
-# The model's own reset run: the first register load is the reset decision.
-test model-reset-decision {the reset decision is the first bit, and the ideal loop follows from it} -body {
-    set folder [file join [temporaryDirectory] reset_decision]
-    set plain [model_run::bits $folder {} 1 {level 0.25} 4 1]
-    set states [model_run::read_states [file join $folder states.txt] 4]
-    set other [model_run::bits $folder {reset_decision 1} 1 {level 0.25} 4 1]
-    file delete -force $folder
-    list $plain [lindex $states 0] $other
-} -result {{-1 1 1 -1} {-1 0.3125 0.125} {1 -1 -1 1}}
-
+file delete -force $steps_folder
 file delete [file join [temporaryDirectory] loop_run.sp]
 cleanupTests
