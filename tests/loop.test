@@ -308,6 +308,55 @@ test figures-short {a run that recorded 40 periods fails} -body {
     loop::figures {mean 0.25 power_uw 4.9} $states $states $states 1e-4
 } -returnCodes error -match glob -result {*40 periods, 256 expected}
 
+# The first 40 periods of a tt loop run and the model parameters of that run.
+# The model as derived must meet both rows there, and each of the three
+# wrong models of the model document must miss state_error.
+proc case_states {name} {
+    set channel [open [file join $loop::root tests cases ${name}_record.txt] r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    if {![string match "# written by scripts/loop_case.tcl from *" [lindex $lines 0]]} {
+        error "the record names no run"
+    }
+    return [loop_filter::read_states [write_case [join [lrange $lines 1 end] "\n"]]]
+}
+
+proc case_figures {changes} {
+    set states [case_states loop_tt]
+    set params [model_params::from_log [file join $loop::root tests cases loop_tt_params.txt]]
+    set params [dict merge $params $changes]
+    set steps [model_run::steps [file join [temporaryDirectory] case] $params $states 1]
+    set result [loop::compare $steps $states [loop::tie_band]]
+    set verdict [expr {[dict get $result state_error] <= [loop::tie_band] && [dict get $result bits_differ] == 0 ? "met" : "missed"}]
+    list [format %.3g [dict get $result state_error]] [dict get $result bits_differ] $verdict
+}
+
+test case-record {the record holds 40 periods of the run it names} -body {
+    llength [case_states loop_tt]
+} -result 40
+
+test case-derived {the model as derived meets both rows on the tt record} -body {
+    case_figures {}
+} -result {0.000127 0 met}
+
+test case-cs1 {Cs1 2 percent too large misses state_error} -body {
+    set params [model_params::from_log [file join $loop::root tests cases loop_tt_params.txt]]
+    case_figures [list cs1 [expr {1.02 * [dict get $params cs1]}]]
+} -result {0.00631 0 missed}
+
+test case-gain {an OTA gain of 300 misses state_error} -body {
+    case_figures {ota_gain 300}
+} -result {0.00135 0 missed}
+
+test case-slow-ota {an OTA of 0.3 MHz and 0.06 V/us misses state_error} -body {
+    case_figures {ota_ugbw 0.3e6 ota_slew 0.06e6}
+} -result {0.0104 0 missed}
+
+test case-params-missing {a parameter file without the OTA gain fails} -body {
+    model_params::from_log [write_case "cs1 = 7.5e-13\n"]
+} -returnCodes error -match glob -result {*printed 0 times*}
+
 file delete -force $steps_folder
+file delete -force [file join [temporaryDirectory] case]
 file delete [file join [temporaryDirectory] loop_run.sp]
 cleanupTests
