@@ -212,8 +212,36 @@ proc loop::figures {figures states steps free tie} {
     return [dict merge $figures [compare $steps $states $tie]]
 }
 
+# The comparison alone, on a finished run: its deck's figures, state table,
+# block runs and netlist, with any model parameters given as name value
+# pairs in place of the derived ones. Its own files go to out.
+proc loop::rerun {run out overrides} {
+    set figures [read_figures [file join $run loop_run.log] {mean power_uw}]
+    set states [loop_filter::read_states [file join $run loop_states.txt]]
+    set params [lindex [model_params::from_blocks [file join $run blocks] [file join $run cells.spice]] 0]
+    dict set params white_vrms 0.0
+    dict set params flicker_v2 0.0
+    dict set params temperature 0.0
+    foreach {name value} $overrides {
+        if {![dict exists $params $name]} {
+            error "unknown model parameter $name"
+        }
+        dict set params $name $value
+    }
+    set steps [model_run::steps [file join $out model_steps] $params $states 1]
+    set free [model_run::steps [file join $out model_free] $params $states 0]
+    return [figures $figures $states $steps $free [tie_band]]
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     post::guard loop {
+        if {[llength $::argv] >= 2} {
+            if {[llength $::argv] % 2} {
+                error "usage: tclsh benches/loop.tcl \[RUN_FOLDER OUT_FOLDER \[NAME VALUE ...\]\]"
+            }
+            post::print [loop::rerun [lindex $::argv 0] [lindex $::argv 1] [lrange $::argv 2 end]]
+            exit 0
+        }
         set dir [loop::env SIGNOFF_DIR]
         set tie [loop::tie_band]
         set figures [loop::run_transistors $dir]

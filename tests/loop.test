@@ -356,6 +356,10 @@ test case-params-missing {a parameter file without the OTA gain fails} -body {
     model_params::from_log [write_case "cs1 = 7.5e-13\n"]
 } -returnCodes error -match glob -result {*printed 0 times*}
 
+test rerun-missing {a comparison on a run folder without its log fails} -body {
+    loop::rerun [file join [temporaryDirectory] no_run] [file join [temporaryDirectory] no_out] {}
+} -returnCodes error -match glob -result {couldn't open*loop_run.log*}
+
 file delete -force $steps_folder
 file delete -force [file join [temporaryDirectory] case]
 file delete [file join [temporaryDirectory] loop_run.sp]
