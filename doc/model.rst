@@ -189,20 +189,52 @@ of 29 and 17 ns.
 
 ``benches/model_params.tcl`` and ``benches/model_run.tcl`` hold the same steps
 as procedures for other benches: ``model_params::derive`` returns the
-parameters of a corner, and ``model_run::bits`` runs the model with them from
-reset, as the transistor loop bench does, and returns the bitstream. Each run
-also leaves its states, x2 as phase 1 ends and x1 as phase 2 ends, in
-``states.txt``. The netlist must hold ota, comparator, sc_network, dac_logic
-and clockgen.
+parameters of a corner (``model_params::from_blocks`` reads them again from
+the logs of a finished run), and ``model_run::bits`` runs the model with them
+from reset and returns the bitstream. Each run also leaves its states, x2 as
+phase 1 ends and x1 as phase 2 ends, in ``states.txt``. ``model_run::steps``
+runs the model over a transistor record, as described in the next section.
+The netlist must hold ota, comparator, sc_network, dac_logic and clockgen.
 
 Model against transistors
 -------------------------
 
-The loop bench runs the model for the same 256 cycles from reset as the
-transistor loop, at the same corner, with its noise terms off (devices make
-no noise in an ngspice transient) and with the transistors' first bit as its
-reset decision. The transistor deck prints the bit and both states of every
-period. The bench then prints three figures.
+The loop bench runs the 256-cycle transistor loop at 0.25 of the reference
+and then the model over the same record, with the model's parameters from
+the corner's own block runs and its noise terms off (devices make no noise
+in an ngspice transient). The transistor deck writes one row a period to
+``loop_states.txt``: the bit d[n] read in mid phase 1, x2[n] 100 ns before
+phase 1 ends, x1[n] 100 ns before phase 2 ends, and the input and the
+reference at the x2 instant. The bench divides the states and the input by
+that reference.
+
+Two free-running loops of one bit cannot be compared state by state for
+long. A tie at a decision, or a few millivolts of difference at the start,
+parts them for good, and from then on the states tell of the slip and not of
+the model. So we compare one period at a time. ``model/step_tb.sv`` runs
+``serapha_model`` over the record and sets its state before each phase:
+
+* in the gap before phase 1 of period n, x1 and x2 of the filter take the
+  transistors' x1[n-1] and x2[n-1], the OTA's output takes x1[n-1] (where
+  the transistors' phase 2 left it), and the comparator's output takes the
+  transistors' d[n], so the DAC register loads their bit at the rising edge;
+* phase 1 then runs the model's own charge balance and settling, after the
+  drift over the gap at the slope that the model's previous phase ended
+  with, and the model's comparator decides on its x2[n];
+* after that decision, x2 and the OTA's output take the transistors' x2[n],
+  where their phase 1 left the shared OTA, and phase 2 runs on u[n].
+
+Each model state is thus one phase of the model's own equations away from the
+transistors' states, so an error shows in the period where it is made and
+does not pile up. Period 0 has no previous row. The testbench loads its
+states at the end, with the OTA's output at rest, and the bench compares from
+period 1 on.
+
+The free-running comparison of the two means stays, and starts from the
+transistors' period 0. Its bit is the register's load of a decision that the
+comparator took in reset on a tie (x2 held at zero), which the model cannot
+settle. The model therefore takes that bit and both states at the end of
+period 0 from the record, and runs on with its own decisions.
 
 .. list-table::
    :header-rows: 1
@@ -211,165 +243,202 @@ period. The bench then prints three figures.
      - what it counts
      - limit
    * - model_gap
-     - the two 256-cycle means apart
+     - the two 256-cycle means apart, the model running free from the
+       transistors' period 0
      - at most 0.01
-   * - bits_differ
-     - bits of the 256 that differ
-     - at most 32
    * - state_error
-     - largest difference of x1 and of x2, in units of the reference, over the first 40 periods and before any differing bit
-     - at most 1/128
+     - largest difference of x1[n] and of x2[n], periods 1 to 255, in units
+       of the reference
+     - at most 3e-4
+   * - bits_differ
+     - decisions of the model on its x2[n] that differ from the transistors'
+       d[n+1], where the transistors' x2[n] lies more than the state_error
+       limit from zero
+     - 0
+   * - ties
+     - decisions where the transistors' x2[n] lies within the state_error
+       limit of zero, printed only
+     -
 
 The mean cannot tell the two apart. The first integrator's charge balance
 over the run makes the sum of the bits 64 - 4 x1 at its end, so for any
-stable loop the mean is 0.2422 or 0.25. The two other rows come from the same
-charge balances.
+stable loop the mean is 0.2422 or 0.25, and model_gap can read only 0 or one
+step of 0.0078.
 
-At u = 0.25 with the specified coefficients every state of the ideal loop is
-a multiple of 1/128 of the reference, and x2 is never zero at a decision.
-Over each 16-period cycle of its pattern x2 sits one step (1/128) from zero
-at one decision, two steps at one more, and further at the rest. The model
-and the transistors hold the same charge balances, and differ only by what
-the model leaves out or approximates: the charge that the switches and the
-comparator leave, the gain of the OTA over its swing, the charge that the
-shared OTA carries from one phase to the next beyond Cp x/A, and the
-comparator offset to 31 uV. While their states stay within one step of each
-other, only a decision that sits within a step of zero can part, so the
-state difference is held under 1/128. A per-period error e that the model
-leaves out sums in x2 to about a2 e n^2 / 2 over n periods, and the window of
-40 periods (two and a half cycles of the pattern) therefore holds e under
-about 1e-4 of the reference. A longer window would not be fairer, because
-the states of runs that stay in step longer drift further apart before a
-decision parts, so a run that parts early would score better.
+The limit of state_error
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-Charge balance on Cf1 also bounds what a parted decision does. x1 of either
-run stays between about -0.2 and 0.5, so the bit sums of the two runs can
-differ by one step (two) at most, and every differing bit that opens a slip
-is followed by one that closes it. With one decision in each 16-period cycle
-open to a slip, at most 2 bits of every 16 can differ, so bits_differ is held
-at 32. After a slip the states are no longer in step: that period moves x1
-by 2 b1 = 0.5 and x2 by 2 b2 = 0.25, and x2 keeps a2 times 0.5 when the slip
-closes, so no state is compared after the first differing bit.
+A model that is right differs from the transistors by the terms that it
+leaves out, and the limit is their sum at the worst corner. The largest step
+that the shared OTA's output makes at this input is 0.44 of the reference
+in phase 1 (from x1[n-1] to x2[n]) and 0.38 in phase 2, both in the ideal
+loop and in the tt record.
 
-The loop bench run at tt of commit 3c86bc1 (``signoff sim
-signoff/serapha.toml loop --corner tt --samples 0 --out build/sim_loop_tt``,
-extracted OTA, 23 minutes) read 19 differing bits, all in slip pairs from
-period 143 on, and a state difference of 0.0041 of the reference over the
-first 40 periods, against a mean gap of 0.0078. Model runs with one parameter
-wrong, against that run's state table and with the tt parameters of the
-model bench otherwise, give the figures below.
+.. list-table::
+   :header-rows: 1
+
+   * - term left out
+     - in x2
+     - in x1
+   * - charge that the OTA's input takes as its output moves, beyond Cp x / A
+     - 1.5e-4
+     - 0.5e-4
+   * - charge of the early switches that differs between the two sides
+     - 0.9e-4
+     - 0.3e-4
+   * - ngspice's resolution of the recorded states
+     - 0.7e-4
+     - 0.7e-4
+   * - the OTA's gain over the output swing
+     - under 1e-5
+     - under 1e-5
+   * - settling, with the switches' resistance
+     - under 1e-9
+     - under 1e-9
+   * - sum
+     - 3.1e-4
+     - 1.5e-4
+
+The first term is the largest. The model carries charge from one phase to
+the next only through Cp, as Cp x / A. The OTA's own input takes more,
+because its input pair couples to its internal nodes, which move with the
+output. ``scripts/ota_memory.tcl`` measures it with ``benches/model_carry.sp``,
+the phase 2 copy of the OTA deck with its loop break driving the summing
+nodes while the output steps by 0.3 V (0.5 of the reference). The input takes
+42.7 aC a side at tt and 42.6 aC at slow (from the block runs and netlists of
+the loop runs named below), and 46.1 aC at fast (from the same netlist with
+the fast corner's header). At fast, with Cf2 at the low capacitor corner
+(0.9 pF), that moves x2 by 2 x 92 aC / (0.9 pF x 0.6 V) = 3.4e-4 for a step
+of one reference, or 1.5e-4 for a step of 0.44. Cf1 is three times Cf2, so
+x1 takes a third of it.
+
+Bottom-plate sampling leaves only the early switches' charge on the
+integrators. Each is a 1/0.3 um NMOS with 2.24 nm of oxide, which holds about
+2.1 fC in its channel at 0.45 V of overdrive and 0.5 fC in its overlap at a
+1.2 V swing, and releases it onto the shared summing node as its phase ends.
+The two sides cancel except where the DAC plate's switch differs (a PMOS to
+VREFP on one side and an NMOS to VREFN on the other, swapped with d), and we
+allow 1 percent of that charge, 26 aC a side.
+
+Each recorded state is the difference of two outputs that ngspice solves to
+its vntol of 10 uV, and each comparison reads two states (the start and the
+end), so 40 uV or 0.7e-4 of the reference is lost in the record itself.
+With the output held at 0 and at +-0.3 V, the OTA's gain reads 72.06, 71.91
+and 71.75 dB at tt and 71.16, 70.86 and 70.78 dB at slow, and 72.22, 72.12
+and 71.92 dB at fast, so the gain that the model takes from the mid-point
+is off by at most 4.5 percent over the swing, which moves a state by
+(Cs + Cp) / Cf x 0.5 x 0.045 / A, about 2e-6. At slow the slower phase
+settles for more than 35 time constants, including the switches' 7 ns on
+Cf2.
+
+The sum in x2, 3.1e-4, sets the limit at 3e-4 of the reference (180 uV of
+differential output). The loop_filter row's one-step errors against the
+ideal loop equations (0.00016 at slow and 0.00018 at tt in the runs below)
+include the finite gain that the model holds, and lie under it too.
+
+The limit of bits_differ
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Where the state rows hold, the model's x2[n] lies within 3e-4 of the
+transistors'. When the transistors' x2[n] is farther than that from zero,
+both lie on the same side, and a model whose comparator decides on the sign
+of x2 (with its 31 uV offset) must take the transistors' decision. Such a
+decision that differs is a model error, so the limit is 0. A decision where
+the transistors' x2[n] lies within 3e-4 of zero is a tie, which either
+answer may take. Ties are printed and not judged. The band comes from the
+state_error row of ``signoff/serapha.toml``, which the bench reads, so the two
+cannot drift apart.
+
+Figures
+~~~~~~~
+
+The transistor records are the loop bench runs of commit 58aa93c at tt and
+slow (``signoff sim signoff/serapha.toml loop --corner tt`` and ``--corner
+slow``, run folders ``/work/runs/landed_tt`` and ``/work/runs/landed_slow``,
+extracted OTA). The comparison of commit 295579c was run on each record and
+its block runs with ``tclsh benches/loop.tcl RUN_FOLDER OUT_FOLDER``, and a
+wrong model with its parameters given after the folders (for example
+``ota_gain 300``). The ideal loop takes an infinite gain, bandwidth and slew,
+no Cp and no offset.
 
 .. list-table::
    :header-rows: 1
 
    * - model
-     - bits_differ
-     - state_error
+     - state_error, tt
+     - bits_differ, tt
+     - state_error, slow
+     - bits_differ, slow
    * - as derived
-     - 19
-     - 0.0041
-   * - Cs1 2 percent too large
-     - 20
-     - 0.019
-   * - OTA gain of 300
-     - 34
-     - 0.021
-   * - OTA of 0.3 MHz and 0.06 V/us
-     - 76
-     - 0.026
-   * - comparator offset of 5 mV
-     - 38
-     - 0.0015, parted at period 7
-   * - ideal loop
-     - 22
-     - 0.0029
-
-The ideal loop passes too. At tt the OTA's own terms move the states by less
-than the circuit's departures from the loop equations, so these rows catch a
-model that is wrong by a few percent of a capacitor, an order of magnitude of
-gain or bandwidth, or a millivolt-sized offset, and not the finer terms.
-
-The transistor loop's own steps against the loop equations show where the
-two runs part. Over the 256 periods of the same tt run a least-squares fit
-of each step's error gives, in units of the reference,
-
-.. list-table::
-   :header-rows: 1
-
-   * - step error
-     - constant
-     - on x1[n-1]
-     - on x2[n-1]
-     - on d[n]
-   * - x1, transistors
-     - -0.44e-4 (-1.7e-4 u)
-     - -2.2e-4
-     - 1.6e-4
-     - 1.4e-4
-   * - x1, model
-     - -0.26e-4 (-1.05e-4 u)
-     - -1.0e-4
-     - 0.2e-4
-     - 1.05e-4
-   * - x2, transistors
-     - 1.0e-4
-     - -0.9e-4
-     - -1.7e-4
-     - 1.0e-4
-   * - x2, model
+     - 0.00013
+     - **1, missed**
+     - 0.00011
      - 0
-     - -0.5e-4
-     - -1.0e-4
-     - 0.5e-4
+   * - Cs1 2 percent too large
+     - **0.0063**
+     - 1
+     - **0.0063**
+     - 0
+   * - OTA gain of 300
+     - **0.0014**
+     - 1
+     - **0.0014**
+     - 0
+   * - OTA of 0.3 MHz and 0.06 V/us
+     - **0.012**
+     - 1
+     - **0.011**
+     - **1**
+   * - ideal loop
+     - 0.00018
+     - 1
+     - 0.00016
+     - 0
 
-The first integrator's in-loop errors are 1.3 to 8 times the model's
-finite-gain terms, and the second integrator gains about 1e-4 of the reference
-a period that the model does not hold. A 24-cycle run of the same deck at tt
-with the schematic OTA in place of the extracted one (the netlist of a
-``--schematic`` model bench run, run by hand in ngspice) gave the same
-coefficients within about 15 percent, so the layout is not their cause. They
-are far inside the loop_filter row and move no SNDR figure, but at this input
-they drift x1 of the two runs apart by about 4e-5 of the reference a period,
-x2 follows, and after 143 periods a decision near zero parts. Neither a lower
-gain for both phases nor for the first integrator alone keeps the runs in step
-longer (the first slip comes at period 55 to 71 instead), so the mend is a
-closed-loop measure of each phase's step error, which this model does not yet
-take.
+Every wrong model misses state_error by a factor of 4.5 or more, and the
+derived model meets it at both corners with a margin of 2.3 or more. The
+ideal loop meets it too, because the OTA's finite gain moves a state by
+about 1e-4 at most, under the terms that the model leaves out. model_gap is
+0.0078 at tt and 0 at slow. At tt one tie was seen (x2 at -0.12 mV in period
+142) and none at slow. The same runs read 18 and 39 differing bits and 0.0030
+and 0.0149 in the free-running comparison that this one replaces. At slow the
+transistors' first integrator leaves reset a few millivolts from zero, which
+parted the free runs, and the stepped model is as close to the transistors
+there as at tt.
 
-Runs at slow and fast of commit 9b35a4f, whose benches are those of 3c86bc1
-(``--corner slow`` and ``--corner fast``, 22 minutes each, two side by
-side), miss one row each.
+``tests/loop.test`` runs the same comparison on the first 40 periods of the
+tt record (``tests/cases/loop_tt_record.txt``) with that run's parameters
+(``tests/cases/loop_tt_params.txt``), both written by
+``scripts/loop_case.tcl``. The derived model reads 0.000127 there and meets
+both rows, and the three wrong models read 0.0063, 0.0014 and 0.010.
 
-.. list-table::
-   :header-rows: 1
+A least-squares fit of each period's difference (transistors less model, from
+the stepped table that the comparison leaves in ``OUT_FOLDER/model_steps``)
+to a constant, x1[n-1], x2[n-1] and d[n] leaves under 5e-6, so the
+difference is almost wholly linear in the states. In x2 it is 2.3e-4 x1[n-1]
+less 2.5e-4 to 2.6e-4 x2[n-1] at tt and slow, about equal and opposite, which is the OTA's carry over a step from x1 to x2. The
+measured 42.7 aC for 0.3 V gives 2.9e-4 for a step of one reference on 1 pF,
+against 0.5e-4 that the model holds through Cp, so the carry accounts for it.
+The model could take the carry from ``benches/model_carry.sp`` as a
+parameter of its own. The bit term is 3e-5 to 4e-5, within the allowance for
+the early switches.
 
-   * - corner
-     - bits_differ
-     - state_error
-     - first differing bit
-   * - tt
-     - 19
-     - 0.0041
-     - 143
-   * - slow
-     - 10
-     - 0.021, missed
-     - 63
-   * - fast
-     - 36, missed
-     - 0.0050
-     - 55
+The decision that parts at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At slow the transistors' x1 leaves reset 0.0034 of the reference away from the
-model's cleared x1 (0.0007 at tt), and x2 takes a2 times that each period,
-0.021 after 40 periods. The model clears both integrators exactly, so the
-charge that the reset switches leave at release is the cause, and it lies in
-the circuit. At fast the transistor loop's step errors are about three times
-those at tt (on u -4.6e-4, on x1 -5.6e-4, on d 2.9e-4 for the first
-integrator), the runs drift apart by about 1.3e-4 of the reference a period,
-and they part first at period 55 and 18 times in all. Both rows stay open
-until the model takes the reset charge and the closed-loop step errors from
-block runs.
+At tt the transistors decided +1 in period 86 on an x2 of -0.865 mV
+(-0.00144 of the reference), and -1 in period 182 on -1.015 mV. Every model
+above decides -1 in period 86, so bits_differ reads 1 at tt and stays open.
+If the threshold is the same in both periods, it lies between -1.0 and
+-0.87 mV in the loop, where the model takes the 31 uV of
+``benches/model_comparator.sp``. The comparator bench holds decisions only
+at 1 mV, which this threshold meets. In the circuit of these runs, as in the
+present one, the strobe rises just after early phase 1 falls, so the
+comparator decides
+while the early switches release their charge onto the summing nodes and the
+OTA runs open loop, which the comparator's own offset run does not see. The
+mend is a comparator offset taken as the loop decides. This is the likely
+cause, and it has not yet been shown in a run.
 
 Error budget and plots
 ----------------------
