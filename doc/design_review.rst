@@ -9,7 +9,7 @@ to DR10, a review of the first landing added DR11 to DR15, and a review of
 the resized capacitors, OTA and noise method added DR16. A review of the
 second and third landings, which reran CI, profiled the loop deck and ran the
 model against a separate floating-point copy of the loop equations, added
-DR17 to DR25. The table keeps
+DR17 to DR25. A review of the fourth landing added DR32. The table keeps
 every finding with the test or run that covers it and its state in this
 release. "Open" means that the covering run exists but does
 not pass yet, or does not exist yet, and the item is listed in
@@ -238,17 +238,12 @@ not pass yet, or does not exist yet, and the item is listed in
        bit, so both means can read only 0.2422 or 0.25, and
        ``model_agreement`` cannot fail.
      - serious
-     - The row stays, and the loop bench adds the number of differing bits
-       and the largest state difference, with limits argued in the model
-       document (at most 32 bits, and 1/128 of the reference over the first
-       40 periods before any differing bit).
+     - The row stays, and the loop bench adds the number of differing
+       decisions and the largest state difference, compared one period at a
+       time since DR32.
      - the ``bits_differ`` and ``state_error`` rows of the loop bench;
        ``tests/loop.test``
-     - open: both rows are in. At tt 18 bits differ and the states agree within
-       0.0030 of the reference; at slow 39 bits and 0.0149, at fast 38 bits
-       and 0.0046, so ``bits_differ`` is missed at slow and fast and
-       ``state_error`` at slow. Both stand in ``signoff/pending`` with their
-       causes
+     - open: see DR32
    * - DR20
      - The sinc3 bench never makes a word of 2^21 or more, and its kernel
        check aligns to whichever strobe it sees. Registers cut to 21 bits,
@@ -334,3 +329,23 @@ not pass yet, or does not exist yet, and the item is listed in
      - fixed: phase 2 margin 70.4 deg at fast with the measured summing-node
        capacitance; decision margin 16.6 ns at fast driven by the OTA, with
        no wrong decision; the array's plate nets carry 11 to 25 fF
+   * - DR32
+     - bits_differ and state_error compared two free-running loops from a
+       start assumed equal. The ideal model started 0.0034 of the reference
+       off zero in x1 parts from itself at period 63 with 31 differing bits,
+       so the rows measured the start and the drift after the first slip.
+     - serious
+     - The model is stepped one period at a time from the transistors'
+       recorded states, bit and input, and only its decisions on those states
+       count. The free run behind model_gap starts from the transistors'
+       period 0. The limits (3e-4 of the reference, and no differing
+       decision outside a tie) are argued in the model document from the
+       terms that the model leaves out.
+     - the ``bits_differ`` and ``state_error`` rows; ``tests/loop.test``
+       with Cs1 2 percent large, a gain of 300 and a 0.3 MHz OTA on 40
+       periods of a tt loop run
+     - open: on the loop runs of 58aa93c, state_error reads 0.00013 at tt
+       and 0.00011 at slow, and each wrong model misses it by a factor of
+       4.5 or more. bits_differ is 0 at slow and 1 at tt, where the
+       transistors decided +1 on an x2 of -0.87 mV, and stands in
+       ``signoff/pending``
