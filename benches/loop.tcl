@@ -85,16 +85,19 @@ proc loop::run_transistors {dir} {
     return [read_figures $log {mean power_uw}]
 }
 
-# The model's parameters from this corner's (and sample's) own block runs.
-# Devices make no noise in an ngspice transient, so the noise terms are off
-# (temperature zero removes the kT/C). Gain, bandwidth, slew and comparator
-# offset stay.
-proc loop::model_parameters {dir} {
-    set params [model_params::derive [file join $dir blocks]]
+# Model parameters with the noise terms off. Devices make no noise in an
+# ngspice transient (temperature zero removes the kT/C). Gain, bandwidth,
+# slew and comparator offset stay.
+proc loop::quiet {params} {
     dict set params white_vrms 0.0
     dict set params flicker_v2 0.0
     dict set params temperature 0.0
     return $params
+}
+
+# The model's parameters from this corner's (and sample's) own block runs
+proc loop::model_parameters {dir} {
+    return [quiet [model_params::derive [file join $dir blocks]]]
 }
 
 # The limit of the state_error row in signoff/serapha.toml. A decision on a
@@ -218,10 +221,7 @@ proc loop::figures {figures states steps free tie} {
 proc loop::rerun {run out overrides} {
     set figures [read_figures [file join $run loop_run.log] {mean power_uw}]
     set states [loop_filter::read_states [file join $run loop_states.txt]]
-    set params [lindex [model_params::from_blocks [file join $run blocks] [file join $run cells.spice]] 0]
-    dict set params white_vrms 0.0
-    dict set params flicker_v2 0.0
-    dict set params temperature 0.0
+    set params [quiet [lindex [model_params::from_blocks [file join $run blocks] [file join $run cells.spice]] 0]]
     foreach {name value} $overrides {
         if {![dict exists $params $name]} {
             error "unknown model parameter $name"

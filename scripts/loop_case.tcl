@@ -26,10 +26,7 @@ puts $channel [join [lrange $lines 0 $periods] "\n"]
 close $channel
 
 # parameters, with the noise terms off as in the loop bench
-set params [lindex [model_params::from_blocks [file join $run blocks] [file join $run cells.spice]] 0]
-dict set params white_vrms 0.0
-dict set params flicker_v2 0.0
-dict set params temperature 0.0
+set params [loop::quiet [lindex [model_params::from_blocks [file join $run blocks] [file join $run cells.spice]] 0]]
 set channel [open [file join $cases ${name}_params.txt] w]
 puts $channel "$first, the model's parameters from its block runs with the noise terms off"
 dict for {parameter value} $params {
