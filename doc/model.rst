@@ -284,7 +284,7 @@ loop and in the tt record.
      - 1.5e-4
      - 0.5e-4
    * - charge of the early switches that differs between the two sides
-     - 0.9e-4
+     - 0.8e-4
      - 0.3e-4
    * - ngspice's resolution of the recorded states
      - 0.7e-4
@@ -296,7 +296,7 @@ loop and in the tt record.
      - under 1e-9
      - under 1e-9
    * - sum
-     - 3.1e-4
+     - 3.0e-4
      - 1.5e-4
 
 The first term is the largest. The model carries charge from one phase to
@@ -304,21 +304,23 @@ the next only through Cp, as Cp x / A. The OTA's own input takes more,
 because its input pair couples to its internal nodes, which move with the
 output. ``scripts/ota_memory.tcl`` measures it with ``benches/model_carry.sp``,
 the phase 2 copy of the OTA deck with its loop break driving the summing
-nodes while the output steps by 0.3 V (0.5 of the reference). The input takes
-42.7 aC a side at tt and 42.6 aC at slow (from the block runs and netlists of
-the loop runs named below), and 46.1 aC at fast (from the same netlist with
-the fast corner's header). At fast, with Cf2 at the low capacitor corner
-(0.9 pF), that moves x2 by 2 x 92 aC / (0.9 pF x 0.6 V) = 3.4e-4 for a step
-of one reference, or 1.5e-4 for a step of 0.44. Cf1 is three times Cf2, so
-x1 takes a third of it.
+nodes while the output steps by 0.3 V (0.5 of the reference). On the
+headers, netlists and noise runs of the three loop runs named below
+(``tclsh scripts/ota_memory.tcl RUN_FOLDER OUT_FOLDER``), the input takes
+42.7 aC a side at tt, 42.6 aC at slow and 45.5 aC at fast. At fast, with Cf2
+at the low capacitor corner (0.90 pF), that moves x2 by
+2 x 91 aC / (0.90 pF x 0.6 V) = 3.4e-4 for a step of one reference, or
+1.5e-4 for a step of 0.44. Cf1 is three times Cf2, so x1 takes a third of
+it.
 
 Bottom-plate sampling leaves only the early switches' charge on the
 integrators. Each is a 1/0.3 um NMOS with 2.24 nm of oxide, which holds about
 2.1 fC in its channel at 0.45 V of overdrive and 0.5 fC in its overlap at a
 1.2 V swing, and releases it onto the shared summing node as its phase ends.
 The two sides cancel except where the DAC plate's switch differs (a PMOS to
-VREFP on one side and an NMOS to VREFN on the other, swapped with d), and we
-allow 1 percent of that charge, 26 aC a side.
+VREFP on one side and an NMOS to VREFN on the other, swapped with d). We
+allow 1 percent of the channel charge, 21 aC a side, which is 0.8e-4 of the
+reference on the 0.90 pF of Cf2 at fast.
 
 Each recorded state is the difference of two outputs that ngspice solves to
 its vntol of 10 uV, and each comparison reads two states (the start and the
@@ -327,11 +329,12 @@ With the output held at 0 and at +-0.3 V, the OTA's gain reads 72.06, 71.91
 and 71.75 dB at tt and 71.16, 70.86 and 70.78 dB at slow, and 72.22, 72.12
 and 71.92 dB at fast, so the gain that the model takes from the mid-point
 is off by at most 4.5 percent over the swing, which moves a state by
-(Cs + Cp) / Cf x 0.5 x 0.045 / A, about 2e-6. At slow the slower phase
-settles for more than 35 time constants, including the switches' 7 ns on
-Cf2.
+(Cs + Cp) / Cf x 0.5 x 0.045 / A, about 2e-6. The OTA is slowest at fast
+(1.34 MHz and 0.52 V/us), where the largest step slews for 0.5 us and then
+has 28 time constants of 0.16 us left. The switches in series with Cf1 and
+Cf2 add a few nanoseconds to that time constant.
 
-The sum in x2, 3.1e-4, sets the limit at 3e-4 of the reference (180 uV of
+The sum in x2, 3.0e-4, sets the limit at 3e-4 of the reference (180 uV of
 differential output). The loop_filter row's one-step errors against the
 ideal loop equations (0.00016 at slow and 0.00018 at tt in the runs below)
 include the finite gain that the model holds, and lie under it too.
@@ -352,59 +355,85 @@ cannot drift apart.
 Figures
 ~~~~~~~
 
-The transistor records are the loop bench runs of commit 58aa93c at tt and
-slow (``signoff sim signoff/serapha.toml loop --corner tt`` and ``--corner
-slow``, run folders ``/work/runs/landed_tt`` and ``/work/runs/landed_slow``,
-extracted OTA). The comparison of commit 295579c was run on each record and
-its block runs with ``tclsh benches/loop.tcl RUN_FOLDER OUT_FOLDER``, and a
-wrong model with its parameters given after the folders (for example
-``ota_gain 300``). The ideal loop takes an infinite gain, bandwidth and slew,
-no Cp and no offset.
+The tt and slow records are the loop bench runs of commit 58aa93c
+(``signoff sim signoff/serapha.toml loop --corner tt`` and ``--corner slow``,
+run folders ``/work/runs/landed_tt`` and ``/work/runs/landed_slow``,
+extracted OTA), and the comparison of commit 295579c was run on each record
+and its block runs with ``tclsh benches/loop.tcl RUN_FOLDER OUT_FOLDER``. The
+fast record is the loop bench run of commit 8307020, the leaner circuit of
+0bf9f97 with this comparison in the bench (``signoff sim signoff/serapha.toml
+loop --corner fast --samples 0 -j 1 --out /work/runs/model_loop_fast``,
+extracted OTA). A wrong model takes its parameters after the folders (for
+example ``ota_gain 300``). The ideal loop takes an infinite gain, bandwidth
+and slew, no Cp and no offset.
 
-.. list-table::
+.. list-table:: state_error, at most 3e-4
    :header-rows: 1
 
    * - model
-     - state_error, tt
-     - bits_differ, tt
-     - state_error, slow
-     - bits_differ, slow
+     - tt
+     - slow
+     - fast
    * - as derived
      - 0.00013
-     - **1, missed**
      - 0.00011
-     - 0
+     - **0.00035, missed**
    * - Cs1 2 percent too large
      - **0.0063**
-     - 1
      - **0.0063**
-     - 0
+     - **0.0066**
    * - OTA gain of 300
      - **0.0014**
-     - 1
      - **0.0014**
-     - 0
+     - **0.0011**
    * - OTA of 0.3 MHz and 0.06 V/us
      - **0.012**
-     - 1
      - **0.011**
-     - **1**
+     - **0.012**
    * - ideal loop
      - 0.00018
-     - 1
      - 0.00016
+     - **0.00047**
+
+.. list-table:: bits_differ, 0 allowed
+   :header-rows: 1
+
+   * - model
+     - tt
+     - slow
+     - fast
+   * - as derived
+     - **1, missed**
+     - 0
+     - 0
+   * - Cs1 2 percent too large
+     - **1**
+     - 0
+     - 0
+   * - OTA gain of 300
+     - **1**
+     - 0
+     - 0
+   * - OTA of 0.3 MHz and 0.06 V/us
+     - **1**
+     - **1**
+     - **1**
+   * - ideal loop
+     - **1**
+     - 0
      - 0
 
-Every wrong model misses state_error by a factor of 4.5 or more, and the
-derived model meets it at both corners with a margin of 2.3 or more. The
-ideal loop meets it too, because the OTA's finite gain moves a state by
-about 1e-4 at most, under the terms that the model leaves out. model_gap is
-0.0078 at tt and 0 at slow. At tt one tie was seen (x2 at -0.12 mV in period
-142) and none at slow. The same runs read 18 and 39 differing bits and 0.0030
-and 0.0149 in the free-running comparison that this one replaces. At slow the
-transistors' first integrator leaves reset a few millivolts from zero, which
-parted the free runs, and the stepped model is as close to the transistors
-there as at tt.
+Every wrong model misses state_error at every corner, by a factor of 3 or
+more against the derived model. The derived model meets it at tt and slow
+with a margin of 2.3 or more, and misses it at fast. The ideal loop meets it
+at tt and slow too, because the OTA's finite gain moves a state by about
+1e-4 at most there, under the terms that the model leaves out. model_gap is
+0.0078 at tt and 0 at slow and fast. One tie was seen at tt (x2 at -0.12 mV
+in period 142) and one at fast. The tt and slow runs read 18 and 39
+differing bits and 0.0030 and 0.0149 in the free-running comparison that
+this one replaces. At slow the transistors' first integrator leaves reset a
+few millivolts from zero, which parted the free runs, and the stepped model
+is as close to the transistors there as at tt.
 
 ``tests/loop.test`` runs the same comparison on the first 40 periods of the
 tt record (``tests/cases/loop_tt_record.txt``) with that run's parameters
@@ -422,6 +451,22 @@ against 0.5e-4 that the model holds through Cp, so the carry accounts for it.
 The model could take the carry from ``benches/model_carry.sp`` as a
 parameter of its own. The bit term is 3e-5 to 4e-5, within the allowance for
 the early switches.
+
+At fast the same fit gives 6.7e-4 x1[n-1] less 7.1e-4 x2[n-1] in x2, and
+-4.0e-4 x1[n-1] + 4.1e-4 x2[n-1] + 1.7e-4 d[n] in x1. With the 0.5e-4 that
+the model holds, the transistors carry about 7.4e-4 into x2 for a step of
+one reference, twice the 3.4e-4 that the OTA's input takes at fast, and the
+largest difference, 0.00035 in x1 at period 188, exceeds the budget. Settling within
+the phase is not the cause. In the settling bench at fast (commit 0474cb8,
+``signoff sim signoff/serapha.toml settling --corner fast``, extracted OTA)
+the differential output moves by under 1 uV in the last microsecond of
+every phase, against 60 uV for 1e-4 of the reference. An off 1/0.3 um
+switch leaks 4.1 pA at fast with its gate at 0 V, its source at 0.2 V and
+its drain at 0.3 V (0.06 pA at tt, an operating point of the device alone
+behind each run's header), which over the first
+microsecond of a phase is a few aC against the 40 aC or so that the excess
+needs. The rest of the carry at fast is not yet traced, so state_error stays
+open at fast.
 
 The decision that parts at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
