@@ -344,8 +344,8 @@ not pass yet, or does not exist yet, and the item is listed in
      - the ``bits_differ`` and ``state_error`` rows; ``tests/loop.test``
        with Cs1 2 percent large, a gain of 300 and a 0.3 MHz OTA on 40
        periods of a tt loop run
-     - open: on the loop runs of 58aa93c, state_error reads 0.00013 at tt
-       and 0.00011 at slow, and each wrong model misses it by a factor of
-       4.5 or more. bits_differ is 0 at slow and 1 at tt, where the
-       transistors decided +1 on an x2 of -0.87 mV, and stands in
-       ``signoff/pending``
+     - open: state_error reads 0.00013 at tt and 0.00011 at slow (loop
+       runs of 58aa93c) and 0.00035 at fast (8307020), and each wrong model
+       misses it by a factor of 3 or more. bits_differ is 0 at slow and fast
+       and 1 at tt, where the transistors decided +1 on an x2 of -0.87 mV.
+       Both misses stand in ``signoff/pending``
