@@ -465,8 +465,14 @@ switch leaks 4.1 pA at fast with its gate at 0 V, its source at 0.2 V and
 its drain at 0.3 V (0.06 pA at tt, an operating point of the device alone
 behind each run's header), which over the first
 microsecond of a phase is a few aC against the 40 aC or so that the excess
-needs. The rest of the carry at fast is not yet traced, so state_error stays
-open at fast.
+needs. The OTA's open-loop gain at fast follows one pole from 100 Hz to
+100 kHz within 1 percent (the OTA deck's AC run), so no slow doublet holds
+the output back, and a term in the comparator's decision d[n+1], which
+would carry its kickback, reads under 1e-5 in the fit. Written against each
+phase's own step, the difference at fast is 7.6e-4 (x1[n-1] - x2[n]) in x2
+and about 4e-4 (x2[n] - x1[n]) in x1, so each phase ends pulled back toward
+where the OTA started, by two to three times the charge that its input
+takes. This is not yet traced, and state_error stays open at fast.
 
 The decision that parts at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
