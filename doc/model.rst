@@ -466,7 +466,8 @@ its drain at 0.3 V (0.06 pA at tt, an operating point of the device alone
 behind each run's header), which over the first
 microsecond of a phase is a few aC against the 40 aC or so that the excess
 needs. The OTA's open-loop gain at fast follows one pole from 100 Hz to
-100 kHz within 1 percent (the OTA deck's AC run), so no slow doublet holds
+100 kHz within 1 percent (``benches/model_ota.sp`` behind the fast header,
+with the gain read from 10 Hz to 1 MHz), so no slow doublet holds
 the output back, and a term in the comparator's decision d[n+1], which
 would carry its kickback, reads under 1e-5 in the fit. Written against each
 phase's own step, the difference at fast is 7.6e-4 (x1[n-1] - x2[n]) in x2
