@@ -199,19 +199,19 @@ The netlist must hold ota, comparator, sc_network, dac_logic and clockgen.
 Model against transistors
 -------------------------
 
-The loop bench runs the 256-cycle transistor loop at 0.25 of the reference
-and then the model over the same record, with the model's parameters from
-the corner's own block runs and its noise terms off (devices make no noise
-in an ngspice transient). The transistor deck writes one row a period to
+The loop bench runs the 256-cycle transistor loop at 0.25 of the reference and
+then the model over the same record, with the model's parameters from the
+corner's own block runs and its noise terms off (devices make no noise in an
+ngspice transient). The transistor deck writes one row a period to
 ``loop_states.txt``: the bit d[n] read in mid phase 1, x2[n] 100 ns before
 phase 1 ends, x1[n] 100 ns before phase 2 ends, and the input and the
 reference at the x2 instant. The bench divides the states and the input by
 that reference.
 
-Two free-running loops of one bit cannot be compared state by state for
-long. A tie at a decision, or a few millivolts of difference at the start,
-parts them for good, and from then on the states tell of the slip and not of
-the model. So we compare one period at a time. ``model/step_tb.sv`` runs
+Two free-running loops of one bit cannot be compared state by state for long.
+A tie at a decision, or a few millivolts of difference at the start, parts
+them for good, and from then on the states tell of the slip and not of the
+model. So we compare one period at a time. ``model/step_tb.sv`` runs
 ``serapha_model`` over the record and sets its state before each phase:
 
 * in the gap before phase 1 of period n, x1 and x2 of the filter take the
@@ -225,10 +225,10 @@ the model. So we compare one period at a time. ``model/step_tb.sv`` runs
   where their phase 1 left the shared OTA, and phase 2 runs on u[n].
 
 Each model state is thus one phase of the model's own equations away from the
-transistors' states, so an error shows in the period where it is made and
-does not pile up. Period 0 has no previous row. The testbench loads its
-states at the end, with the OTA's output at rest, and the bench compares from
-period 1 on.
+transistors' states, so an error shows in the period where it is made and does
+not pile up. Period 0 has no previous row. The testbench loads its states at
+the end, with the OTA's output at rest, and the bench compares from period 1
+on.
 
 The free-running comparison of the two means stays, and starts from the
 transistors' period 0. Its bit is the register's load of a decision that the
@@ -260,19 +260,19 @@ period 0 from the record, and runs on with its own decisions.
        limit of zero, printed only
      -
 
-The mean cannot tell the two apart. The first integrator's charge balance
-over the run makes the sum of the bits 64 - 4 x1 at its end, so for any
-stable loop the mean is 0.2422 or 0.25, and model_gap can read only 0 or one
-step of 0.0078.
+The mean cannot tell the two apart. The first integrator's charge balance over
+the run makes the sum of the bits 64 - 4 x1 at its end, so for any stable loop
+the mean is 0.2422 or 0.25, and model_gap can read only 0 or one step of
+0.0078.
 
 The limit of state_error
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-A model that is right differs from the transistors by the terms that it
-leaves out, and the limit is their sum at the worst corner. The largest step
-that the shared OTA's output makes at this input is 0.44 of the reference
-in phase 1 (from x1[n-1] to x2[n]) and 0.38 in phase 2, both in the ideal
-loop and in the tt record.
+A model that is right differs from the transistors by the terms that it leaves
+out, and the limit is their sum at the worst corner. The largest step that the
+shared OTA's output makes at this input is 0.44 of the reference in phase 1
+(from x1[n-1] to x2[n]) and 0.38 in phase 2, both in the ideal loop and in the
+tt record.
 
 .. list-table::
    :header-rows: 1
@@ -299,73 +299,72 @@ loop and in the tt record.
      - 3.0e-4
      - 1.5e-4
 
-The first term is the largest. The model carries charge from one phase to
-the next only through Cp, as Cp x / A. The OTA's own input takes more,
-because its input pair couples to its internal nodes, which move with the
-output. ``scripts/ota_memory.tcl`` measures it with ``benches/model_carry.sp``,
-the phase 2 copy of the OTA deck with its loop break driving the summing
-nodes while the output steps by 0.3 V (0.5 of the reference). On the
-headers, netlists and noise runs of the three loop runs named below
-(``tclsh scripts/ota_memory.tcl RUN_FOLDER OUT_FOLDER``), the input takes
-42.7 aC a side at tt, 42.6 aC at slow and 45.5 aC at fast. At fast, with Cf2
-at the low capacitor corner (0.90 pF), that moves x2 by
-2 x 91 aC / (0.90 pF x 0.6 V) = 3.4e-4 for a step of one reference, or
-1.5e-4 for a step of 0.44. Cf1 is three times Cf2, so x1 takes a third of
-it.
+The first term is the largest. The model carries charge from one phase to the
+next only through Cp, as Cp x / A. The OTA's own input takes more, because its
+input pair couples to its internal nodes, which move with the output.
+``scripts/ota_memory.tcl`` measures it with ``benches/model_carry.sp``, the
+phase 2 copy of the OTA deck with its loop break driving the summing nodes
+while the output steps by 0.3 V (0.5 of the reference). On the headers,
+netlists and noise runs of the three loop runs named below (``tclsh
+scripts/ota_memory.tcl RUN_FOLDER OUT_FOLDER``), the input takes 42.7 aC a
+side at tt, 42.6 aC at slow and 45.5 aC at fast. At fast, with Cf2 at the low
+capacitor corner (0.90 pF), that moves x2 by 2 x 91 aC / (0.90 pF x 0.6 V) =
+3.4e-4 for a step of one reference, or 1.5e-4 for a step of 0.44. Cf1 is three
+times Cf2, so x1 takes a third of it.
 
 Bottom-plate sampling leaves only the early switches' charge on the
 integrators. Each is a 1/0.3 um NMOS with 2.24 nm of oxide, which holds about
 2.1 fC in its channel at 0.45 V of overdrive and 0.5 fC in its overlap at a
 1.2 V swing, and releases it onto the shared summing node as its phase ends.
 The two sides cancel except where the DAC plate's switch differs (a PMOS to
-VREFP on one side and an NMOS to VREFN on the other, swapped with d). We
-allow 1 percent of the channel charge, 21 aC a side, which is 0.8e-4 of the
+VREFP on one side and an NMOS to VREFN on the other, swapped with d). We allow
+1 percent of the channel charge, 21 aC a side, which is 0.8e-4 of the
 reference on the 0.90 pF of Cf2 at fast.
 
 Each recorded state is the difference of two outputs that ngspice solves to
 its vntol of 10 uV, and each comparison reads two states (the start and the
-end), so 40 uV or 0.7e-4 of the reference is lost in the record itself.
-With the output held at 0 and at +-0.3 V, the OTA's gain reads 72.06, 71.91
-and 71.75 dB at tt and 71.16, 70.86 and 70.78 dB at slow, and 72.22, 72.12
-and 71.92 dB at fast, so the gain that the model takes from the mid-point
-is off by at most 4.5 percent over the swing, which moves a state by
-(Cs + Cp) / Cf x 0.5 x 0.045 / A, about 2e-6. The OTA is slowest at fast
-(1.34 MHz and 0.52 V/us), where the largest step slews for 0.5 us and then
-has 28 time constants of 0.16 us left. The switches in series with Cf1 and
-Cf2 add a few nanoseconds to that time constant.
+end), so 40 uV or 0.7e-4 of the reference is lost in the record itself. With
+the output held at 0 and at +-0.3 V, the OTA's gain reads 72.06, 71.91 and
+71.75 dB at tt and 71.16, 70.86 and 70.78 dB at slow, and 72.22, 72.12 and
+71.92 dB at fast, so the gain that the model takes from the mid-point is off
+by at most 4.5 percent over the swing, which moves a state by (Cs + Cp) / Cf x
+0.5 x 0.045 / A, about 2e-6. The OTA is slowest at fast (1.34 MHz and 0.52
+V/us), where the largest step slews for 0.5 us and then has 28 time constants
+of 0.16 us left. The switches in series with Cf1 and Cf2 add a few nanoseconds
+to that time constant.
 
 The sum in x2, 3.0e-4, sets the limit at 3e-4 of the reference (180 uV of
-differential output). The loop_filter row's one-step errors against the
-ideal loop equations (0.00016 at slow and 0.00018 at tt in the runs below)
-include the finite gain that the model holds, and lie under it too.
+differential output). The loop_filter row's one-step errors against the ideal
+loop equations (0.00016 at slow and 0.00018 at tt in the runs below) include
+the finite gain that the model holds, and lie under it too.
 
 The limit of bits_differ
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 Where the state rows hold, the model's x2[n] lies within 3e-4 of the
-transistors'. When the transistors' x2[n] is farther than that from zero,
-both lie on the same side, and a model whose comparator decides on the sign
-of x2 (with its 31 uV offset) must take the transistors' decision. Such a
-decision that differs is a model error, so the limit is 0. A decision where
-the transistors' x2[n] lies within 3e-4 of zero is a tie, which either
-answer may take. Ties are printed and not judged. The band comes from the
-state_error row of ``signoff/serapha.toml``, which the bench reads, so the two
-cannot drift apart.
+transistors'. When the transistors' x2[n] is farther than that from zero, both
+lie on the same side, and a model whose comparator decides on the sign of x2
+(with its 31 uV offset) must take the transistors' decision. Such a decision
+that differs is a model error, so the limit is 0. A decision where the
+transistors' x2[n] lies within 3e-4 of zero is a tie, which either answer may
+take. Ties are printed and not judged. The band comes from the state_error row
+of ``signoff/serapha.toml``, which the bench reads, so the two cannot drift
+apart.
 
 Figures
 ~~~~~~~
 
-The tt and slow records are the loop bench runs of commit 58aa93c
-(``signoff sim signoff/serapha.toml loop --corner tt`` and ``--corner slow``,
-run folders ``/work/runs/landed_tt`` and ``/work/runs/landed_slow``,
-extracted OTA), and the comparison of commit 295579c was run on each record
-and its block runs with ``tclsh benches/loop.tcl RUN_FOLDER OUT_FOLDER``. The
-fast record is the loop bench run of commit 8307020, the leaner circuit of
-0bf9f97 with this comparison in the bench (``signoff sim signoff/serapha.toml
-loop --corner fast --samples 0 -j 1 --out /work/runs/model_loop_fast``,
-extracted OTA). A wrong model takes its parameters after the folders (for
-example ``ota_gain 300``). The ideal loop takes an infinite gain, bandwidth
-and slew, no Cp and no offset.
+The tt and slow records are the loop bench runs of commit 58aa93c (``signoff
+sim signoff/serapha.toml loop --corner tt`` and ``--corner slow``, run folders
+``/work/runs/landed_tt`` and ``/work/runs/landed_slow``, extracted OTA), and
+the comparison of commit 295579c was run on each record and its block runs
+with ``tclsh benches/loop.tcl RUN_FOLDER OUT_FOLDER``. The fast record is the
+loop bench run of commit 8307020, the leaner circuit of 0bf9f97 with this
+comparison in the bench (``signoff sim signoff/serapha.toml loop --corner fast
+--samples 0 -j 1 --out /work/runs/model_loop_fast``, extracted OTA). A wrong
+model takes its parameters after the folders (for example ``ota_gain 300``).
+The ideal loop takes an infinite gain, bandwidth and slew, no Cp and no
+offset.
 
 .. list-table:: state_error, at most 3e-4
    :header-rows: 1
@@ -423,57 +422,57 @@ and slew, no Cp and no offset.
      - 0
      - 0
 
-Every wrong model misses state_error at every corner, by a factor of 3 or
-more against the derived model. The derived model meets it at tt and slow
-with a margin of 2.3 or more, and misses it at fast. The ideal loop meets it
-at tt and slow too, because the OTA's finite gain moves a state by about
-1e-4 at most there, under the terms that the model leaves out. model_gap is
-0.0078 at tt and 0 at slow and fast. One tie was seen at tt (x2 at -0.12 mV
-in period 142) and one at fast. The tt and slow runs read 18 and 39
-differing bits and 0.0030 and 0.0149 in the free-running comparison that
-this one replaces. At slow the transistors' first integrator leaves reset a
-few millivolts from zero, which parted the free runs, and the stepped model
-is as close to the transistors there as at tt.
+Every wrong model misses state_error at every corner, by a factor of 3 or more
+against the derived model. The derived model meets it at tt and slow with a
+margin of 2.3 or more, and misses it at fast. The ideal loop meets it at tt
+and slow too, because the OTA's finite gain moves a state by about 1e-4 at
+most there, under the terms that the model leaves out. model_gap is 0.0078 at
+tt and 0 at slow and fast. One tie was seen at tt (x2 at -0.12 mV in period
+142) and one at fast. The tt and slow runs read 18 and 39 differing bits and
+0.0030 and 0.0149 in the free-running comparison that this one replaces. At
+slow the transistors' first integrator leaves reset a few millivolts from
+zero, which parted the free runs, and the stepped model is as close to the
+transistors there as at tt.
 
-``tests/loop.test`` runs the same comparison on the first 40 periods of the
-tt record (``tests/cases/loop_tt_record.txt``) with that run's parameters
+``tests/loop.test`` runs the same comparison on the first 40 periods of the tt
+record (``tests/cases/loop_tt_record.txt``) with that run's parameters
 (``tests/cases/loop_tt_params.txt``), both written by
 ``scripts/loop_case.tcl``. The derived model reads 0.000127 there and meets
 both rows, and the three wrong models read 0.0063, 0.0014 and 0.010.
 
 A least-squares fit of each period's difference (transistors less model, from
-the stepped table that the comparison leaves in ``OUT_FOLDER/model_steps``)
-to a constant, x1[n-1], x2[n-1] and d[n] leaves under 5e-6, so the
-difference is almost wholly linear in the states. In x2 it is 2.3e-4 x1[n-1]
-less 2.5e-4 to 2.6e-4 x2[n-1] at tt and slow, about equal and opposite, which is the OTA's carry over a step from x1 to x2. The
-measured 42.7 aC for 0.3 V gives 2.9e-4 for a step of one reference on 1 pF,
-against 0.5e-4 that the model holds through Cp, so the carry accounts for it.
-The model could take the carry from ``benches/model_carry.sp`` as a
-parameter of its own. The bit term is 3e-5 to 4e-5, within the allowance for
-the early switches.
+the stepped table that the comparison leaves in ``OUT_FOLDER/model_steps``) to
+a constant, x1[n-1], x2[n-1] and d[n] leaves under 1e-5, so the difference is
+almost wholly linear in the states. In x2 it is 2.3e-4 x1[n-1] less 2.5e-4 to
+2.6e-4 x2[n-1] at tt and slow, about equal and opposite, which is the OTA's
+carry over a step from x1 to x2. The measured 42.7 aC for 0.3 V gives 2.9e-4
+for a step of one reference on 1 pF, against 0.5e-4 that the model holds
+through Cp, so the carry accounts for it. The model could take the carry from
+``benches/model_carry.sp`` as a parameter of its own. The bit term is 3e-5 to
+4e-5, within the allowance for the early switches.
 
 At fast the same fit gives 6.7e-4 x1[n-1] less 7.1e-4 x2[n-1] in x2, and
--4.0e-4 x1[n-1] + 4.1e-4 x2[n-1] + 1.7e-4 d[n] in x1. With the 0.5e-4 that
-the model holds, the transistors carry about 7.4e-4 into x2 for a step of
+4.1e-4 x2[n-1] less 4.0e-4 x1[n-1], with 1.7e-4 d[n], in x1. With the 0.5e-4
+that the model holds, the transistors carry about 7.4e-4 into x2 for a step of
 one reference, twice the 3.4e-4 that the OTA's input takes at fast, and the
-largest difference, 0.00035 in x1 at period 188, exceeds the budget. Settling within
-the phase is not the cause. In the settling bench at fast (commit 0474cb8,
-``signoff sim signoff/serapha.toml settling --corner fast``, extracted OTA)
-the differential output moves by under 1 uV in the last microsecond of
-every phase, against 60 uV for 1e-4 of the reference. An off 1/0.3 um
-switch leaks 4.1 pA at fast with its gate at 0 V, its source at 0.2 V and
-its drain at 0.3 V (0.06 pA at tt, an operating point of the device alone
-behind each run's header), which over the first
-microsecond of a phase is a few aC against the 40 aC or so that the excess
-needs. The OTA's open-loop gain at fast follows one pole from 100 Hz to
-100 kHz within 1 percent (``benches/model_ota.sp`` behind the fast header,
-with the gain read from 10 Hz to 1 MHz), so no slow doublet holds
-the output back, and a term in the comparator's decision d[n+1], which
-would carry its kickback, reads under 1e-5 in the fit. Written against each
-phase's own step, the difference at fast is 7.6e-4 (x1[n-1] - x2[n]) in x2
-and about 4e-4 (x2[n] - x1[n]) in x1, so each phase ends pulled back toward
-where the OTA started, by two to three times the charge that its input
-takes. This is not yet traced, and state_error stays open at fast.
+largest difference, 0.00035 in x1 at period 188, exceeds the budget. Settling
+within the phase is not the cause. In the settling bench at fast (commit
+0474cb8, ``signoff sim signoff/serapha.toml settling --corner fast``,
+extracted OTA) the differential output moves by under 1 uV in the last
+microsecond of every phase, against 60 uV for 1e-4 of the reference. An off
+1/0.3 um switch leaks 4.1 pA at fast with its gate at 0 V, its source at 0.2 V
+and its drain at 0.3 V (0.06 pA at tt, an operating point of the device alone
+behind each run's header), which over the first microsecond of a phase is a
+few aC against the 40 aC or so that the excess needs. The OTA's open-loop gain
+at fast follows one pole from 100 Hz to 100 kHz within 1 percent
+(``benches/model_ota.sp`` behind the fast header, with the gain read from 10
+Hz to 1 MHz), so no slow doublet holds the output back, and a term in the
+comparator's decision d[n+1], which would carry its kickback, reads under 1e-5
+in the fit. Written against each phase's own step, the difference at fast is
+7.6e-4 (x1[n-1] - x2[n]) in x2 and about 4e-4 (x2[n] - x1[n]) in x1, so each
+phase ends pulled back toward where the OTA started, by two to three times the
+charge that its input takes. This is not yet traced, and state_error stays
+open at fast.
 
 The decision that parts at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -488,9 +487,9 @@ at 1 mV, which this threshold meets. In the circuit of these runs, as in the
 present one, the strobe rises just after early phase 1 falls, so the
 comparator decides
 while the early switches release their charge onto the summing nodes and the
-OTA runs open loop, which the comparator's own offset run does not see. The
-mend is a comparator offset taken as the loop decides. This is the likely
-cause, and it has not yet been shown in a run.
+OTA runs open loop, which the comparator's own offset run does not see.
+This is the likely cause, not yet shown in a run, and the mend is a
+comparator offset taken as the loop decides.
 
 Error budget and plots
 ----------------------
