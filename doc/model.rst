@@ -477,19 +477,18 @@ open at fast.
 The decision that parts at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At tt the transistors decided +1 in period 86 on an x2 of -0.865 mV
-(-0.00144 of the reference), and -1 in period 182 on -1.015 mV. Every model
-above decides -1 in period 86, so bits_differ reads 1 at tt and stays open.
-If the threshold is the same in both periods, it lies between -1.0 and
--0.87 mV in the loop, where the model takes the 31 uV of
-``benches/model_comparator.sp``. The comparator bench holds decisions only
-at 1 mV, which this threshold meets. In the circuit of these runs, as in the
-present one, the strobe rises just after early phase 1 falls, so the
-comparator decides
-while the early switches release their charge onto the summing nodes and the
-OTA runs open loop, which the comparator's own offset run does not see.
-This is the likely cause, not yet shown in a run, and the mend is a
-comparator offset taken as the loop decides.
+At tt the transistors decided +1 in period 86 on an x2 of -0.865 mV (-0.00144
+of the reference), and -1 in period 182 on -1.015 mV. Every model above
+decides -1 in period 86, so bits_differ reads 1 at tt and stays open. If the
+threshold is the same in both periods, it lies in the loop between minus 1.0
+and minus 0.87 mV, where the model takes the 31 uV of ``benches/model_comparator.sp``.
+The comparator bench holds decisions only at 1 mV, which this threshold meets.
+In the circuit of these runs, as in the present one, the strobe rises just
+after early phase 1 falls, so the comparator decides while the early switches
+release their charge onto the summing nodes and the OTA runs open loop, which
+the comparator's own offset run does not see. This is the likely cause, not
+yet shown in a run, and the mend is a comparator offset taken as the loop
+decides.
 
 Error budget and plots
 ----------------------
