@@ -361,10 +361,10 @@ the comparison of commit 295579c was run on each record and its block runs
 with ``tclsh benches/loop.tcl RUN_FOLDER OUT_FOLDER``. The fast record is the
 loop bench run of commit 8307020, the leaner circuit of 0bf9f97 with this
 comparison in the bench (``signoff sim signoff/serapha.toml loop --corner fast
---samples 0 -j 1 --out /work/runs/model_loop_fast``, extracted OTA). A wrong
-model takes its parameters after the folders (for example ``ota_gain 300``).
-The ideal loop takes an infinite gain, bandwidth and slew, no Cp and no
-offset.
+--samples 0 -j 1 --out /work/runs/model_loop_fast``, extracted OTA), and its
+wrong models were run on it in the same way with commit 0474cb8. A wrong model
+takes its parameters after the folders (for example ``ota_gain 300``). The
+ideal loop takes an infinite gain, bandwidth and slew, no Cp and no offset.
 
 .. list-table:: state_error, at most 3e-4
    :header-rows: 1
