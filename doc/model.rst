@@ -471,8 +471,15 @@ comparator's decision d[n+1], which would carry its kickback, reads under 1e-5
 in the fit. Written against each phase's own step, the difference at fast is
 7.6e-4 (x1[n-1] - x2[n]) in x2 and about 4e-4 (x2[n] - x1[n]) in x1, so each
 phase ends pulled back toward where the OTA started, by two to three times the
-charge that its input takes. This is not yet traced, and state_error stays
-open at fast.
+charge that its input takes. The leakage is the likeliest lead. A 24-cycle
+copy of the fast loop deck (``/work/runs/model_loop_fast``, run by hand in
+ngspice with the summing nodes saved) shows both summing nodes dipping to
+about 0.2 V as each phase starts, and one side to 0.08 V in some periods. With
+the switch's current against its low terminal at fast (2.8 pA at 0.21 V, 71 pA
+at 0.11 V), one off switch passes up to 14 aC more on one side than on the
+other in such a period and under 1 aC in most. Three or four off switches on
+each node could give the 40 aC in the worst periods, but not the carry of
+every period. This is not yet traced, and state_error stays open at fast.
 
 The decision that parts at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
