@@ -240,17 +240,12 @@ not pass yet, or does not exist yet, and the item is listed in
        bit, so both means can read only 0.2422 or 0.25, and
        ``model_agreement`` cannot fail.
      - serious
-     - The row stays, and the loop bench adds the number of differing bits
-       and the largest state difference, with limits argued in the model
-       document (at most 32 bits, and 1/128 of the reference over the first
-       40 periods before any differing bit).
+     - The row stays, and the loop bench adds the number of differing
+       decisions and the largest state difference, compared one period at a
+       time since DR32.
      - the ``bits_differ`` and ``state_error`` rows of the loop bench;
        ``tests/loop.test``
-     - open: both rows are in. At tt 18 bits differ and the states agree within
-       0.0030 of the reference; at slow 39 bits and 0.0149, at fast 38 bits
-       and 0.0046, so ``bits_differ`` is missed at slow and fast and
-       ``state_error`` at slow. Both stand in ``signoff/pending`` with their
-       causes
+     - open: see DR32
    * - DR20
      - The sinc3 bench never makes a word of 2^21 or more, and its kernel
        check aligns to whichever strobe it sees. Registers cut to 21 bits,
@@ -386,6 +381,26 @@ not pass yet, or does not exist yet, and the item is listed in
        does.
      - the variant's loop bench and its ``model_gap``
      - open: the variant is not built
+   * - DR32
+     - bits_differ and state_error compared two free-running loops from a
+       start assumed equal. The ideal model started 0.0034 of the reference
+       off zero in x1 parts from itself at period 63 with 31 differing bits,
+       so the rows measured the start and the drift after the first slip.
+     - serious
+     - The model is stepped one period at a time from the transistors'
+       recorded states, bit and input, and only its decisions on those states
+       count. The free run behind model_gap starts from the transistors'
+       period 0. The limits (3e-4 of the reference, and no differing
+       decision outside a tie) are argued in the model document from the
+       terms that the model leaves out.
+     - the ``bits_differ`` and ``state_error`` rows; ``tests/loop.test``
+       with Cs1 2 percent large, a gain of 300 and a 0.3 MHz OTA on 40
+       periods of a tt loop run
+     - open: state_error reads 0.00013 at tt and 0.00011 at slow (loop
+       runs of 58aa93c) and 0.00035 at fast (8307020), and each wrong model
+       misses it by a factor of 3 or more. bits_differ is 0 at slow and fast
+       and 1 at tt, where the transistors decided +1 on an x2 of -0.87 mV.
+       Both misses stand in ``signoff/pending``
    * - DR33
      - The stated full scale of +-0.6 V differential is not carried by the
        OTA's swing at 1.08 V. At slow and a DC input of 0.70 OUTP spans
