@@ -2,13 +2,14 @@
 .subckt clockgen CLK RST_N P1 P1B P2 P2B P1E P1EB P2E P2EB STROBE RST RSTB VDDD VSS
 
 * clock input
+* The phase 2 NOR takes CLK straight from the pin, so that at a rising edge
+* it switches together with the input inverter and not two gates later.
 xclkin clkb CLK VDDD VSS sg13g2_inv_1
-xclkbuf clkt clkb VDDD VSS sg13g2_inv_1
 
 * Each phase starts only once the other late phase line is low. The NOR reads the
 * driven line itself so that the gap is measured after the line load.
 xnor1 n1 clkb P2 VDDD VSS sg13g2_nor2_1
-xnor2 n2 clkt P1 VDDD VSS sg13g2_nor2_1
+xnor2 n2 CLK P1 VDDD VSS sg13g2_nor2_1
 
 * phase 1 delay
 xres1 n1 r1 VSS rppd w=0.5u l=100u ; 51 k, RC 13 ns sets lead and gap
@@ -38,15 +39,16 @@ xp1e P1E e1b VDDD VSS sg13g2_inv_4 ; 6 NMOS switches and wire
 xp2e P2E e2b VDDD VSS sg13g2_inv_4 ; 6 NMOS switches and wire
 
 * comparator strobe
-* The comparator evaluates only from the end of phase 1 until early phase 2
-* rises, with CLK low and both early phases low, and is precharged for the
-* rest. A decision can then come only at a clock edge, also while the OTA
-* starts up in reset and its outputs cross the input pair's threshold slowly.
-* The strobe rises one gate after P1E falls, through an inverter, so that the
-* tail and the precharge devices never conduct together for long.
-xstrobeb strobeb e1b e2b clkb VDDD VSS sg13g2_nand3_1
+* The comparator evaluates only while CLK is low and early phase 2 has not
+* yet risen, and is precharged for the rest. A decision can then come only at
+* a clock edge, also while the OTA starts up in reset and its outputs cross
+* the input pair's threshold slowly. Early phase 1 follows CLK down one gate
+* after the strobe rises, when x2 has long settled, so it needs no input of
+* its own. The strobe is driven through an inverter, so that the tail and the
+* precharge devices never conduct together for long.
+xstrobeb strobeb e2b clkb VDDD VSS sg13g2_nand2_1
 xstrobe STROBE strobeb VDDD VSS sg13g2_inv_2 ; comparator clock gates only
 
 * reset
-xrst RST RST_N VDDD VSS sg13g2_inv_4 ; 15 NMOS switches and wire
+xrst RST RST_N VDDD VSS sg13g2_inv_4 ; 11 NMOS switches and wire
 .ends clockgen
