@@ -17,6 +17,10 @@
 * crosses. Two mismatch samples of the loop stopped at that crossing, 2.35 ns
 * after a rising edge, with the coarser pace. A sine burst on a capacitor
 * that nothing else touches does this through the truncation error control.
+* The 100 MHz burst has a partner a quarter period apart on a second
+* capacitor, because with the lone sine the steps grew to 0.65 ns at some
+* phases of the burst, and one slow loop run stopped when such a step met
+* late phase 2 rising.
 
 * breakpoints ahead of, inside and at the end of each burst
 * A pulse from 2 ns to 1 ns before the burst brings the step down before
@@ -44,3 +48,11 @@ Bpace pace 0 V = 0.01 * (
 + sin(2*pi*500meg*(time - t_clock - 1n - floor((time - t_clock)/period)*period)) : 0)
 + + 0.01 * (time > t_release - 1n && time < t_release + 15n ? sin(2*pi*375meg*(time - t_release + 1n)) : 0)
 Cpace pace 0 1n
+
+* quadrature partner of the 100 MHz burst
+* It starts and ends with zero value and slope, so it needs no breakpoints.
+Bpace2 pace2 0 V = 0.01 * (
++ (time - t_clock + 1n - floor((time - t_clock + 1n)/(period/2))*(period/2)) > 8n &&
++ (time - t_clock + 1n - floor((time - t_clock + 1n)/(period/2))*(period/2)) < 38n ?
++ 1 - cos(2*pi*100meg*(time - t_clock - 7n - floor((time - t_clock + 1n)/(period/2))*(period/2))) : 0)
+Cpace2 pace2 0 1n
