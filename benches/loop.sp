@@ -58,6 +58,10 @@ Cdout dout 0 100f
 set num_threads=1
 let t_stop = stop_v
 tran 50n $&t_stop 0 500n
+
+* solver cost, in the log only
+rusage traniter tranpoints accept rejected trantime
+
 let period = period_v
 let t_first = first_v
 let cycles = cycles_v
