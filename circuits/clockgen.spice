@@ -39,14 +39,13 @@ xp1e P1E e1b VDDD VSS sg13g2_inv_4 ; 6 NMOS switches and wire
 xp2e P2E e2b VDDD VSS sg13g2_inv_4 ; 6 NMOS switches and wire
 
 * comparator strobe
-* The comparator evaluates only while CLK is low and early phase 2 has not
-* yet risen, and is precharged for the rest. A decision can then come only at
-* a clock edge, also while the OTA starts up in reset and its outputs cross
-* the input pair's threshold slowly. Early phase 1 follows CLK down one gate
-* after the strobe rises, when x2 has long settled, so it needs no input of
-* its own. The strobe is driven through an inverter, so that the tail and the
-* precharge devices never conduct together for long.
-xstrobeb strobeb e2b clkb VDDD VSS sg13g2_nand2_1
+* The comparator evaluates only from the end of phase 1 until early phase 2
+* rises, with CLK low and both early phases low, and is precharged for the
+* rest. A decision can then come only at a clock edge, also while the OTA
+* starts up in reset and its outputs cross the input pair's threshold slowly.
+* The strobe rises one gate after P1E falls, through an inverter, so that the
+* tail and the precharge devices never conduct together for long.
+xstrobeb strobeb e1b e2b clkb VDDD VSS sg13g2_nand3_1
 xstrobe STROBE strobeb VDDD VSS sg13g2_inv_2 ; comparator clock gates only
 
 * reset
