@@ -309,9 +309,11 @@ OSDI at every Newton iteration, so the cost is the number of MOS devices
 times the number of Newton iterations. Solver settings alone had given at
 most 1.6 times and moved bits, so every change tried below is in the
 circuits or in the clock pace. The leaner circuit reached 1.7 times, but it
-stopped in two of the four mismatch samples (next entries), so this release
-keeps the landed circuits with the new wire loads, and the row stays open.
-The leaner circuit was this:
+stopped in two of the four mismatch samples (next entries), so that release
+kept the landed circuits with the new wire loads. The leaner circuit is now
+back with a finer pace after each rising CLK edge and further cuts (see
+"Loop cost of the leaner circuit, and what is left" below), and the row
+stays open. The leaner circuit was this:
 
 #. Every switch that passes 0.3 V (VCMI, VREFN and the summing nodes) was a
    lone NMOS, and every VREFP switch a lone PMOS. The other half of each
@@ -561,7 +563,12 @@ deck ran past 931 us, but the second sample stopped at 711.002 us, again at
 a rising CLK edge. Every stop sat within 2 ns of a rising CLK edge, where
 early phase 2 opens its switches, which in the leaner circuit are lone NMOS
 devices with no PMOS half to take back part of their channel charge. The
-cause was not found in the time, and the leaner circuit was not kept.
+cause was not found in the time, and the leaner circuit was not kept then.
+In the design review's scratch runs the stops sat at the CLK input
+inverter's crossing, 2.35 ns after a rising edge, and with a 500 MHz burst
+from 1 to 4 ns after each rising edge the same circuit ran all 256 cycles
+at tt, slow and fast and in the four samples. That burst is now part of
+``benches/clock_pace.inc``.
 
 Loop stop during the OTA start-up in reset
 ------------------------------------------
@@ -592,6 +599,424 @@ while the strobe was still half way up, with the tail and the precharge
 devices conducting together, until the first step of the regeneration ran
 to NaN. A NAND3 and an inverter, whose edge is as sharp as the landed
 strobe's, cured it.
+
+Loop cost of the leaner circuit, and what is left
+-------------------------------------------------
+
+The leaner circuit came back with the 500 MHz burst after each rising CLK
+edge (commit 0bf9f97), at 225 MOS against 290 for the landed deck. From
+there we cut devices and switching events one change at a time on a scratch
+deck of 16 cycles after reset at tt. The deck is the ``loop_run.sp`` that
+``signoff sim signoff/serapha.toml loop --corner tt`` writes into its run
+folder, cut to 16 cycles, with ``rusage all`` after ``tran``: the extracted
+OTA and the schematics of the other blocks, one ngspice thread, beside up
+to eight other runs on the shared 8-core machine. The cost is the number of
+MOS under Xdut (the OTA's dummies included) times the transient's Newton
+iterations, against the landed circuits of commit 58aa93c on the same deck
+(290 MOS, 85653 iterations, 19098 accepted and 7450 rejected points, 130 s
+of transient). The bits are the 16 after reset against the landed deck's,
+and every row below had the same 16 bits, with x1 and x2 within 0.12 and
+0.33 mV of the landed deck's at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - MOS
+     - Newton iterations
+     - accepted, rejected points
+     - cost
+   * - leaner circuit with the fine pace (the start)
+     - 225
+     - 80371
+     - 18094, 6345
+     - 0.728
+   * - DAC register as a master-slave pair on P2, pass gate at the master
+       input (not kept, see below)
+     - 209
+     - 79231
+     - 17940, 6243
+     - 0.667
+   * - strobe from CLK and early phase 2 only, a NAND2 (not kept, see
+       below)
+     - 223
+     - 79289
+     - 17829, 6269
+     - 0.712
+   * - no reset switches across Cf1 and Cf2 (not kept, see below)
+     - 217
+     - 80288
+     - 18075, 6340
+     - 0.701
+   * - P1B, P2B and the early NANDs driven from the phase lines, the two
+       delay inverters dropped (not kept, see below)
+     - 221
+     - 79687
+     - 18015, 6274
+     - 0.709
+   * - the four changes above together
+     - 195
+     - 77769
+     - 17656, 6157
+     - 0.611
+   * - and 1 um output precharge devices in the comparator (no gain, not
+       kept)
+     - 195
+     - 77878
+     - 17663, 6182
+     - 0.611
+   * - and the phase 2 NOR on the CLK pin, the clock buffer dropped (kept)
+     - 193
+     - 74640
+     - 17324, 5805
+     - 0.580
+   * - the same without the 500 MHz burst (not kept, it guards the CLK
+       crossing in the mismatch samples)
+     - 193
+     - 73494
+     - 16624, 5836
+     - 0.571
+   * - the same with the 100 MHz burst fading out over 20 ns and no
+       breakpoint at its end (not kept)
+     - 193
+     - 84552
+     - 19915, 7624
+     - 0.657
+   * - master input as a clocked inverter (not kept, see below)
+     - 195
+     - 74601
+     - 17329, 5800
+     - 0.586
+   * - the same with the 100 MHz burst as 1 - cos and no breakpoint at its
+       end (2 percent, not kept, because the pace serves every bench)
+     - 195
+     - 73126
+     - 17034, 5843
+     - 0.574
+   * - reset switches across Cf back
+     - 203
+     - 74475
+     - 17296, 5754
+     - 0.609
+   * - delay inverters back
+     - 207
+     - 75249
+     - 17349, 5836
+     - 0.627
+   * - and the quadrature partner of the 100 MHz burst
+     - 207
+     - 75299
+     - 17698, 5929
+     - 0.628
+   * - the kit's flip-flop back in the DAC register
+     - 221
+     - 76334
+     - 17859, 5998
+     - 0.679
+
+The final circuit is the last row with the NAND3 strobe back (see "Strobe
+ahead of early phase 1" below), and its cost is that of its 256-cycle runs
+below. The kept changes are these:
+
+#. The phase 2 NOR takes CLK from the pin, so the buffer behind the input
+   inverter is gone. At a rising edge the NOR and the input inverter now
+   switch together, not two gates apart, and the Newton iterations fell by
+   4 percent.
+#. The 100 MHz burst of the pace has a quadrature partner (see "Loop stop
+   at slow as late phase 2 rose" below).
+
+The MOS count by block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - landed
+     - leaner (0bf9f97)
+     - now
+   * - sc_network
+     - 78
+     - 47
+     - 47
+   * - clockgen
+     - 62
+     - 50
+     - 48
+   * - dac_logic
+     - 84
+     - 62
+     - 62
+   * - comparator
+     - 23
+     - 23
+     - 23
+   * - ota (extracted, dummies included)
+     - 43
+     - 43
+     - 43
+   * - total under Xdut
+     - 290
+     - 225
+     - 223
+
+A third of the landed cost is not reached, and it cannot be reached this
+way. The circuit of the last row still takes 714 accepted points a period
+(the time points of its 16-cycle run, binned by their place in the
+period). The pace
+alone sets 295 of them, 0.13 ns steps over the 8 ns around each CLK edge
+and 0.35 ns steps over the next 30 ns. The switching, the 500 MHz burst and
+the restarts at the pace's breakpoints add about 158 points an edge, and
+the OTA's settling and the quiet part of each phase 102. Even if every
+point above the pace's own rate went away, the 221 devices would come to
+about 0.38 of the landed cost. The rest must come from the pace, which is
+where the run stops when steps grow, or from fewer devices in the OTA and
+the network, which stay as they are.
+
+The final circuit (commit 948fef0, extracted OTA) ran all 256 cycles in
+every run: ``signoff sim signoff/serapha.toml loop --corner tt --samples 4
+-j 4`` (32.3 minutes of wall time for the five runs) and then ``--corner
+slow,fast -j 2`` (17.0 minutes), beside the timing bench and other runs.
+The transient times are those that ``rusage`` prints in each run log, and
+the cost is against the landed deck's 256-cycle tt run (290 MOS and the
+design review's count of 916312 Newton iterations).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Newton iterations
+     - accepted, rejected points
+     - transient
+     - cost
+     - mean
+     - power
+     - loop-filter error
+     - bits differing, state error
+   * - tt
+     - 829199
+     - 191621, 65536
+     - 864 s
+     - 0.696
+     - 0.250
+     - 4.923 uW
+     - 0.00018
+     - 18, 0.0040
+   * - tt, sample 1
+     - 836934
+     - 192400, 67024
+     - 886 s
+     - 0.702
+     - 0.250
+     - 5.183 uW
+     - 0.00037
+     - 32, 0.0174
+   * - tt, sample 2
+     - 838644
+     - 193241, 67102
+     - 878 s
+     - 0.704
+     - 0.242
+     - 5.028 uW
+     - 0.00051
+     - 60, 0.0153
+   * - tt, sample 3
+     - 837537
+     - 193000, 66432
+     - 877 s
+     - 0.703
+     - 0.242
+     - 4.740 uW
+     - 0.00021
+     - 25, 0.0047
+   * - tt, sample 4
+     - 843039
+     - 193138, 68508
+     - 926 s
+     - 0.707
+     - 0.242
+     - 4.787 uW
+     - 0.00037
+     - 37, 0.0018
+   * - slow
+     - 817077
+     - 189791, 65861
+     - 913 s
+     - 0.686
+     - 0.242
+     - 4.150 uW
+     - 0.00016
+     - 43, 0.0221
+   * - fast
+     - 858321
+     - 195162, 70389
+     - 952 s
+     - 0.720
+     - 0.242
+     - 6.003 uW
+     - 0.00045
+     - 37, 0.0043
+
+The tt run costs 0.70 of the landed deck, not a third, and its transient
+took 14.4 minutes on a loaded machine against the 7 minutes aimed at. At tt
+4 of the 256 bits differ from the landed deck's tt run, as two swapped
+neighbour pairs, 183/184 and 191/192. Bit 183 was decided on x2 of
+-0.17 mV here and -1.02 mV there, against a median of 33 mV, a tie of the
+loop equations. The slip leaves x2 about 37 mV apart, which flips the
+decision of bit 184 and, at bit 191 (x2 of -23.6 and +13.1 mV), swaps it
+back, and after bit 192 the states agree within 0.19 mV (x1) and 0.88 mV
+(x2). Over the first 40 periods they agree within 0.11 and 0.60 mV. The
+timing bench on the same commit (``signoff sim signoff/serapha.toml timing
+--corner tt,slow,fast -j 1``) reads a gap of 8.72 ns at fast (11.18 tt,
+15.04 slow), a lead of 8.09 ns, a DAC margin of 8.41 ns and a decision
+margin of 16.63 ns, every one at fast.
+
+Leaner DAC register left the comparator benches without their cell
+------------------------------------------------------------------
+
+The DAC register was cut to a static master-slave pair drawn from sg13_lv
+devices and clocked by P2 and a local inverse, 22 MOS against 36 for the
+kit's ``sg13g2_dfrbp_1`` and its clock inverter. The master took Y on the
+gates of a clocked inverter while P2 was high, long after the SR latch had
+settled, the slave loaded as P2 fell, and a NAND with RST_N in the slave
+cleared q in reset. At P2 rising the master opens as the slave closes. In a
+16-cycle run at fast the master's output crossed 127 to 175 ps after P2,
+the slave node moved by at most 39 mV, and q changed only within 2 ns after
+P2 fell. The loop ran all 256 cycles with it (``signoff sim
+signoff/serapha.toml loop --corner tt --samples 4 -j 4``, then ``--corner
+slow,fast``, at commit 50664df with the clock changes above and the
+quadrature pace, extracted OTA). The transistor figures are those of the
+run logs, and the loop-filter error was computed from each run's
+``loop_states.txt`` with ``benches/loop_filter.tcl``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Newton iterations
+     - accepted, rejected points
+     - transient
+     - mean
+     - power
+     - loop-filter error
+   * - tt
+     - 802053
+     - 187450, 62889
+     - 833 s
+     - 0.250
+     - 4.920 uW
+     - 0.00018
+   * - tt, sample 1
+     - 814897
+     - 188386, 64536
+     - 810 s
+     - 0.242
+     - 4.792 uW
+     - 0.00059
+   * - tt, sample 2
+     - 814165
+     - 188986, 64986
+     - 817 s
+     - 0.242
+     - 4.994 uW
+     - 0.00050
+   * - tt, sample 3
+     - 808690
+     - 188902, 64138
+     - 825 s
+     - 0.250
+     - 4.918 uW
+     - 0.00028
+   * - tt, sample 4
+     - 808593
+     - 188073, 63950
+     - 769 s
+     - 0.250
+     - 4.756 uW
+     - 0.00054
+   * - slow
+     - 785210
+     - 185204, 62910
+     - 773 s
+     - 0.242
+     - 4.148 uW
+     - 0.00016
+   * - fast
+     - 827154
+     - 190167, 66182
+     - 779 s
+     - 0.242
+     - 5.988 uW
+     - 0.00045
+
+At tt all 256 bits equal those of the landed deck's tt run, and the states
+agree within 0.11 mV (x1) and 0.64 mV (x2) over the first 40 periods. The
+tt run cost 0.625 of the landed deck's 256-cycle tt run (207 MOS against
+290, and the design review's count of 916312 Newton iterations for that
+run). Every bench, though, stopped after the transistor loop. The model's
+comparator deck (``benches/model_comparator.sp``), which the loop bench
+runs for the model's parameters, loads Q and QB with
+``sg13g2_dfrbp_1`` as the DAC register's input, and the netlist that
+signoff writes holds only the kit cells that the blocks use, so ngspice
+stopped on "unknown subckt". The comparator bench (``benches/comparator.sp``)
+loads the comparator the same way. The register went back to the kit's
+flip-flop, and the cut waits for both decks to load the comparator with
+the register's own input.
+
+Strobe ahead of early phase 1
+-----------------------------
+
+The strobe was cut to the NAND of the inverted CLK and the inverted early
+phase 2, since early phase 1 is low whenever CLK is, one gate later. The
+loop runs kept the landed bitstream with it, but the timing bench
+(``signoff sim signoff/serapha.toml timing --corner tt,slow,fast``, commit
+6e205a2) stopped at every corner. It reads the comparator input at each
+fall of early phase 1 and holds it to 1 mV within 0.25 mV, and it read
+1.32 mV at tt, 1.26 mV at slow and 1.39 mV at fast at the first strobe
+(6.003 us). The comparator now started one gate before the summing-node
+switches opened, so its kickback was already on the OTA outputs, and its
+decision began before x2 was held. The NAND3 with early phase 1 went back.
+
+Operating point lost without the reset switches across Cf
+----------------------------------------------------------
+
+With the eight reset switches across Cf1 and Cf2 gone (reset then only tied
+the summing nodes to VCMI and shorted the outputs, and each Cf was cleared
+in its own phase), the 16-cycle deck lost its operating point. Gmin and
+source stepping failed at tt, the transient operating point carried the run
+at tt and fast, and at slow it failed too, so the run never started. At
+t = 0 CLK is low, and both plates of Cf2 then hang on open switches with no
+DC path. The reset switches give both plates of each Cf a path in reset, so
+they stay.
+
+Pass gate at the register's master input disturbed the comparator latch
+----------------------------------------------------------------------
+
+The first master-slave register took Y through a pass gate. Its master
+opens as P2 rises, the moment the strobe falls and the comparator
+precharges, and whenever the decision had changed, the master node shared
+its charge with Y. Over the 16-cycle run Y left its rail by up to 78 mV
+between 15 and 60 ns after a falling CLK edge, against 12 mV with the kit's
+flip-flop. That is far from flipping the SR latch, but it adds to the
+precharge hazard that the comparator's sizing holds off. The master now
+takes Y on the gates of a clocked inverter, for two devices more.
+
+Loop stop at slow as late phase 2 rose
+--------------------------------------
+
+With the complements and the early NANDs driven from the phase lines, and
+the other cuts above, the 16-cycle deck at slow stopped with "timestep too
+small" at 196.030 us, 30 ns after a falling CLK edge. The last steps grew
+from 0.35 to 0.65 ns while the phase 2 RC node rose to 0.58 V, and the next
+one met the receiving inverter's crossing, late phase 2 rising and the
+strobe falling together. A lone sine burst lets the step grow at some of
+its phases. Each of the four changes alone ran the slow deck through, so
+the stop is one more case of a long step meeting an edge, not a fault of one
+change. Two things were done. The 100 MHz burst got a partner a quarter
+period apart, 1 - cos on a second capacitor, which holds the step down at
+every phase, and with it the stopped deck ran through (74134 iterations,
+no change at tt). The complements and early NANDs went back on the delay
+inverters, so P2, P2B and early phase 2 rise together again rather than in
+a chain of three gates.
 
 Start-up check refused the extracted OTA at slow
 ------------------------------------------------

@@ -251,10 +251,10 @@ The flow took about 3 minutes of wall time on two cores.
 | file | block |
 |---|---|
 | `circuits/ota.spice` | two-stage Miller OTA, PMOS input pair (18/2 um, 640 nA tail), self-cascoded NMOS mirrors, 1.2 uA output stages with 0.9/1.5 um drivers, 1 pF Miller capacitors with 135 kOhm nulling resistors, SC CMFB to the reference mid-point, bias mirror from IBIAS |
-| `circuits/sc_network.spice` | Cs1 (6 units, 0.75 pF), Cf1 (24 units, 3 pF), Cs2 (1 unit) and Cf2 (8 units) of both sides from one 125 fF cap_cmim unit (78 units), transmission-gate switches, both DAC switch sets, the reset switches and estimated wire loads on the array's plate nets |
+| `circuits/sc_network.spice` | Cs1 (6 units, 0.75 pF), Cf1 (24 units, 3 pF), Cs2 (1 unit) and Cf2 (8 units) of both sides from one 125 fF cap_cmim unit (78 units), lone NMOS switches at 0.3 V, lone PMOS switches at 0.9 V and transmission gates at mid-rail, both DAC switch sets, the reset switches and estimated wire loads on the array's plate nets |
 | `circuits/comparator.spice` | StrongARM latch with an NMOS input pair and an SR latch |
 | `circuits/clockgen.spice` | non-overlapping two-phase generator with RC delays, early phases, complements, strobe and reset buffers |
-| `circuits/dac_logic.spice` | DAC register on the falling edge of late phase 2 and the DAC switch gating, from kit standard cells |
+| `circuits/dac_logic.spice` | DAC register, a static master-slave pair of sg13_lv devices that loads as late phase 2 falls and clears in reset, and the DAC switch gating from kit standard cells |
 | `circuits/serapha.spice` | the top level, with reference decoupling and estimated wire loads |
 | `model/serapha.sv` | real-number model of the loop filter and comparator (`serapha_filter`, `serapha_model`) |
 
@@ -299,11 +299,7 @@ it went to the seven loop runs (three corners and four mismatch samples)
 side by side, each 21 to 22 minutes long on the loaded machine. A loop run
 at tt takes 21 to 23 minutes on one thread (the tt runs of this CI run and
 of a `signoff sim` run of commit 218a192, each beside other loop runs),
-against 7. A leaner circuit ran 1.7 times faster (13.6 against 23.3 minutes
-for the landed deck on the same machine, each a `signoff sim
-signoff/serapha.toml loop --corner tt` run with other runs beside it) but
-stopped in two of the four mismatch samples and was not kept, see the design
-failures. The loop time and the CI time stay open in `signoff/pending`.
+against 7. The leaner circuit (lone switches at 0.3 and 0.9 V, leaner clock generator and DAC logic, 223 MOS against 290) is now in, with a finer clock pace. Its tt loop run of commit 948fef0 (`signoff sim signoff/serapha.toml loop --corner tt --samples 4`, extracted OTA) spent 14.4 minutes in its transient beside other runs, at 0.70 of the landed deck's MOS devices times Newton iterations, and it ran all 256 cycles at tt, slow, fast and in the four samples. At tt 4 bits differ from the landed deck, two swapped pairs that open at a tie. The loop time and the CI time stay open in `signoff/pending`.
 
 `make results-table` writes the datasheet's table (`doc/results.rst`) from a
 whole signoff run, `build/signoff/serapha` unless `SIGNOFF_RUN` names another.
