@@ -2,13 +2,14 @@
 .subckt clockgen CLK RST_N P1 P1B P2 P2B P1E P1EB P2E P2EB STROBE RST RSTB VDDD VSS
 
 * clock input
+* The phase 2 NOR takes CLK straight from the pin, so that at a rising edge
+* it switches together with the input inverter and not two gates later.
 xclkin clkb CLK VDDD VSS sg13g2_inv_1
-xclkbuf clkt clkb VDDD VSS sg13g2_inv_1
 
 * Each phase starts only once the other late phase line is low. The NOR reads the
 * driven line itself so that the gap is measured after the line load.
 xnor1 n1 clkb P2 VDDD VSS sg13g2_nor2_1
-xnor2 n2 clkt P1 VDDD VSS sg13g2_nor2_1
+xnor2 n2 CLK P1 VDDD VSS sg13g2_nor2_1
 
 * phase 1 delay
 xres1 n1 r1 VSS rppd w=0.5u l=100u ; 51 k, RC 13 ns sets lead and gap
@@ -48,5 +49,5 @@ xstrobeb strobeb e1b e2b clkb VDDD VSS sg13g2_nand3_1
 xstrobe STROBE strobeb VDDD VSS sg13g2_inv_2 ; comparator clock gates only
 
 * reset
-xrst RST RST_N VDDD VSS sg13g2_inv_4 ; 15 NMOS switches and wire
+xrst RST RST_N VDDD VSS sg13g2_inv_4 ; 11 NMOS switches and wire
 .ends clockgen
