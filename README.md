@@ -254,7 +254,7 @@ The flow took about 3 minutes of wall time on two cores.
 | `circuits/sc_network.spice` | Cs1 (6 units, 0.75 pF), Cf1 (24 units, 3 pF), Cs2 (1 unit) and Cf2 (8 units) of both sides from one 125 fF cap_cmim unit (78 units), lone NMOS switches at 0.3 V, lone PMOS switches at 0.9 V and transmission gates at mid-rail, both DAC switch sets, the reset switches and estimated wire loads on the array's plate nets |
 | `circuits/comparator.spice` | StrongARM latch with an NMOS input pair and an SR latch |
 | `circuits/clockgen.spice` | non-overlapping two-phase generator with RC delays, early phases, complements, strobe and reset buffers |
-| `circuits/dac_logic.spice` | DAC register, a static master-slave pair of sg13_lv devices that loads as late phase 2 falls and clears in reset, and the DAC switch gating from kit standard cells |
+| `circuits/dac_logic.spice` | DAC register on the falling edge of late phase 2 and the DAC switch gating, from kit standard cells |
 | `circuits/serapha.spice` | the top level, with reference decoupling and estimated wire loads |
 | `model/serapha.sv` | real-number model of the loop filter and comparator (`serapha_filter`, `serapha_model`) |
 
