@@ -14,7 +14,9 @@ crossings/serapha_crossings.toml BENCH --corner CORNER --samples 0``, with
 Every figure below comes from the run of ``make crossings`` on the extracted
 OTA (the layout of ``layout/ota.tcl``) with every other block as schematic.
 The two start-up cases at slow were run again after the start-up bench was
-mended (see the design failures), with the same command.
+mended (see the design failures), with the same command. These runs were made
+on the circuits before the leaner switches, clock generator and DAC logic of
+this release, and have not been repeated on them.
 
 .. list-table:: Crossing corners
    :header-rows: 1

@@ -151,7 +151,7 @@ The benches drive the references through 100 Ohm and CLK through 50 Ohm with
 Results
 -------
 
-Every figure in the table comes from the clean-clone CI run of commit c391ead (run folder build/signoff/serapha of that clone). The OTA is its extracted
+Every figure in the table comes from the clean-clone CI run of commit 6d13f37 (run folder build/signoff/serapha of that clone). The OTA is its extracted
 layout (capacitance only) in every analog bench, and the other blocks are
 schematics with estimated wire loads. "Extracted OTA" marks those rows,
 "schematic" the timing rows, whose bench holds the clock generator, DAC logic
@@ -176,9 +176,10 @@ lower than with both phases' kT/C and the 1 kHz spot alone (31.89 against
 30.13 uVrms at fast, in the same runs of ``signoff sim signoff/serapha.toml
 noise``). The OTA current is a stretch row and is missed: the first stage and
 the output stages were made larger to meet the noise row. A loop run at tt
-takes 21 to 23 minutes on one thread (the tt loop runs of this CI run and
-of a ``signoff sim`` run of commit 218a192), over the 7 minutes asked, and stays
-open in ``signoff/pending`` with the other open items.
+spent 17.7 minutes in its transient beside the other loop runs of this CI
+run, at 0.70 of the last release's cost in MOS devices times Newton
+iterations, over the 7 minutes asked, and stays open in ``signoff/pending``
+with the other open items.
 
 The model's bitstream mean is taken over the same 256 cycles from reset as
 the transistor loop, with the noise terms off, because devices make no noise
@@ -189,13 +190,18 @@ of 0.25, x1 stays between about -0.2 and 0.5, so either mean can only be
 0.2422 or 0.25, and the two can differ by one step (0.0078) and no more. At tt they do, and at slow and fast
 they agree (the 5e-07 left there is the rounding of the printed transistor
 mean). Because the mean can tell so little, two rows of the project compare
-the model with the transistors period by period: the number of the 256 bits
-that differ (at most 32) and the largest difference of x1 and x2 over the
-first 40 periods before any differing bit (at most 1/128 of the reference).
-The model document gives the argument for both limits. Both hold at tt and
-are missed at slow, where the transistors' first integrator leaves reset a
-few millivolts away from zero, and bits_differ also at fast. Both stand open
-in ``signoff/pending``.
+the model with the transistors one period at a time. Each period of the
+model starts from the transistors' recorded x1, x2, bit and input, and the
+rows hold the largest difference of x1 and x2 after that period (at most
+3e-4 of the reference) and the decisions of the model on those states that
+differ from the transistors' own, ties left out (none). The model document
+argues both limits from the terms that the model leaves out. The state row
+reads 0.00012 at tt, 0.00011 at slow and 0.00035 at fast, so it is missed at
+fast, where the transistors carry about twice the charge between the phases
+that the OTA's input takes alone. Two decisions differ at slow, where the
+transistors decided +1 on x2 of -0.96 and -0.30 mV, so the comparator's
+threshold in the loop lies near -1 mV against the 31 uV of its static offset
+run. Both misses stand open in ``signoff/pending``.
 
 Error budget
 ------------

@@ -215,13 +215,15 @@ not pass yet, or does not exist yet, and the item is listed in
        ``loop_filter`` row is tightened to 0.005 of the reference.
      - the loop and CI times recorded in the README; the ``loop_filter`` row
        at every corner and in every sample
-     - open: a leaner circuit (223 MOS in place of 286) ran the tt loop in 13.6
-       minutes against 23.3 for the landed deck, but stopped in two of the
-       four mismatch samples and was not kept. The landed circuits take 21 to
-       23 minutes a run, and the clean-clone CI run of commit c391ead took
-       34.7 minutes of wall time and 236 minutes of CPU. ``loop_filter``
-       reads at most 0.00046 at every corner and 0.00056 in the samples
-       (limit 0.005). ``loop_runtime`` stays in ``signoff/pending``
+     - open: the leaner circuit (223 MOS in place of 290) is in, with a
+       finer pace on rising CLK edges, and ran all 256 cycles at every corner
+       and in every sample of the clean-clone CI run of commit 6d13f37. Its tt
+       run costs 0.70 of the landed deck in MOS devices times Newton
+       iterations and spent 17.7 minutes in its transient beside the other
+       loop runs. CI took 27.6 minutes of wall time and 187 minutes of CPU.
+       ``loop_filter`` reads at most 0.00045 at every corner and 0.00051 in
+       the samples (limit 0.005). ``loop_runtime`` stays in
+       ``signoff/pending``
    * - DR18
      - The model starts each phase's settling from that integrator's own old
        value, while the shared OTA's output holds the other integrator's
@@ -396,11 +398,12 @@ not pass yet, or does not exist yet, and the item is listed in
      - the ``bits_differ`` and ``state_error`` rows; ``tests/loop.test``
        with Cs1 2 percent large, a gain of 300 and a 0.3 MHz OTA on 40
        periods of a tt loop run
-     - open: state_error reads 0.00013 at tt and 0.00011 at slow (loop
-       runs of 58aa93c) and 0.00035 at fast (8307020), and each wrong model
-       misses it by a factor of 3 or more. bits_differ is 0 at slow and fast
-       and 1 at tt, where the transistors decided +1 on an x2 of -0.87 mV.
-       Both misses stand in ``signoff/pending``
+     - open: in the clean-clone CI run of commit 6d13f37 state_error reads
+       0.00012 at tt, 0.00011 at slow and 0.00035 at fast, and each wrong
+       model misses it by a factor of 3 or more on the tt record. bits_differ
+       reads 0 at tt and fast and 2 at slow, where the transistors decided +1
+       on x2 of -0.96 and -0.30 mV, so their threshold in the loop lies near
+       -1 mV. Both misses stand in ``signoff/pending``, with no mend tried yet
    * - DR33
      - The stated full scale of +-0.6 V differential is not carried by the
        OTA's swing at 1.08 V. At slow and a DC input of 0.70 OUTP spans
@@ -432,3 +435,30 @@ not pass yet, or does not exist yet, and the item is listed in
      - ``signoff/pending``
      - fixed: the row now says that every warning of a tt loop run stands
        before the transient starts, in the operating-point search
+   * - DR36
+     - The loop's cost cannot fall to a third by tolerances. Every looser
+       setting changed decisions that were not ties or stopped a run, and
+       the leaner circuit stopped in two of four mismatch samples at the
+       CLK input inverter's crossing. In one loosened run the SR latch
+       flipped as the strobe fell.
+     - serious
+     - The leaner circuit with a finer pace from 1 to 4 ns after each rising
+       CLK edge, then fewer devices and switching events. The other benches
+       take a short step only where they switch or measure. The comparator
+       bench prints its hold margin at precharge. The loop's cost is recorded
+       as MOS devices times Newton iterations against the landed deck.
+     - the loop rows at three corners and in four samples; the README's
+       recorded cost and CI times; the ``comparator_hold`` row
+     - mostly fixed: the leaner circuit with the finer pace ran all 256
+       cycles at tt, slow, fast and in the four samples of the clean-clone CI
+       run of commit 6d13f37, at 0.69 to 0.72 of the landed deck's cost, and
+       the README records the cost beside the times. Further cuts reached 0.58
+       on a 16-cycle deck, but the leaner register and the NAND2 strobe that
+       gave most of it broke other benches and were taken back. The phase 2
+       NOR on the CLK pin and a second pace burst were kept (see the design
+       failures).
+       The timing, start-up, comparator, settling and clock benches take a
+       short step only where they switch or measure. ``comparator_hold``
+       reads 572 mV at slow, 656 mV at tt and 750 mV at fast (limit 55 mV).
+       A third of the loop's cost is not reached, and ``loop_runtime`` stays
+       in ``signoff/pending``

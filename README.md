@@ -11,7 +11,8 @@ coefficients are a1 = b1 = 0.25 and a2 = b2 = 0.125, and the DAC register adds
 one period to the first integrator's feedback, so the loop filter opened at
 the comparator is L(z) = z^-1 (0.125 - 0.09375 z^-1) / (1 - z^-1)^2.
 
-This release is the whole modulator on transistors with the OTA drawn. The
+This release is the whole modulator on transistors with the OTA drawn, in a
+leaner circuit that costs 0.70 of the last release's loop run. The
 OTA with its CMFB and bias mirror is laid out by a Magic script, and every
 bench simulates its extracted netlist (capacitance only) with the other blocks
 as schematics with estimated wire loads. The real-number model of the loop
@@ -40,10 +41,10 @@ and its OpenROAD flow. Everything that is not met or not built is listed in
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit c391ead with an empty HOME (the `signoff run` of
+commit 6d13f37 with an empty HOME (the `signoff run` of
 `signoff/serapha.toml` inside it). It ended `SIGNOFF PASS` for the OTA's
 configuration and `SIGNOFF OPEN` for the modulator's, whose two open rows,
-the model against the transistors period by period, are listed in
+the model against the transistors one period at a time, are listed in
 `signoff/pending`. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
 res and cap wcs) and fast (ff, 1.32 V, 70 C, res and cap bcs). The OTA is
 its extracted layout in every analog bench, and the other blocks are
@@ -55,71 +56,76 @@ budget and the plots.
 
 | row | limit | figure | worst corner | from |
 |---|---|---|---|---|
-| SNDR on the model | at least 64 dB | 70.2 dB (70.8 tt, 71.0 slow) | fast | model |
+| SNDR on the model | at least 64 dB | 70.3 dB (71.2 tt, 70.8 slow) | fast | model |
 | OTA DC gain | at least 60 dB | 71.2 dB (72.1 tt, 72.2 fast) | slow | extracted OTA |
 | OTA phase margin, phase 1 | at least 60 deg | 88.8 deg (112.3 tt, 88.9 slow) | fast | extracted OTA |
-| OTA phase margin, phase 2 | at least 60 deg | 70.4 deg (88.1 tt, 98.1 slow) | fast | extracted OTA |
+| OTA phase margin, phase 2 | at least 60 deg | 70.4 deg (88.1 tt, 98.2 slow) | fast | extracted OTA |
 | CMFB phase margin | at least 45 deg | 60.0 deg (71.2 tt, 81.7 slow) | fast | extracted OTA |
-| integrator settling to 0.1 percent | at most 4 us | 2.15 us | slow | extracted OTA |
-| OTA start-up, output common mode within 10 mV | at most 200 us | 64.9 us at every corner | every corner | extracted OTA |
-| in-band input-referred noise at 70 C, an estimate from .noise | at most 40 uVrms | 30.3 uVrms (29.2 tt, 28.7 slow) | fast | extracted OTA |
+| integrator settling to 0.1 percent | at most 4 us | 2.19 us | slow | extracted OTA |
+| OTA start-up, output common mode within 10 mV | at most 200 us | 64.9 us (54.8 tt and slow) | fast | extracted OTA |
+| in-band input-referred noise at 70 C, an estimate from .noise | at most 40 uVrms | 30.2 uVrms (29.1 tt, 28.6 slow) | fast | extracted OTA |
 | bitstream mean at 0.25, typical | 0.23 to 0.27 | 0.250 | tt | extracted OTA |
-| bitstream mean at 0.25, every corner | 0.23 to 0.27 | 0.242 (0.250 tt and fast) | slow | extracted OTA |
+| bitstream mean at 0.25, every corner | 0.23 to 0.27 | 0.242 (0.250 tt) | slow and fast | extracted OTA |
 | bitstream mean under mismatch, 4 samples | 0.23 to 0.27 | 0.242 in three samples, 0.250 in one | tt | extracted OTA |
-| total power at 1.2 V, 27 C | at most 20 uW | 4.94 uW | tt | extracted OTA |
-| model against transistors, 256-cycle mean | at most 0.01 | 0.0078 (0 at tt and fast) | slow | model and extracted OTA |
+| total power at 1.2 V, 27 C | at most 20 uW | 4.92 uW | tt | extracted OTA |
+| model against transistors, 256-cycle mean | at most 0.01 | 0.0078 (5e-7 at slow and fast) | tt | model and extracted OTA |
 | sinc3 bench, failed comparisons | 0 | 0 | | RTL and model |
 | sinc3 bench, words compared | at least 256 | 330 | | RTL and model |
 | reset test, unknown output bits | 0 | 0 | | RTL |
 | routed decimator, violations | 0 | 0 | | routed decimator |
 | routed decimator, worst slack at slow, 5 percent derate | at least 0 ns | 0.434 ns (hold) | | routed decimator |
 | routed decimator, worst slack at fast, 5 percent derate | at least 0 ns | 0.184 ns (hold) | | routed decimator |
-| SNDR on the model, stretch | at least 68 dB | 70.2 dB | fast | model |
+| SNDR on the model, stretch | at least 68 dB | 70.3 dB | fast | model |
 | OTA current, stretch | at most 3 uA | **4.09 uA, missed** (3.70 at slow) | fast | extracted OTA |
 
-At fast the noise estimate splits into 23.3 uVrms of sampled OTA thermal
+The slow and fast means of the model and the transistors are both
+0.2421875, and the 5e-7 is the rounding of the transistors' mean, which the
+deck prints to six digits. The noise estimate at fast splits into 23.2 uVrms of sampled OTA thermal
 noise, 16.0 of flicker, 10.5 of kT/C (the phase 1 sampling of Cs1 alone,
-since the noise across Cf1 already holds phase 2) and 3.0 of leakage, with a
-summing-node capacitance of 191 fF on the extracted OTA. The OTA current row
-is a stretch row and gates nothing. It was traded for the noise row, which
+since the noise across Cf1 already holds phase 2) and 2.9 of leakage, with
+a summing-node capacitance of 186 fF on the extracted OTA. The OTA current row is a
+stretch row and gates nothing. It was traded for the noise row, which
 needed the larger first stage and output stages (see the design failures).
-The model and the transistors can differ by at most one step of the 256-cycle
-mean at an input of 0.25, and the datasheet explains why.
 
-The project's own rows hold the clocking, the loop filter and the reset
-behaviour that the design review asked for.
+The project's own rows hold the clocking, the comparator, the loop filter
+and the reset behaviour that the design review asked for.
 
 | row | limit | figure | worst corner |
 |---|---|---|---|
-| non-overlap gap | 5 to 100 ns | 8.50 ns (14.45 ns at slow) | fast |
-| early-phase lead | at least 3 ns | 8.46 ns | fast |
-| DAC margin before late phase 1 | at least 0 ns | 8.12 ns | fast |
+| non-overlap gap | 5 to 100 ns | 8.72 ns (15.04 ns at slow) | fast |
+| early-phase lead | at least 3 ns | 8.09 ns | fast |
+| DAC margin before late phase 1 | at least 0 ns | 8.41 ns | fast |
 | decision margin before early phase 2, 1 mV from the OTA | at least 0 ns | 16.6 ns | fast |
 | comparator wrong decisions at 1 mV, driven by the OTA | 0 | 0 | every corner |
-| loop filter against the loop equations, in units of the reference | at most 0.005 | 0.00046 (0.00016 slow, 0.00018 tt) | fast |
-| summing-node common mode after reset release | 0.25 to 0.35 V | 0.289 to 0.312 V | fast |
-| start-up offset from the CMFB target, reset held | at most 50 mV | 31.5 mV | fast |
-| start-up with the clock through the ramp and no reset | at most 200 us | 66.9 us | fast |
-| start-up offset from the CMFB target, no reset | at most 50 mV | 32.6 mV | fast |
+| comparator hold margin at precharge, above the output buffer's trip point | at least 55 mV | 572 mV (656 tt, 750 fast) | slow |
+| loop filter against the loop equations, in units of the reference | at most 0.005 | 0.00045 (0.00016 slow, 0.00018 tt) | fast |
+| summing-node common mode after reset release | 0.25 to 0.35 V | 0.288 to 0.315 V | fast |
+| start-up offset from the CMFB target, reset held | at most 50 mV | 31.3 mV | fast |
+| start-up with the clock through the ramp and no reset | at most 200 us | 56.9 us | fast |
+| start-up offset from the CMFB target, no reset | at most 50 mV | 33.5 mV | fast |
 | OTA DC gain, 8 mismatch samples at fast and at slow | at least 60 dB | 70.9 dB | slow |
 | OTA phase margin, phase 1, the same samples | at least 60 deg | 83.7 deg | slow |
 | OTA phase margin, phase 2, the same samples | at least 60 deg | 70.5 deg | fast |
 | CMFB phase margin, the same samples | at least 45 deg | 59.9 deg | fast |
 | model's ideal loop filter against L(z), in units of the reference | at most 1e-9 | 3.6e-15 | every corner |
-| bits of 256 that differ, model against transistors | at most 32 | **39, missed** (18 tt, 38 fast, also missed) | slow |
-| state difference over 40 periods, model against transistors | at most 1/128 | **0.0149, missed** (0.0030 tt, 0.0046 fast) | slow |
+| decisions of the model stepped from the transistors' states that differ from theirs, ties left out | 0 | **2 at slow, missed** (0 at tt and fast) | slow |
+| state difference after one period of the model stepped from the transistors' states | at most 3e-4 | **0.00035 at fast, missed** (0.00012 tt, 0.00011 slow) | fast |
 
-The two rows that compare the model with the transistors period by period
-are missed at slow and fast and stand open in `signoff/pending`. At slow the
-transistors' first integrator leaves reset a few millivolts from zero, which
-the model clears exactly, and at fast the transistor loop's own step errors
-are about three times those at tt. At tt 18 of the 256 bits differ from the
-model, in slip pairs from period 87 on. Against the tt loop run of the
-landed commit 218a192 (`signoff sim signoff/serapha.toml loop --corner tt`,
-extracted OTA) 17 bits differ, in the same kind of pairs: each pair opens at a decision
-where x2 sits within about 7 mV of zero at the strobe (-0.9, -0.1, 3.2, 5.4,
--6.7 and 5.6 mV, against a median of 33 mV), a tie of the loop equations,
-and the other pairs close the slip that the runs' states then carry.
+The last two rows compare the model with the transistors one period at a
+time. Each period of the model starts from the transistors' recorded x1,
+x2, bit and input, so a slip of the 1-bit loop no longer carries over into
+later periods, and `doc/model.rst` argues both limits from the terms that
+the model leaves out. Cs1 2 percent too large, an OTA gain of 300 and a
+0.3 MHz, 0.06 V/us OTA each miss the state row by a factor of 3 or more,
+and `tests/loop.test` holds all three. Both rows are missed and stand open in
+`signoff/pending`. At slow the transistors decided +1 on an x2 of -0.96 mV
+and of -0.30 mV, where the model, with the comparator's static offset of
+31 uV, decides -1, so the comparator's threshold in the loop lies near
+-1 mV. At fast the transistors carry about twice the charge between the
+phases that the OTA's input takes alone, and the rest is not yet traced. No
+row judges the mismatch samples in this comparison. There the stepped model
+differs in 13, 28, 2 and 16 decisions, with state differences of 0.00025 to
+0.00040 of the reference.
 
 All four planted faults were caught in the same run. The Miller capacitor of
 one side returned to the other side's first-stage output, in the schematic
@@ -129,8 +135,9 @@ fails LVS. The input pair width typed 100 times too small, in the schematic
 and in the layout, drops the model's SNDR to at most 55.0 dB, and at slow
 the faulted OTA has no gain left, its bitstream sticks at one level and the
 SNDR reads at its -200 dB floor. The top bit dropped from the decimator's
-third integrator fails 169 of the 330 comparisons. The crossings of the specification's ranges are
-in `doc/crossings.rst`.
+third integrator fails 169 of the 330 comparisons. The crossings of the
+specification's ranges are in `doc/crossings.rst`, from runs of the release
+before the leaner circuit, which have not been repeated on it.
 
 ## Model
 
@@ -291,15 +298,35 @@ of one model bench run, `build/sim_model_tt/spec/model/tt` unless
 prints the open items, and `.ci/run` installs what it needs, runs the tests
 and then `make signoff`.
 
-The whole of `.ci/run` took 2081 s (34.7 minutes) of wall time and 236
-minutes of CPU (14165 s, user plus sys, as `.ci/run` prints them) on an
-8-core machine, from a clean clone of commit c391ead with an empty HOME,
-against the 20 minutes of wall time and 120 minutes of CPU aimed at. Most of
-it went to the seven loop runs (three corners and four mismatch samples)
-side by side, each 21 to 22 minutes long on the loaded machine. A loop run
-at tt takes 21 to 23 minutes on one thread (the tt runs of this CI run and
-of a `signoff sim` run of commit 218a192, each beside other loop runs),
-against 7. The leaner circuit (lone switches at 0.3 and 0.9 V, leaner clock generator and DAC logic, 223 MOS against 290) is now in, with a finer clock pace. Its tt loop run of commit 948fef0 (`signoff sim signoff/serapha.toml loop --corner tt --samples 4`, extracted OTA) spent 14.4 minutes in its transient beside other runs, at 0.70 of the landed deck's MOS devices times Newton iterations, and it ran all 256 cycles at tt, slow, fast and in the four samples. At tt 4 bits differ from the landed deck, two swapped pairs that open at a tie. The loop time and the CI time stay open in `signoff/pending`.
+The whole of `.ci/run` took 1656 s (27.6 minutes) of wall time and 187
+minutes of CPU (11230 s, user plus sys, as `.ci/run` prints them) on an
+8-core machine, from a clean clone of commit 6d13f37 with an empty HOME,
+against the 20 minutes of wall time and 120 minutes of CPU aimed at. Both
+stay open in `signoff/pending`. Most of it went to the seven loop runs (three
+corners and four mismatch samples) side by side, each 17.6 to 18.7 minutes
+of transient. The loop's cost is counted as MOS devices times Newton
+iterations, because wall times on a shared machine are noisy:
+
+| loop run at tt, 256 cycles | MOS | Newton iterations | accepted, rejected points | transient | cost |
+|---|---|---|---|---|---|
+| landed circuits of 4bda174 (design review's run) | 290 | 916312 | 203518, 79895 | | 1.000 |
+| landed circuits, `signoff sim` run of 58aa93c beside other runs | 290 | | | 23.8 minutes of wall time | |
+| leaner circuit, this CI run | 223 | 829199 | 191621, 65536 | 17.7 minutes | 0.696 |
+| the same, mismatch samples 1 to 4 | 223 | 836934 to 843039 | | 17.7 to 18.7 minutes | 0.702 to 0.707 |
+| the same at slow and at fast | 223 | 817077 and 858321 | | 17.6 and 18.2 minutes | 0.686 and 0.720 |
+
+The leaner circuit has lone NMOS switches at 0.3 V, lone PMOS switches at
+0.9 V, a leaner clock generator and DAC gating, and a finer solver pace from
+1 to 4 ns after each rising CLK edge, where two mismatch samples stopped
+before. At tt 4 of its 256 bits differ from the landed deck, two swapped
+pairs that open at a tie (x2 of -0.17 against -1.02 mV at bit 183). It is
+not a third of the landed cost, because the clock pace alone sets about 300
+of the 714 time points a period. The attempts are in the design failures. The
+transient benches other than the loop take a short step only where the
+clock switches or where they measure, which cut their CPU time at tt by
+about 28 percent (966 s against 693 s for the timing, start-up, comparator,
+settling and model benches, each a `signoff sim` run at tt of 0bf9f97 and
+of the changed decks on a loaded machine).
 
 `make results-table` writes the datasheet's table (`doc/results.rst`) from a
 whole signoff run, `build/signoff/serapha` unless `SIGNOFF_RUN` names another.
