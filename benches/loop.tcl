@@ -228,6 +228,12 @@ proc loop::rerun {run out overrides} {
         }
         dict set params $name $value
     }
+    return [judge $figures $states $params $out]
+}
+
+# The model stepped from the transistors' states and run free from their
+# first period, in folders under out, and every figure of the bench
+proc loop::judge {figures states params out} {
     set steps [model_run::steps [file join $out model_steps] $params $states 1]
     set free [model_run::steps [file join $out model_free] $params $states 0]
     return [figures $figures $states $steps $free [tie_band]]
@@ -243,12 +249,11 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             exit 0
         }
         set dir [loop::env SIGNOFF_DIR]
-        set tie [loop::tie_band]
+        # the row's limit is read before the long run, so a bad row fails at once
+        loop::tie_band
         set figures [loop::run_transistors $dir]
         set states [loop_filter::read_states [file join $dir loop_states.txt]]
         set params [loop::model_parameters $dir]
-        set steps [model_run::steps [file join $dir model_steps] $params $states 1]
-        set free [model_run::steps [file join $dir model_free] $params $states 0]
-        post::print [loop::figures $figures $states $steps $free $tie]
+        post::print [loop::judge $figures $states $params $dir]
     }
 }

@@ -124,33 +124,49 @@ proc model_run::steps {folder params rows step} {
     return [read_steps $output [llength $rows]]
 }
 
-# Rows of d x1 x2 y from model/step_tb.sv, count of them after the header
-proc model_run::read_steps {path count} {
+# A table that the model writes: the header columns, then one row a period
+# numbered from 0, with d and y as +-1 and the states as numbers. Returns the
+# rows without their numbers. what names the table in errors.
+proc model_run::read_rows {path what columns count} {
     if {![file readable $path]} {
-        error "no stepped model table at $path"
+        error "no $what at $path"
     }
     set channel [open $path r]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
-    if {[lindex $lines 0] ne "n d x1 x2 y"} {
+    if {[lindex $lines 0] ne [join $columns]} {
         error "unexpected header in $path: [lindex $lines 0]"
     }
     set rows {}
     foreach line [lrange $lines 1 end] {
-        if {[llength $line] != 5} {
+        if {[llength $line] != [llength $columns]} {
             error "unparsed line in $path: $line"
         }
-        lassign $line n d x1 x2 y
-        if {$n != [llength $rows] || $d ni {1 -1} || $y ni {1 -1}
-                || ![string is double -strict $x1] || ![string is double -strict $x2]} {
-            error "unparsed line in $path: $line"
+        set row {}
+        foreach column $columns value $line {
+            switch -- $column {
+                n {set good [expr {[string is integer -strict $value] && $value == [llength $rows]}]}
+                d - y {set good [expr {$value in {1 -1}}]}
+                default {set good [string is double -strict $value]}
+            }
+            if {!$good} {
+                error "unparsed line in $path: $line"
+            }
+            if {$column ne "n"} {
+                lappend row $value
+            }
         }
-        lappend rows [list $d $x1 $x2 $y]
+        lappend rows $row
     }
     if {[llength $rows] != $count} {
-        error "stepped model table at $path holds [llength $rows] periods, $count expected"
+        error "$what at $path holds [llength $rows] periods, $count expected"
     }
     return $rows
+}
+
+# Rows of d x1 x2 y from model/step_tb.sv, count of them after the header
+proc model_run::read_steps {path count} {
+    return [read_rows $path "stepped model table" {n d x1 x2 y} $count]
 }
 
 proc model_run::read_bits {path samples} {
@@ -175,31 +191,7 @@ proc model_run::read_bits {path samples} {
 # of d x1 x2 a period (x2 as phase 1 ends, x1 as phase 2 ends, in units of
 # the reference), count rows after the header n d x1 x2.
 proc model_run::read_states {path count} {
-    if {![file readable $path]} {
-        error "no state table at $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-    if {[lindex $lines 0] ne "n d x1 x2"} {
-        error "unexpected header in $path: [lindex $lines 0]"
-    }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != 4} {
-            error "unparsed line in $path: $line"
-        }
-        lassign $line n d x1 x2
-        if {$n != [llength $rows] || ($d ne "1" && $d ne "-1")
-                || ![string is double -strict $x1] || ![string is double -strict $x2]} {
-            error "unparsed line in $path: $line"
-        }
-        lappend rows [list $d $x1 $x2]
-    }
-    if {[llength $rows] != $count} {
-        error "state table at $path holds [llength $rows] periods, $count expected"
-    }
-    return $rows
+    return [read_rows $path "state table" {n d x1 x2} $count]
 }
 
 # The model's seed: the run's mismatch seed under signoff, or 1
