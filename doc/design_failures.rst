@@ -1218,3 +1218,25 @@ error at the strobe then reads 205.5 uV at tt against 190.6 uV with the
 bench ran through at tt, slow and fast, and its CPU time at tt fell from
 224 s to 176 s (user plus sys of the ``signoff sim`` run on a loaded
 machine).
+
+Model decided at the comparator's own offset
+--------------------------------------------
+
+In the clean-clone CI run of 6d13f37 bits_differ read 2 at slow: the
+transistors decided +1 on an x2 of -0.96 and -0.30 mV, where the model,
+deciding at the comparator's own 31 uV, took -1. A hand-run copy of the slow
+loop deck with more nodes saved showed the cause: as the strobe turns the
+comparator's tail on just after early phase 1 falls, the open-loop OTA
+output difference rises by about 1.4 mV within the nanosecond in which the
+latch resolves, so the quantiser in the loop decides at about -1.1 mV of x2.
+The comparator's own offset run drives it from a source that holds still
+and cannot see this. The model's comparator now decides at the threshold of
+``benches/model_quantiser.sp``, which holds the modulator's blocks in phase
+1, lets CLK fall once and bisects an added input difference (-1.07 mV at
+slow, -1.16 at tt and -1.32 at fast on the schematic). On the CI run's own
+records bits_differ then reads 0 at all three corners. The deck's first cut
+set x2 through 1 TOhm across each Cf2 with the clocks held in phase 1; its
+operating point did not converge at slow, and where it did the register
+flipped at the start and stepped x2 by a full DAC step. Releasing a reset
+during phase 1 gives empty integrators with no such path. Without
+breakpoints around the decision the fast corner read one 60 uV step lower.

@@ -69,9 +69,11 @@ The 1/f generator adds sixteen one-pole sections, three to a decade from
 0.5 Hz, which follow K/f within 0.3 dB and stay flat below the band. Every
 generator is ``$dist_normal`` from one seed parameter.
 
-In reset both integrators are cleared, and the comparator decides on x2 = 0.
-That decision is a tie, which the offset figure (31 uV, the middle of its
-last bisection interval) cannot settle, so the model takes it as the
+In reset both integrators are cleared and the OTA's outputs are shorted, and
+the comparator decides on x2 = 0. That decision is a tie, which the
+comparator's own offset figure (31 uV, the middle of its last bisection
+interval) cannot settle and which the quantiser's threshold below, taken
+with the OTA released, does not describe, so the model takes it as the
 parameter ``reset_decision``. The DAC register loads it at the first clock
 after release, and its default of 0 is the ideal comparator's answer.
 
@@ -142,7 +144,7 @@ Ports and parameters
      - the corner's temperature, for kT/C
    * - comparator_offset
      - 0 V
-     - bisection of ``benches/model_comparator.sp`` to about 60 uV
+     - the quantiser's threshold on x2 as the loop decides: bisection of ``benches/model_quantiser.sp`` to about 60 uV, started from the comparator's own offset (``benches/model_comparator.sp``)
    * - reset_decision
      - 0
      - the comparator's decision in reset, 1 for +1
@@ -151,9 +153,13 @@ Ports and parameters
      - the run's seed
 
 The noise terms are those of the noise bench's estimate, taken at the
-corner's own temperature and not at 70 C. The comparator's offset at the
-three corners is below the bisection's resolution, so the bench prints the
-middle of its last interval (31 uV).
+corner's own temperature and not at 70 C. The comparator's own offset at
+the three corners is below the bisection's resolution, so its run prints the
+middle of its last interval (31 uV). The model's comparator does not decide
+there but at the quantiser's threshold, about minus 1.1 to minus 1.3 mV of
+x2, for the reason given under "The quantiser's threshold in the loop"
+below. The model bench prints the comparator's own offset beside it as
+``comparator_own_offset_v``.
 
 Bench and figures
 -----------------
@@ -344,7 +350,8 @@ The limit of bits_differ
 Where the state rows hold, the model's x2[n] lies within 3e-4 of the
 transistors'. When the transistors' x2[n] is farther than that from zero, both
 lie on the same side, and a model whose comparator decides on the sign of x2
-(with its 31 uV offset) must take the transistors' decision. Such a decision
+(at the quantiser's threshold, taken from a block run) must take the
+transistors' decision. Such a decision
 that differs is a model error, so the limit is 0. A decision where the
 transistors' x2[n] lies within 3e-4 of zero is a tie, which either answer may
 take. Ties are printed and not judged. The band comes from the state_error row
@@ -481,21 +488,53 @@ other in such a period and under 1 aC in most. Three or four off switches on
 each node could give the 40 aC in the worst periods, but not the carry of
 every period. This is not yet traced, and state_error stays open at fast.
 
-The decision that parts at tt
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The quantiser's threshold in the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At tt the transistors decided +1 in period 86 on an x2 of -0.865 mV (-0.00144
-of the reference), and -1 in period 182 on -1.015 mV. Every model above
-decides -1 in period 86, so bits_differ reads 1 at tt and stays open. If the
-threshold is the same in both periods, it lies in the loop between minus 1.0
-and minus 0.87 mV, where the model takes the 31 uV of ``benches/model_comparator.sp``.
-The comparator bench holds decisions only at 1 mV, which this threshold meets.
-In the circuit of these runs, as in the present one, the strobe rises just
-after early phase 1 falls, so the comparator decides while the early switches
-release their charge onto the summing nodes and the OTA runs open loop, which
-the comparator's own offset run does not see. This is the likely cause, not
-yet shown in a run, and the mend is a comparator offset taken as the loop
-decides.
+In the clean-clone CI run of 6d13f37 the transistors at slow decided +1 in
+periods 17 and 142 on an x2 of -0.958 and -0.299 mV, read 100 ns before CLK
+falls, and bits_differ read 2 against a model that decided at the
+comparator's own 31 uV. A 19-cycle copy of that slow loop deck, run by hand
+in ngspice with the summing nodes, the strobe, early phase 1 and the
+comparator's inner nodes saved (``/work/runs/q1``, schematic), gives the
+same states and shows the cause in period 17:
+
+- x2 holds -0.958 mV until CLK falls. As early phase 1 falls, the summing
+  nodes' common mode drops by 43 mV and x2 moves by only +0.11 mV.
+- The strobe then rises, the comparator's tail turns on and its precharged
+  nodes fall, and within about 1 ns, while the latch is still resolving, the
+  open-loop OTA output difference rises to +0.50 mV. The comparator decides
+  +1. Some 10 ns later x2 is back at -0.85 mV and drifting down.
+
+Over the 19 periods of that copy and of two more at inputs of 0 and -0.25
+of the reference, the move 4 ns after the edge reads +0.8 to +2.0 mV near
+x2 = 0, +1.1 to +1.7 mV in most periods, with either bit held in the DAC
+and at any of the three inputs; it is smaller for a large positive x2 and
+larger for a large negative one. Why a circuit drawn the same on both sides
+moves one way is not traced. The architecture document expects such a move
+in the strobe window and says that the loop shapes it like comparator
+offset, so the model takes it as one.
+
+``benches/model_quantiser.sp`` measures it as a block run at the corner. It
+holds the clock generator, DAC logic, network, OTA and comparator, connected
+and loaded as in ``circuits/serapha.spice``, in reset during phase 1,
+releases them with both integrators empty, lets CLK fall once, and bisects a
+difference added between the OTA outputs and the comparator inputs until the
+decision turns. The threshold on x2 is the OTA output difference 100 ns
+before the edge plus that added difference. The CMFB control node is held in
+the operating point by a servo behind a 1 kH inductor, so no start-up is
+simulated, and each decision takes about 8 s. On the schematic (run by hand
+on the CI run's headers, ``/work/runs/q2``) the threshold reads -1.07 mV at
+slow, -1.16 mV at tt and -1.32 mV at fast. ``tests/model_quantiser.test``
+runs the deck on stand-in blocks with known thresholds of +1.5 and -1.2 mV
+and with one outside its 4 mV window.
+
+With those thresholds in place of the 31 uV, the comparison on the CI run's
+own slow, tt and fast records (``tclsh benches/loop.tcl`` on copies of the
+run folders with the quantiser logs added) reads bits_differ 0 at all three
+corners, with 0, 2 and 0 ties, and model_gap, ties and state_error unchanged.
+The tt runs of commit 58aa93c, on an earlier circuit, parted between -1.0
+and -0.87 mV; that circuit's threshold was not measured.
 
 Error budget and plots
 ----------------------
