@@ -223,11 +223,8 @@ proc model_params::derive_all {folder} {
     set parameters [deck_parameters $geometry [dict get $powers cp]]
     simulate $folder ota benches/model_ota.sp $parameters
     simulate $folder slew benches/model_slew.sp $parameters
-    set comparator [simulate $folder comparator benches/model_comparator.sp]
-
-    # The quantiser run starts its search at the comparator's own offset.
-    simulate $folder quantiser benches/model_quantiser.sp \
-        [list ".param center=[figure $comparator offset_v]"]
+    simulate $folder comparator benches/model_comparator.sp
+    simulate $folder quantiser benches/model_quantiser.sp
 
     return [from_blocks $folder $::env(SIGNOFF_NETLIST)]
 }

@@ -1,8 +1,10 @@
 * Stand-in blocks for the quantiser deck's test, with a known threshold
-* The OTA holds its output difference at @X2@ V, the comparator decides
-* +1 while the strobe is high and its input exceeds @THRESHOLD@ V, and the
-* other blocks only drive the lines that the deck reads. The answer of
-* the deck is then @THRESHOLD@ V, whatever the OTA's output difference.
+* The network holds 1 pF from each summing node to VCMI, and the OTA gives
+* an output difference of @X2@ V less the summing nodes' difference, so
+* that the deck's charge moves x2 by about 2 mV for each 10 nA. The
+* comparator decides +1 while the strobe is high and its input exceeds
+* @THRESHOLD@ V, and the other blocks only drive the lines that the deck
+* reads. The answer of the deck is then @THRESHOLD@ V, whatever @X2@ is.
 
 .subckt clockgen CLK RST_N P1 P1B P2 P2B P1E P1EB P2E P2EB STROBE RST RSTB VDDD VSS
 Bstrobe STROBE VSS v=v(VDDD) - v(CLK)
@@ -32,13 +34,15 @@ Rd2nb D2NB VSS 1meg
 
 .subckt sc_network INP INN VREFP VREFN VCMI SUMP SUMN OUTP OUTN P1 P1B P2 P2B P1E P1EB P2E P2EB
 + D1P D1PB D1N D1NB D2P D2PB D2N D2NB RST RSTB VDDD VSS
-Rsump SUMP VCMI 1k
-Rsumn SUMN VCMI 1k
+Csump SUMP VCMI 1p
+Csumn SUMN VCMI 1p
+Rsump SUMP VCMI 1T
+Rsumn SUMN VCMI 1T
 .ends sc_network
 
 .subckt ota VDDA VSS SUMP SUMN OUTP OUTN IBIAS VREFP VREFN PH1 PH1B PH2 PH2B
-Voutp OUTP VSS {0.6 + @X2@/2}
-Voutn OUTN VSS {0.6 - @X2@/2}
+Boutp OUTP VSS v=0.6 + (@X2@ - v(SUMP) + v(SUMN))/2
+Boutn OUTN VSS v=0.6 - (@X2@ - v(SUMP) + v(SUMN))/2
 Rcm vcmc VSS 1meg
 Rbias IBIAS VSS 1meg
 .ends ota
