@@ -1231,12 +1231,46 @@ output difference rises by about 1.4 mV within the nanosecond in which the
 latch resolves, so the quantiser in the loop decides at about -1.1 mV of x2.
 The comparator's own offset run drives it from a source that holds still
 and cannot see this. The model's comparator now decides at the threshold of
-``benches/model_quantiser.sp``, which holds the modulator's blocks in phase
-1, lets CLK fall once and bisects an added input difference (-1.07 mV at
-slow, -1.16 at tt and -1.32 at fast on the schematic). On the CI run's own
-records bits_differ then reads 0 at all three corners. The deck's first cut
-set x2 through 1 TOhm across each Cf2 with the clocks held in phase 1; its
-operating point did not converge at slow, and where it did the register
-flipped at the start and stepped x2 by a full DAC step. Releasing a reset
-during phase 1 gives empty integrators with no such path. Without
-breakpoints around the decision the fast corner read one 60 uV step lower.
+``benches/model_quantiser.sp``, which releases the modulator from reset in
+phase 1, puts a chosen charge into the second integrator, lets CLK fall once
+and bisects that charge. On the CI run's own records bits_differ then reads
+0 at all three corners. Three cuts of the deck failed first:
+
+- x2 set through 1 TOhm across each Cf2 with the clocks held in phase 1: the
+  operating point did not converge at slow, and where it did, the register
+  flipped at the start and stepped x2 by a full DAC step;
+- the blocks instanced one by one, with a difference added between the OTA
+  outputs and the comparator inputs and searched within 4 mV of the
+  comparator's own offset: it read -1.07, -1.16 and -1.32 mV at slow, tt and
+  fast, but the clean-clone CI run of e1dec87 failed in three of four
+  mismatch samples, which found no turn. A sample draws its mismatch in the
+  order of the deck's devices, so the comparator's own offset run (+6.3 mV
+  in sample 4) and the loop (whose decisions put it between -3.1 and
+  -2.3 mV) hold different comparators. The deck now holds one modulator
+  instance as the loop bench does and reads -3.04 mV in sample 4;
+- without breakpoints around the decision the fast corner read one step of
+  the bisection lower.
+
+Phases falling short at fast through the summing-node switches
+--------------------------------------------------------------
+
+In the clean-clone CI run of 6d13f37 state_error read 0.00035 at fast
+against 3e-4: the model stepped from the transistors' states overshot the
+transistors' x1 and x2 by a fraction of the OTA's step in each phase, 0.12
+percent at fast, 0.02 percent at tt and 0.008 percent at slow. Four attempts
+on 24-cycle copies of the fast loop deck (``/work/runs/c1``) are recorded:
+
+- the 18 lone NMOS switches on the summing nodes and the top plates as
+  ideal switches: the largest difference fell from 3.4e-4 to 0.48e-4, which
+  places the cause in those switches;
+- the same switches at 1/1 um, which would cut a leakage: 8.9e-4, worse;
+- at 1/0.13 um: 1.1e-4;
+- a lower OTA gain in the model (2000 and 1200 in place of the fast corner's
+  4081, on the CI run's whole fast record): 0.00027 and 0.000225. This is a
+  fit to the record and was not kept; the OTA's gain at fast is flat within
+  2 percent over +-0.45 V of output (a DC sweep of the phase-2 copy of
+  ``benches/model_ota.sp``, ``/work/runs/g1``), so the model's gain is not
+  wrong.
+
+The network's summing-node and top-plate switches now have the minimum
+length. At slow they have 3.1 kOhm at 0.3 V against 2.6 kOhm before.

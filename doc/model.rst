@@ -486,7 +486,22 @@ the switch's current against its low terminal at fast (2.8 pA at 0.21 V, 71 pA
 at 0.11 V), one off switch passes up to 14 aC more on one side than on the
 other in such a period and under 1 aC in most. Three or four off switches on
 each node could give the 40 aC in the worst periods, but not the carry of
-every period. This is not yet traced, and state_error stays open at fast.
+every period.
+
+Three 24-cycle copies of the fast loop deck of 6d13f37 (``/work/runs/c1``,
+run by hand in ngspice, schematic, with the model stepped from each record
+on the CI run's fast block runs) settle where it lies. The model's largest
+one-period difference over those cycles reads 3.4e-4 of the reference with
+the network as it was, and 0.48e-4 with the 18 NMOS switches on the summing
+nodes and the top plates replaced by ideal voltage-controlled switches
+(2.6 kOhm on, 1e14 Ohm off), with every bit the same. With those switches at
+1/1 um it reads 8.9e-4, and at 1/0.13 um 1.1e-4. The fraction of the OTA's
+step that each phase falls short by (the fit above, per record) follows the
+same order: 1.2e-3 at 0.3 um, 3.3e-3 at 1 um, 0.38e-3 at 0.13 um and 0.14e-3
+with ideal switches. So it is no leakage, which a longer device would cut,
+but something that grows with the switches' gate area, such as the channel
+charge that they hold while the summing node dips; which part of it is not
+traced. The network now has those switches at the minimum length.
 
 The quantiser's threshold in the loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -516,23 +531,41 @@ in the strobe window and says that the loop shapes it like comparator
 offset, so the model takes it as one.
 
 ``benches/model_quantiser.sp`` measures it as a block run at the corner. It
-holds the clock generator, DAC logic, network, OTA and comparator, connected
-and loaded as in ``circuits/serapha.spice``, in reset during phase 1,
-releases them with both integrators empty, lets CLK fall once, and bisects a
-difference added between the OTA outputs and the comparator inputs until the
-decision turns. The threshold on x2 is the OTA output difference 100 ns
-before the edge plus that added difference. The CMFB control node is held in
-the operating point by a servo behind a 1 kH inductor, so no start-up is
-simulated, and each decision takes about 8 s. On the schematic (run by hand
-on the CI run's headers, ``/work/runs/q2``) the threshold reads -1.07 mV at
-slow, -1.16 mV at tt and -1.32 mV at fast. ``tests/model_quantiser.test``
-runs the deck on stand-in blocks with known thresholds of +1.5 and -1.2 mV
-and with one outside its 4 mV window.
+holds one instance of the modulator, as the loop bench does, in reset during
+phase 1, releases it with both integrators empty, drives a chosen charge
+from one summing node into the other for 100 ns, and lets CLK fall once,
+2.2 us later. It bisects that charge until the decision turns, and the
+threshold is the middle between the x2 of the last runs on either side, read
+100 ns before the edge. The CMFB control node is held in the operating point
+by a servo behind a 1 kH inductor, so no start-up is simulated, and each
+decision takes about 8 s. Because the deck holds the modulator as the loop
+bench does, with no other device that draws mismatch, a mismatch sample
+gives it the loop's own comparator and OTA; the comparator's own offset run,
+another deck, draws other values. ``tests/model_quantiser.test`` runs the
+deck on stand-in blocks with known thresholds of +1.5 and -1.2 mV, with one
+out of the charge's reach, and with the bisection's direction swapped in a
+copy of the deck, which it fails.
+
+On the schematic of e1dec87 (run by hand on the headers of its CI run,
+``/work/runs/q2``) the threshold reads -1.08 mV at slow, -1.17 mV at tt and
+-1.37 mV at fast, and in the four mismatch samples -4.18, +6.44, +7.75 and
+-3.04 mV. The loop runs' own decisions, if the threshold is one figure, put
+it between -1.51 and -0.96 mV at slow, -3.80 and -0.17 mV at tt, -1.75 and
++0.57 mV at fast, and -3.71 and -3.38, -0.55 and +5.93, +6.84 and +7.26, and
+-3.08 and -2.27 mV in the samples. The deck lies within about 0.5 mV of the
+samples' brackets, while the comparator's own offset runs in those samples
+read +2.6, -10.7, +6.7 and +6.3 mV. The first cut of
+the deck, with the blocks instanced one by one and a difference added
+between the OTA and the comparator, read -1.07, -1.16 and -1.32 mV at slow,
+tt and fast, but under mismatch its search around the comparator's own
+offset found no turn in three samples of four, which failed that CI run.
 
 With those thresholds in place of the 31 uV, the comparison on the CI run's
 own slow, tt and fast records (``tclsh benches/loop.tcl`` on copies of the
 run folders with the quantiser logs added) reads bits_differ 0 at all three
 corners, with 0, 2 and 0 ties, and model_gap, ties and state_error unchanged.
+In samples 2 and 4 it reads 1 and 0 differing decisions, against 28 and 16
+in the clean-clone CI run of 6d13f37; no row judges the samples.
 The tt runs of commit 58aa93c, on an earlier circuit, parted between -1.0
 and -0.87 mV; that circuit's threshold was not measured.
 
