@@ -4,14 +4,9 @@
 
 * Every switch that passes 0.3 V (VCMI, VREFN and the summing nodes) is a lone
 * NMOS and every VREFP switch a lone PMOS, because the other half of a gate
-* would be off at that level. The switches on the summing nodes and the top
-* plates have the minimum length. With 0.3 um each phase's result at fast
-* fell short by 0.12 percent of the OTA's step, with 1 um by three times
-* that, and with 0.13 um by a third of it. The short device is weaker at
-* slow, 3.1k against 2.6k, a few nanoseconds on the integrating capacitors.
-* The reset switches are lone NMOS too, because reset lasts many periods.
-* P1EB, P2EB and RSTB are then unused, and stay in the port list for the
-* benches that instance the network.
+* would be off at that level. The reset switches are lone NMOS too, because
+* reset lasts many periods. P1EB, P2EB and RSTB are then unused, and stay in
+* the port list for the benches that instance the network.
 
 * P side capacitors
 xcs1p0 c1tp c1bp cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 6 Cu
@@ -57,31 +52,31 @@ xcf2p7 f2sp f2op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
 * P side first integrator
 xninp c1bp P1 INP VSS sg13_lv_nmos w=1u l=0.3u ; mid-rail TG, 14k at 0.6 V slow, tau 11 ns on Cs1
 xpinp c1bp P1B INP VDDD sg13_lv_pmos w=2u l=0.3u ; mid-rail TG, 14k at 0.6 V slow, tau 11 ns on Cs1
-xns1cmp c1tp P1E VCMI VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
+xns1cmp c1tp P1E VCMI VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
 xpd1hp c1bp D1PB VREFP VDDD sg13_lv_pmos w=2u l=0.3u ; 3.8k at 0.9 V slow
 xnd1lp c1bp D1N VREFN VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow
-xns1sp c1tp P2E SUMP VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
-xnf1sp f1sp P2E SUMP VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
+xns1sp c1tp P2E SUMP VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
+xnf1sp f1sp P2E SUMP VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
 xnf1op f1op P2 OUTP VSS sg13_lv_nmos w=3u l=0.3u ; in series with 3 pF, 4.8k at 0.6 V slow
 xpf1op f1op P2B OUTP VDDD sg13_lv_pmos w=6u l=0.3u ; in series with 3 pF, 4.8k at 0.6 V slow
 
 * P side second integrator
 xns2op c2bp P2 OUTP VSS sg13_lv_nmos w=1u l=0.3u ; loads OTA with 125 fF only
 xps2op c2bp P2B OUTP VDDD sg13_lv_pmos w=2u l=0.3u ; loads OTA with 125 fF only
-xns2cmp c2tp P2E VCMI VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
+xns2cmp c2tp P2E VCMI VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
 xpd2hp c2bp D2PB VREFP VDDD sg13_lv_pmos w=2u l=0.3u ; 3.8k at 0.9 V slow
 xnd2lp c2bp D2N VREFN VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow
-xns2sp c2tp P1E SUMP VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
-xnf2sp f2sp P1E SUMP VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
+xns2sp c2tp P1E SUMP VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
+xnf2sp f2sp P1E SUMP VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
 xnf2op f2op P1 OUTP VSS sg13_lv_nmos w=2u l=0.3u ; in series with 1 pF, 7k at 0.6 V slow
 xpf2op f2op P1B OUTP VDDD sg13_lv_pmos w=4u l=0.3u ; in series with 1 pF, 7k at 0.6 V slow
 
 * P side reset
-xnrf1sp f1sp RST SUMP VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
+xnrf1sp f1sp RST SUMP VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
 xnrf1op f1op RST OUTP VSS sg13_lv_nmos w=1u l=0.3u ; 47k at 0.6 V slow, reset only
-xnrf2sp f2sp RST SUMP VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
+xnrf2sp f2sp RST SUMP VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
 xnrf2op f2op RST OUTP VSS sg13_lv_nmos w=1u l=0.3u ; 47k at 0.6 V slow, reset only
-xnrcmp SUMP RST VCMI VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
+xnrcmp SUMP RST VCMI VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
 
 * N side capacitors
 xcs1n0 c1tn c1bn cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs1 = 6 Cu
@@ -127,31 +122,31 @@ xcf2n7 f2sn f2on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
 * N side first integrator
 xninn c1bn P1 INN VSS sg13_lv_nmos w=1u l=0.3u ; mid-rail TG, 14k at 0.6 V slow, tau 11 ns on Cs1
 xpinn c1bn P1B INN VDDD sg13_lv_pmos w=2u l=0.3u ; mid-rail TG, 14k at 0.6 V slow, tau 11 ns on Cs1
-xns1cmn c1tn P1E VCMI VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
+xns1cmn c1tn P1E VCMI VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
 xnd1hn c1bn D1P VREFN VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow
 xpd1ln c1bn D1NB VREFP VDDD sg13_lv_pmos w=2u l=0.3u ; 3.8k at 0.9 V slow
-xns1sn c1tn P2E SUMN VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
-xnf1sn f1sn P2E SUMN VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
+xns1sn c1tn P2E SUMN VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
+xnf1sn f1sn P2E SUMN VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
 xnf1on f1on P2 OUTN VSS sg13_lv_nmos w=3u l=0.3u ; in series with 3 pF, 4.8k at 0.6 V slow
 xpf1on f1on P2B OUTN VDDD sg13_lv_pmos w=6u l=0.3u ; in series with 3 pF, 4.8k at 0.6 V slow
 
 * N side second integrator
 xns2on c2bn P2 OUTN VSS sg13_lv_nmos w=1u l=0.3u ; loads OTA with 125 fF only
 xps2on c2bn P2B OUTN VDDD sg13_lv_pmos w=2u l=0.3u ; loads OTA with 125 fF only
-xns2cmn c2tn P2E VCMI VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
+xns2cmn c2tn P2E VCMI VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
 xnd2hn c2bn D2P VREFN VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow
 xpd2ln c2bn D2NB VREFP VDDD sg13_lv_pmos w=2u l=0.3u ; 3.8k at 0.9 V slow
-xns2sn c2tn P1E SUMN VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
-xnf2sn f2sn P1E SUMN VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
+xns2sn c2tn P1E SUMN VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
+xnf2sn f2sn P1E SUMN VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
 xnf2on f2on P1 OUTN VSS sg13_lv_nmos w=2u l=0.3u ; in series with 1 pF, 7k at 0.6 V slow
 xpf2on f2on P1B OUTN VDDD sg13_lv_pmos w=4u l=0.3u ; in series with 1 pF, 7k at 0.6 V slow
 
 * N side reset
-xnrf1sn f1sn RST SUMN VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
+xnrf1sn f1sn RST SUMN VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
 xnrf1on f1on RST OUTN VSS sg13_lv_nmos w=1u l=0.3u ; 47k at 0.6 V slow, reset only
-xnrf2sn f2sn RST SUMN VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
+xnrf2sn f2sn RST SUMN VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
 xnrf2on f2on RST OUTN VSS sg13_lv_nmos w=1u l=0.3u ; 47k at 0.6 V slow, reset only
-xnrcmn SUMN RST VCMI VSS sg13_lv_nmos w=1u l=0.13u ; 3.1k at 0.3 V slow, least channel charge
+xnrcmn SUMN RST VCMI VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
 
 * output short in reset
 xnrout OUTP RST OUTN VSS sg13_lv_nmos w=1u l=0.3u ; 47k at 0.6 V slow, reset only

@@ -1272,5 +1272,9 @@ on 24-cycle copies of the fast loop deck (``/work/runs/c1``) are recorded:
   ``benches/model_ota.sp``, ``/work/runs/g1``), so the model's gain is not
   wrong.
 
-The network's summing-node and top-plate switches now have the minimum
-length. At slow they have 3.1 kOhm at 0.3 V against 2.6 kOhm before.
+The network's summing-node and top-plate switches were then given the
+minimum length (3.1 kOhm at 0.3 V at slow against 2.6 kOhm). The clean-clone
+CI run of a9e2b7c stopped twice at slow with them: the start-up bench with
+"timestep too small" at 5.07 us at node ibias, and the first operating point
+of the quantiser deck, which had converged at slow with the 0.3 um switches.
+The switches went back to 1/0.3 um, and state_error stays open at fast.

@@ -501,7 +501,10 @@ same order: 1.2e-3 at 0.3 um, 3.3e-3 at 1 um, 0.38e-3 at 0.13 um and 0.14e-3
 with ideal switches. So it is no leakage, which a longer device would cut,
 but something that grows with the switches' gate area, such as the channel
 charge that they hold while the summing node dips; which part of it is not
-traced. The network now has those switches at the minimum length.
+traced. With those switches at the minimum length the clean-clone CI run of
+a9e2b7c stopped twice at slow: the start-up bench with "timestep too small"
+at 5.07 us at node ibias, and the quantiser deck's first operating point, so
+the network keeps its 1/0.3 um switches and state_error stays open at fast.
 
 The quantiser's threshold in the loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
