@@ -208,7 +208,7 @@ proc model_params::noise_parameters {noise osr} {
         [expr {(1e-6 * $flicker) ** 2 / log(390.0 / 0.5)}]]
 }
 
-# The model's parameters from the clock, noise, ota, slew, comparator and quantiser runs
+# The model's parameters from the clock, noise, ota, slew and comparator runs
 # and the capacitors of the netlist. Returns the model's parameters in a
 # dict, and the figures that they come from in a second one, as a pair.
 proc model_params::derive_all {folder} {
@@ -224,7 +224,6 @@ proc model_params::derive_all {folder} {
     simulate $folder ota benches/model_ota.sp $parameters
     simulate $folder slew benches/model_slew.sp $parameters
     simulate $folder comparator benches/model_comparator.sp
-    simulate $folder quantiser benches/model_quantiser.sp
 
     return [from_blocks $folder $::env(SIGNOFF_NETLIST)]
 }
@@ -233,7 +232,7 @@ proc model_params::derive_all {folder} {
 # that they ran on
 proc model_params::from_blocks {folder netlist} {
     variable vref
-    foreach name {clock ota slew comparator quantiser} {
+    foreach name {clock ota slew comparator} {
         set path [file join $folder $name.log]
         if {![file readable $path]} {
             error "no $name run at $path"
@@ -260,11 +259,7 @@ proc model_params::from_blocks {folder netlist} {
 
     set slew [figure $logs(slew) slew_v_per_s]
     set carea [figure $logs(slew) cap_carea]
-    # The model's comparator decides at the quantiser's threshold, taken as
-    # the loop decides, which holds the comparator's own offset and the move
-    # of the open-loop OTA output at the strobe.
     set offset [figure $logs(comparator) offset_v]
-    set threshold [figure $logs(quantiser) threshold_v]
 
     # capacitors of the netlist at the corner's density
     foreach name {cs1 cf1 cs2 cf2} {
@@ -281,14 +276,13 @@ proc model_params::from_blocks {folder netlist} {
         ota_gain [expr {10 ** ($gain_db / 20.0)}] ota_ugbw $ugbw ota_slew $slew \
         t_phase1 $t_phase1 t_phase2 $t_phase2 t_gap1 $t_gap1 t_gap2 $t_gap2 \
         white_vrms $white flicker_v2 $flicker temperature $temperature \
-        comparator_offset $threshold]
+        comparator_offset $offset]
     set sources [dict create \
         dc_gain_db $gain_db crossing_phase1_hz $crossing1 crossing_phase2_hz $crossing2 \
         thermal_uvrms [dict get $noise thermal_uvrms] leakage_uvrms [dict get $noise leakage_uvrms] \
         flicker_uvrms [dict get $noise flicker_uvrms] ktc_uvrms [dict get $noise ktc_uvrms] \
         cs1_units [lindex [dict get $geometry cs1] 2] cf1_units [lindex [dict get $geometry cf1] 2] \
-        cs2_units [lindex [dict get $geometry cs2] 2] cf2_units [lindex [dict get $geometry cf2] 2] \
-        comparator_own_offset_v $offset]
+        cs2_units [lindex [dict get $geometry cs2] 2] cf2_units [lindex [dict get $geometry cf2] 2]]
     return [list $params $sources]
 }
 
