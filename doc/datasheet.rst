@@ -199,9 +199,11 @@ argues both limits from the terms that the model leaves out. The state row
 reads 0.00012 at tt, 0.00011 at slow and 0.00035 at fast, so it is missed at
 fast, where the transistors carry about twice the charge between the phases
 that the OTA's input takes alone. Two decisions differ at slow, where the
-transistors decided +1 on x2 of -0.96 and -0.30 mV, so the comparator's
-threshold in the loop lies near -1 mV against the 31 uV of its static offset
-run. Both misses stand open in ``signoff/pending``.
+transistors decided +1 on x2 of -0.96 and -0.30 mV: the open-loop OTA output
+moves by about 1.4 mV as the strobe rises, so the quantiser in the loop
+decides at about -1.1 mV against the 31 uV of the comparator's static offset
+run (the model document's section on the quantiser's threshold). Both
+misses stand open in ``signoff/pending``.
 
 Error budget
 ------------

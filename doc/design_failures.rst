@@ -1230,11 +1230,16 @@ comparator's tail on just after early phase 1 falls, the open-loop OTA
 output difference rises by about 1.4 mV within the nanosecond in which the
 latch resolves, so the quantiser in the loop decides at about -1.1 mV of x2.
 The comparator's own offset run drives it from a source that holds still
-and cannot see this. The model's comparator now decides at the threshold of
-``benches/model_quantiser.sp``, which releases the modulator from reset in
-phase 1, puts a chosen charge into the second integrator, lets CLK fall once
-and bisects that charge. On the CI run's own records bits_differ then reads
-0 at all three corners. Three cuts of the deck failed first:
+and cannot see this. ``benches/model_quantiser.sp`` measures the threshold as the loop decides:
+it releases the modulator from reset in phase 1, puts a chosen charge into
+the second integrator, lets CLK fall once and bisects that charge. With the
+model's comparator at that threshold, bits_differ read 0 at all three
+corners in the clean-clone CI run of 6f502b3, but the input-pair fault went
+uncaught there: at slow the faulted OTA cannot move x2, the deck found no
+turn and the model bench stopped with an error, which signoff does not
+count as the row failing. The model's comparator went back to the
+comparator's own offset, and bits_differ stays open at slow. Three cuts of
+the deck failed before:
 
 - x2 set through 1 TOhm across each Cf2 with the clocks held in phase 1: the
   operating point did not converge at slow, and where it did, the register

@@ -401,9 +401,15 @@ not pass yet, or does not exist yet, and the item is listed in
      - open: in the clean-clone CI run of commit 6d13f37 state_error reads
        0.00012 at tt, 0.00011 at slow and 0.00035 at fast, and each wrong
        model misses it by a factor of 3 or more on the tt record. bits_differ
-       reads 0 at tt and fast and 2 at slow, where the transistors decided +1
-       on x2 of -0.96 and -0.30 mV, so their threshold in the loop lies near
-       -1 mV. Both misses stand in ``signoff/pending``, with no mend tried yet
+       reads 0 at tt and fast and 2 at slow, where the quantiser decides at
+       about -1.1 mV of x2 because the open-loop OTA output moves as the
+       strobe rises. ``benches/model_quantiser.sp`` measures that threshold,
+       and with it bits_differ read 0 at every corner in the CI run of
+       6f502b3, but it left the input-pair fault uncaught at slow, so the
+       model takes the comparator's own offset again. state_error at fast
+       grows with the summing-node switches' gate area; shorter switches
+       stopped the slow start-up run. Both misses stand in
+       ``signoff/pending`` with their attempts in the design failures
    * - DR33
      - The stated full scale of +-0.6 V differential is not carried by the
        OTA's swing at 1.08 V. At slow and a DC input of 0.70 OUTP spans

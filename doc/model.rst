@@ -72,9 +72,8 @@ generator is ``$dist_normal`` from one seed parameter.
 In reset both integrators are cleared and the OTA's outputs are shorted, and
 the comparator decides on x2 = 0. That decision is a tie, which the
 comparator's own offset figure (31 uV, the middle of its last bisection
-interval) cannot settle and which the quantiser's threshold below, taken
-with the OTA released, does not describe, so the model takes it as the
-parameter ``reset_decision``. The DAC register loads it at the first clock
+interval) cannot settle, so the model takes it as the parameter
+``reset_decision``. The DAC register loads it at the first clock
 after release, and its default of 0 is the ideal comparator's answer.
 
 With the default parameters the loop is ideal, and ``serapha_model`` can be
@@ -144,7 +143,7 @@ Ports and parameters
      - the corner's temperature, for kT/C
    * - comparator_offset
      - 0 V
-     - the quantiser's threshold on x2 as the loop decides: bisection of ``benches/model_quantiser.sp`` to about 60 uV, started from the comparator's own offset (``benches/model_comparator.sp``)
+     - bisection of ``benches/model_comparator.sp`` to about 60 uV
    * - reset_decision
      - 0
      - the comparator's decision in reset, 1 for +1
@@ -155,11 +154,10 @@ Ports and parameters
 The noise terms are those of the noise bench's estimate, taken at the
 corner's own temperature and not at 70 C. The comparator's own offset at
 the three corners is below the bisection's resolution, so its run prints the
-middle of its last interval (31 uV). The model's comparator does not decide
-there but at the quantiser's threshold, about minus 1.1 to minus 1.3 mV of
-x2, for the reason given under "The quantiser's threshold in the loop"
-below. The model bench prints the comparator's own offset beside it as
-``comparator_own_offset_v``.
+middle of its last interval (31 uV). In the loop the quantiser decides at
+about minus 1.1 to minus 1.4 mV of x2 instead, for the reason given under
+"The quantiser's threshold in the loop" below, which the model does not yet
+take.
 
 Bench and figures
 -----------------
@@ -350,8 +348,7 @@ The limit of bits_differ
 Where the state rows hold, the model's x2[n] lies within 3e-4 of the
 transistors'. When the transistors' x2[n] is farther than that from zero, both
 lie on the same side, and a model whose comparator decides on the sign of x2
-(at the quantiser's threshold, taken from a block run) must take the
-transistors' decision. Such a decision
+(with its 31 uV offset) must take the transistors' decision. Such a decision
 that differs is a model error, so the limit is 0. A decision where the
 transistors' x2[n] lies within 3e-4 of zero is a tie, which either answer may
 take. Ties are printed and not judged. The band comes from the state_error row
@@ -569,6 +566,17 @@ run folders with the quantiser logs added) reads bits_differ 0 at all three
 corners, with 0, 2 and 0 ties, and model_gap, ties and state_error unchanged.
 In samples 2 and 4 it reads 1 and 0 differing decisions, against 28 and 16
 in the clean-clone CI run of 6d13f37; no row judges the samples.
+
+With the model's comparator at this threshold, the clean-clone CI run of
+6f502b3 read bits_differ 0 at tt, slow and fast, but the input-pair fault
+went uncaught: at slow the faulted OTA has no gain, x2 does not move with
+the deck's charge, the deck finds no turn and the model bench stops with an
+error, so model_sndr gave no value at slow instead of failing, and signoff
+counts a fault only where a row goes from pass to fail. The model's
+comparator went back to the comparator's own offset, and bits_differ stays
+open at slow. The deck and its test stay. What is left to do is to let the
+model bench judge a quantiser that never turns within the OTA's reach as a
+modulator that cannot convert, a failed SNDR rather than an error.
 The tt runs of commit 58aa93c, on an earlier circuit, parted between -1.0
 and -0.87 mV; that circuit's threshold was not measured.
 

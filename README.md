@@ -120,9 +120,15 @@ the model leaves out. Cs1 2 percent too large, an OTA gain of 300 and a
 and `tests/loop.test` holds all three. Both rows are missed and stand open in
 `signoff/pending`. At slow the transistors decided +1 on an x2 of -0.96 mV
 and of -0.30 mV, where the model, with the comparator's static offset of
-31 uV, decides -1, so the comparator's threshold in the loop lies near
--1 mV. At fast the transistors carry about twice the charge between the
-phases that the OTA's input takes alone, and the rest is not yet traced. No
+31 uV, decides -1. As the strobe turns the comparator's tail on just after
+early phase 1 falls, the open-loop OTA output moves by about 1.4 mV, so the
+quantiser in the loop decides at about -1.1 mV (`doc/model.rst`).
+`benches/model_quantiser.sp` measures that threshold, and with it the model
+read bits_differ 0 at all three corners in the clean-clone CI run of
+6f502b3, but that run left the input-pair fault uncaught at slow, so the
+model does not take it yet. At fast each phase falls short of the model by 0.12 percent of the
+OTA's step, which grows with the gate area of the summing-node switches;
+the attempts are in the design failures. No
 row judges the mismatch samples in this comparison. There the stepped model
 differs in 13, 28, 2 and 16 decisions, with state differences of 0.00025 to
 0.00040 of the reference.
@@ -302,7 +308,12 @@ The whole of `.ci/run` took 1656 s (27.6 minutes) of wall time and 187
 minutes of CPU (11230 s, user plus sys, as `.ci/run` prints them) on an
 8-core machine, from a clean clone of commit 6d13f37 with an empty HOME,
 against the 20 minutes of wall time and 120 minutes of CPU aimed at. Both
-stay open in `signoff/pending`. Most of it went to the seven loop runs (three
+stay open in `signoff/pending`. Three later clean-clone runs on the same
+machine, of e1dec87, a9e2b7c and 6f502b3, took 1986 s, 1889 s and 1928 s of
+wall time and 200, 203 and 200 minutes of CPU, and each ended SIGNOFF FAIL
+for serapha on a change that the design failures describe and that was then
+taken back; the first ran beside a few single-thread scratch runs. Most
+of the time went to the seven loop runs (three
 corners and four mismatch samples) side by side, each 17.6 to 18.7 minutes
 of transient. The loop's cost is counted as MOS devices times Newton
 iterations, because wall times on a shared machine are noisy:
