@@ -7,8 +7,9 @@
 * latch has resolved. The comparator's own offset run cannot see this. This
 * deck holds the modulator in reset during phase 1, releases it with both
 * integrators empty, puts a chosen charge into the second integrator, lets
-* CLK fall once, and finds the x2 at which the decision turns positive. The
-* model's comparator takes that x2 as its threshold.
+* CLK fall once, and finds the x2 at which the decision turns positive. It
+* is run by hand and by its test: the model's comparator does not take it
+* yet, because a faulted OTA that cannot move x2 leaves it with no turn.
 *
 * The deck holds the modulator as the loop bench does, one serapha instance
 * and no other device that draws mismatch, so that in a mismatch sample the

@@ -542,9 +542,9 @@ decision takes about 8 s. Because the deck holds the modulator as the loop
 bench does, with no other device that draws mismatch, a mismatch sample
 gives it the loop's own comparator and OTA; the comparator's own offset run,
 another deck, draws other values. ``tests/model_quantiser.test`` runs the
-deck on stand-in blocks with known thresholds of +1.5 and -1.2 mV, with one
-out of the charge's reach, and with the bisection's direction swapped in a
-copy of the deck, which it fails.
+deck on stand-in blocks with known thresholds of +1.5 and -1.2 mV and with
+one out of the charge's reach; a copy of the deck with the bisection's
+direction swapped, tried by hand, failed the first two.
 
 On the schematic of e1dec87 (run by hand on the headers of its CI run,
 ``/work/runs/q2``) the threshold reads -1.08 mV at slow, -1.17 mV at tt and
