@@ -314,7 +314,7 @@ wall time and 200, 203 and 200 minutes of CPU, and each ended SIGNOFF FAIL
 for serapha on a change that the design failures describe and that was then
 taken back; the first ran beside a few single-thread scratch runs. The
 clean-clone run of 708b2d7, whose product this release holds, took 1730 s of
-wall time and 192.5 minutes of CPU (1729 s of user time and 58 s of sys) and
+wall time and 192.5 minutes of CPU (11489 s of user time and 58 s of sys) and
 ended SIGNOFF OPEN on the two comparison rows. Most
 of the time went to the seven loop runs (three
 corners and four mismatch samples) side by side, each 17.6 to 18.7 minutes
