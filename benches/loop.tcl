@@ -3,8 +3,8 @@
 
 source [file join [file dirname [info script]] post.tcl]
 source [file join [file dirname [info script]] loop_filter.tcl]
-source [file join [file dirname [info script]] model_params.tcl]
-source [file join [file dirname [info script]] model_run.tcl]
+source [file join [file dirname [info script]] .. model params.tcl]
+source [file join [file dirname [info script]] .. model run.tcl]
 
 namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] ..]]

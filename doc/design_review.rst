@@ -266,7 +266,7 @@ not pass yet, or does not exist yet, and the item is listed in
        netlist leaves the model inconsistent with no error.
      - minor
      - The phase and gap lengths come from a clock generator run at the
-       corner (``benches/model_clock.sp``), the capacitors from the netlist
+       corner (``benches/model/clock.sp``), the capacitors from the netlist
        that signoff hands over, and the summing-node capacitance from the
        noise bench's measurement.
      - ``tests/model_params.test``: a netlist with two more Cs1 units
@@ -403,7 +403,7 @@ not pass yet, or does not exist yet, and the item is listed in
        model misses it by a factor of 3 or more on the tt record. bits_differ
        reads 0 at tt and fast and 2 at slow, where the quantiser decides at
        about -1.1 mV of x2 because the open-loop OTA output moves as the
-       strobe rises. ``benches/model_quantiser.sp`` measures that threshold,
+       strobe rises. ``benches/model/quantiser.sp`` measures that threshold,
        and with it bits_differ read 0 at every corner in the CI run of
        6f502b3, but it left the input-pair fault uncaught at slow, so the
        model takes the comparator's own offset again. state_error at fast

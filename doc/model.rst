@@ -119,16 +119,16 @@ Ports and parameters
      - summing-node capacitance that the noise deck (``benches/noise.sp``) measures
    * - ota_gain
      - 1e300
-     - DC gain of ``benches/model_ota.sp``, the ota bench's AC set-up
+     - DC gain of ``benches/model/ota.sp``, the ota bench's AC set-up
    * - ota_ugbw
      - 1e300 Hz
      - loop crossing of each phase over its feedback factor, the slower phase
    * - ota_slew
      - 1e300 V/s
-     - differential slew of ``benches/model_slew.sp``, the slower edge
+     - differential slew of ``benches/model/slew.sp``, the slower edge
    * - t_phase1, t_phase2
      - 4.985 us
-     - from the later of a phase's late and early lines rising to its early line falling, ``benches/model_clock.sp``
+     - from the later of a phase's late and early lines rising to its early line falling, ``benches/model/clock.sp``
    * - t_gap1, t_gap2
      - 15 ns
      - from the other phase's early line falling to this phase's start, the same run
@@ -143,7 +143,7 @@ Ports and parameters
      - the corner's temperature, for kT/C
    * - comparator_offset
      - 0 V
-     - bisection of ``benches/model_comparator.sp`` to about 60 uV
+     - bisection of ``benches/model/comparator.sp`` to about 60 uV
    * - reset_decision
      - 0
      - the comparator's decision in reset, 1 for +1
@@ -162,7 +162,7 @@ take.
 Bench and figures
 -----------------
 
-The ``model`` bench (``benches/model.tcl``) runs five block decks through the
+The ``model`` bench (``model/bench.tcl``) runs five block decks through the
 corner's header and netlist, prints every parameter, checks the loop filter,
 and prints ``sndr_db`` for a 100 Hz sine at 0.30 of the reference over 65536
 samples. The SNDR comes from a four-term Blackman-Harris window and tcllib's
@@ -170,7 +170,7 @@ FFT, with the tone's main lobe as signal and every other bin from 0.5 to
 390 Hz as noise. The first line of its log names the commit that it ran. A
 whole corner takes about 75 s.
 
-The decks take nothing that the netlist already says. ``model_clock.sp`` runs
+The decks take nothing that the netlist already says. ``benches/model/clock.sp`` runs
 the clock generator for one period with the switches, the OTA, the DAC logic
 and the comparator on its lines, and prints both phase lengths and both gaps,
 which must fill the 10 us period. The noise deck runs first, because its
@@ -191,7 +191,7 @@ slow and fast on commit 3c86bc1, whose model and benches are those of
 36ffffc, read 71.3 and 70.0 dB, with phases of 4.971 and 4.983 us and gaps
 of 29 and 17 ns.
 
-``benches/model_params.tcl`` and ``benches/model_run.tcl`` hold the same steps
+``model/params.tcl`` and ``model/run.tcl`` hold the same steps
 as procedures for other benches: ``model_params::derive`` returns the
 parameters of a corner (``model_params::from_blocks`` reads them again from
 the logs of a finished run), and ``model_run::bits`` runs the model with them
@@ -306,7 +306,7 @@ tt record.
 The first term is the largest. The model carries charge from one phase to the
 next only through Cp, as Cp x / A. The OTA's own input takes more, because its
 input pair couples to its internal nodes, which move with the output.
-``scripts/ota_memory.tcl`` measures it with ``benches/model_carry.sp``, the
+``scripts/ota_memory.tcl`` measures it with ``benches/model/carry.sp``, the
 phase 2 copy of the OTA deck with its loop break driving the summing nodes
 while the output steps by 0.3 V (0.5 of the reference). On the headers,
 netlists and noise runs of the three loop runs named below (``tclsh
@@ -452,7 +452,7 @@ almost wholly linear in the states. In x2 it is 2.3e-4 x1[n-1] less 2.5e-4 to
 carry over a step from x1 to x2. The measured 42.7 aC for 0.3 V gives 2.9e-4
 for a step of one reference on 1 pF, against 0.5e-4 that the model holds
 through Cp, so the carry accounts for it. The model could take the carry from
-``benches/model_carry.sp`` as a parameter of its own. The bit term is 3e-5 to
+``benches/model/carry.sp`` as a parameter of its own. The bit term is 3e-5 to
 4e-5, within the allowance for the early switches.
 
 At fast the same fit gives 6.7e-4 x1[n-1] less 7.1e-4 x2[n-1] in x2, and
@@ -469,7 +469,7 @@ and its drain at 0.3 V (0.06 pA at tt, an operating point of the device alone
 behind each run's header), which over the first microsecond of a phase is a
 few aC against the 40 aC or so that the excess needs. The OTA's open-loop gain
 at fast follows one pole from 100 Hz to 100 kHz within 1 percent
-(``benches/model_ota.sp`` behind the fast header, with the gain read from 10
+(``benches/model/ota.sp`` behind the fast header, with the gain read from 10
 Hz to 1 MHz), so no slow doublet holds the output back, and a term in the
 comparator's decision d[n+1], which would carry its kickback, reads under 1e-5
 in the fit. Written against each phase's own step, the difference at fast is
@@ -530,7 +530,7 @@ moves one way is not traced. The architecture document expects such a move
 in the strobe window and says that the loop shapes it like comparator
 offset, so the model takes it as one.
 
-``benches/model_quantiser.sp`` measures it as a block run at the corner. It
+``benches/model/quantiser.sp`` measures it as a block run at the corner. It
 holds one instance of the modulator, as the loop bench does, in reset during
 phase 1, releases it with both integrators empty, drives a chosen charge
 from one summing node into the other for 100 ns, and lets CLK fall once,

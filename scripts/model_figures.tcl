@@ -5,9 +5,9 @@
 # build/sim_model_tt/spec/model/tt, whose command.log holds the parameters.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root benches model_params.tcl]
-source [file join $root benches model_run.tcl]
-source [file join $root benches model_spectrum.tcl]
+source [file join $root model params.tcl]
+source [file join $root model run.tcl]
+source [file join $root model spectrum.tcl]
 
 set fs 100e3
 set samples 65536

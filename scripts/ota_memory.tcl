@@ -5,7 +5,7 @@
 # whose header, netlist and noise run are taken.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root benches model_params.tcl]
+source [file join $root model params.tcl]
 
 set swing 0.3
 
@@ -39,7 +39,7 @@ proc prepare {folder} {
 }
 
 # gain with the output held at 0 and at +-swing by the loop break
-set channel [open [file join $root benches model_ota.sp] r]
+set channel [open [file join $root benches model ota.sp] r]
 set deck [read $channel]
 close $channel
 foreach phase {1 2} {
@@ -47,7 +47,7 @@ foreach phase {1 2} {
         set plain "v=\{vcmi\}$sign\(v(outp$phase)-v(outn$phase))/2"
         set moved "v=\{vcmi\}$sign\(v(outp$phase)-v(outn$phase)-\{output_v\})/2"
         if {[string first $plain $deck] < 0} {
-            error "no loop break of phase $phase in benches/model_ota.sp"
+            error "no loop break of phase $phase in benches/model/ota.sp"
         }
         set deck [string map [list $plain $moved] $deck]
     }
@@ -64,7 +64,7 @@ foreach output [list 0 $swing -$swing] {
 
 # input charge for an output step of swing
 set folder [prepare [file join $out carry]]
-set log [model_params::simulate $folder carry benches/model_carry.sp [concat $parameters [list ".param step_v=$swing"]]]
+set log [model_params::simulate $folder carry benches/model/carry.sp [concat $parameters [list ".param step_v=$swing"]]]
 set carry [model_params::figure $log carry_c]
 set stepped [model_params::figure $log stepped_v]
 puts [format "output step %.4f V: carry_c = %.4g C a side, cp = %.4g F" $stepped $carry [dict get $powers cp]]

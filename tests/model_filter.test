@@ -2,7 +2,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-source [file join [file dirname [info script]] .. benches model_filter.tcl]
+source [file join [file dirname [info script]] .. model filter.tcl]
 source [file join [file dirname [info script]] helpers.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]

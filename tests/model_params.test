@@ -2,7 +2,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-source [file join [file dirname [info script]] .. benches model_params.tcl]
+source [file join [file dirname [info script]] .. model params.tcl]
 source [file join [file dirname [info script]] helpers.tcl]
 
 # sc_network with the given units of 9.075 um on each capacitor's nodes
@@ -131,8 +131,8 @@ test cp-missing {a summing-node capacitance that is no number fails} -body {
 # comes from the parameters, none from a typed size.
 test decks-untyped {the model's decks type no capacitor size} -body {
     set typed {}
-    foreach deck {model_ota.sp model_slew.sp} {
-        set channel [open [file join $model_params::root benches $deck] r]
+    foreach deck {ota.sp slew.sp} {
+        set channel [open [file join $model_params::root benches model $deck] r]
         foreach line [split [read $channel] "\n"] {
             if {[regexp -nocase {cap_cmim.*\m[wl]=[0-9]} $line] || [regexp -nocase {^\s*(x|c)\S*\s+(ret|sum)\S*\s+0\s+(cparasitic|[0-9])} $line]} {
                 lappend typed "$deck: $line"

@@ -2,10 +2,10 @@
 package require tcltest
 namespace import ::tcltest::*
 
-source [file join [file dirname [info script]] .. benches model_params.tcl]
+source [file join [file dirname [info script]] .. model params.tcl]
 source [file join [file dirname [info script]] helpers.tcl]
 
-# Runs benches/model_quantiser.sp on the stand-in blocks with the given
+# Runs benches/model/quantiser.sp on the stand-in blocks with the given
 # threshold and OTA output difference, and returns the deck's threshold
 # figure.
 proc quantiser_threshold {threshold x2} {
@@ -17,7 +17,7 @@ proc quantiser_threshold {threshold x2} {
     set ::env(SIGNOFF_HEADER) $header
     set ::env(SIGNOFF_NETLIST) $netlist
     set folder [file join [temporaryDirectory] quantiser_[incr ::quantiser_runs]]
-    set log [model_params::simulate $folder quantiser benches/model_quantiser.sp]
+    set log [model_params::simulate $folder quantiser benches/model/quantiser.sp]
     return [model_params::figure $log threshold_v]
 }
 set ::quantiser_runs 0
@@ -38,7 +38,7 @@ test outside {a threshold beyond the charge's reach prints no figure and fails} 
 
 test no-netlist {a run without its netlist fails} -body {
     set ::env(SIGNOFF_NETLIST) /nowhere/cells.spice
-    model_params::simulate [file join [temporaryDirectory] quantiser_none] quantiser benches/model_quantiser.sp
+    model_params::simulate [file join [temporaryDirectory] quantiser_none] quantiser benches/model/quantiser.sp
 } -returnCodes error -match glob -result {*SIGNOFF_NETLIST*}
 
 foreach folder [glob -nocomplain -directory [temporaryDirectory] quantiser_*] {

@@ -2,8 +2,8 @@
 package require tcltest
 namespace import ::tcltest::*
 
-source [file join [file dirname [info script]] .. benches model_run.tcl]
-source [file join [file dirname [info script]] .. benches model_spectrum.tcl]
+source [file join [file dirname [info script]] .. model run.tcl]
+source [file join [file dirname [info script]] .. model spectrum.tcl]
 source [file join [file dirname [info script]] helpers.tcl]
 
 set folder [file join [temporaryDirectory] run]

@@ -2,7 +2,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-source [file join [file dirname [info script]] .. benches model_spectrum.tcl]
+source [file join [file dirname [info script]] .. model spectrum.tcl]
 
 # seeded Gaussian samples by Box-Muller
 proc gaussian {seed count sigma} {

@@ -2,11 +2,11 @@
 # Model bench: block runs at the corner, then the model's SNDR for a 100 Hz sine
 
 set here [file dirname [info script]]
-source [file join $here post.tcl]
-source [file join $here model_params.tcl]
-source [file join $here model_run.tcl]
-source [file join $here model_spectrum.tcl]
-source [file join $here model_filter.tcl]
+source [file join $here .. benches post.tcl]
+source [file join $here params.tcl]
+source [file join $here run.tcl]
+source [file join $here spectrum.tcl]
+source [file join $here filter.tcl]
 
 namespace eval model_bench {
     variable fs 100e3

@@ -1,6 +1,6 @@
 # Parameters of the modulator model from short block runs at the corner
 
-source [file join [file dirname [info script]] noise_budget.tcl]
+source [file join [file dirname [info script]] .. benches noise_budget.tcl]
 
 namespace eval model_params {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -69,7 +69,7 @@ proc model_params::figure {log name} {
     return $value
 }
 
-# Unity crossing of a phase's loop gain from the log of benches/model_ota.sp,
+# Unity crossing of a phase's loop gain from the log of benches/model/ota.sp,
 # in Hz: the one crossing found, or for a loop already under unity at 10 kHz
 # the crossing of its dominant-pole line.
 proc model_params::crossing {log loop} {
@@ -133,7 +133,7 @@ proc model_params::capacitance {entry carea} {
     return [expr {$carea * $area + 40e-18 * $perimeter}]
 }
 
-# Phase and gap lengths (s) from the log of benches/model_clock.sp. Each
+# Phase and gap lengths (s) from the log of benches/model/clock.sp. Each
 # must be positive, and together they must fill the 10 us period.
 proc model_params::clock_lengths {log} {
     set lengths [dict create]
@@ -213,7 +213,7 @@ proc model_params::noise_parameters {noise osr} {
 # dict, and the figures that they come from in a second one, as a pair.
 proc model_params::derive_all {folder} {
     file mkdir $folder
-    simulate $folder clock benches/model_clock.sp
+    simulate $folder clock benches/model/clock.sp
 
     # The noise run measures the summing-node capacitance that the OTA and
     # slew decks take, so it goes first.
@@ -221,9 +221,9 @@ proc model_params::derive_all {folder} {
     set powers [noise_budget::read_powers [file join $folder noise_powers.txt]]
     set geometry [capacitor_geometry $::env(SIGNOFF_NETLIST)]
     set parameters [deck_parameters $geometry [dict get $powers cp]]
-    simulate $folder ota benches/model_ota.sp $parameters
-    simulate $folder slew benches/model_slew.sp $parameters
-    simulate $folder comparator benches/model_comparator.sp
+    simulate $folder ota benches/model/ota.sp $parameters
+    simulate $folder slew benches/model/slew.sp $parameters
+    simulate $folder comparator benches/model/comparator.sp
 
     return [from_blocks $folder $::env(SIGNOFF_NETLIST)]
 }

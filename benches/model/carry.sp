@@ -9,7 +9,7 @@ Charge that the OTA input takes as its output moves, for the model document
 * the netlist's area and perimeter) and the measured summing-node
 * capacitance cp come in as parameters ahead of this deck.
 
-* The phase 2 copy of benches/model_ota.sp, with the loop break driving the
+* The phase 2 copy of benches/model/ota.sp, with the loop break driving the
 * summing nodes so that the output difference follows the source target.
 * The output steps by step_v and back, and the charge through each break
 * inductor is what the OTA's input pins take for that step while the

@@ -123,7 +123,7 @@ and of -0.30 mV, where the model, with the comparator's static offset of
 31 uV, decides -1. As the strobe turns the comparator's tail on just after
 early phase 1 falls, the open-loop OTA output moves by about 1.4 mV, so the
 quantiser in the loop decides at about -1.1 mV (`doc/model.rst`).
-`benches/model_quantiser.sp` measures that threshold, and with it the model
+`benches/model/quantiser.sp` measures that threshold, and with it the model
 read bits_differ 0 at all three corners in the clean-clone CI run of
 6f502b3, but that run left the input-pair fault uncaught at slow, so the
 model does not take it yet. At fast each phase falls short of the model by 0.12 percent of the
@@ -154,7 +154,7 @@ and the comparator's offset. Each phase settles from where the other phase
 left the shared OTA's output, after its drift over the gap, so a slow OTA
 shows: one of 0.3 MHz and 0.06 V/us loses 25 dB. The `model` bench takes
 every parameter from short block runs at the corner: the phase and gap
-lengths from a clock generator run (`benches/model_clock.sp`), the
+lengths from a clock generator run (`benches/model/clock.sp`), the
 capacitors from the netlist that signoff hands over, the summing-node
 capacitance from the noise bench's measurement, and gain, bandwidth, slew,
 noise and offset from the OTA, noise, slew and comparator decks. It runs the
