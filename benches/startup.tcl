@@ -14,13 +14,23 @@ namespace eval startup {
     variable guard 100e-9
 }
 
+# Early phase columns of the table, p1e and p2e for Serapha and p1e to p3e
+# for Serapha3
+proc startup::phase_names {table} {
+    set names [lsort [lsearch -all -inline -regexp [dict keys $table] {^p[0-9]e$}]]
+    if {[llength $names] < 2} {
+        error "the waveform table has [llength $names] early phase columns, at least two expected"
+    }
+    return $names
+}
+
 # Phase ends, 100 ns before each early edge falls, so that switch charge in
 # the gaps does not count.
 proc startup::phase_ends {table} {
     variable guard
     set time [waveform::column $table time]
     set ends [dict create]
-    foreach name {p1e p2e} {
+    foreach name [phase_names $table] {
         set values [waveform::column $table $name]
         set list {}
         foreach t [waveform::crossings $time $values [expr {[waveform::peak $values] / 2.0}] fall] {
@@ -31,9 +41,10 @@ proc startup::phase_ends {table} {
     return $ends
 }
 
-# The output common mode is judged at every point of the last 2 us of each
-# phase, where the OTA has settled, up to t_last. Each phase has its own
-# final range, because the two integrators load the OTA differently, and that
+# The output common mode is judged at every point of the last stretch of each
+# phase (2 us for Serapha's 5 us phases), where the OTA has settled, up to
+# t_last. Each phase has its own final range, because the integrators load
+# the OTA differently, and that
 # range runs from the lowest to the highest of the phase's last eight
 # readings up to t_last. With the loop running, the common mode moves by up
 # to 10 mV with the bit pattern, so a single last reading would not do. A
@@ -54,7 +65,7 @@ proc startup::settling {table ends t_last} {
     set t_start {}
     set t_settled {}
     set offset 0.0
-    foreach name {p1e p2e} {
+    foreach name [dict keys $ends] {
         set before {}
         foreach t [dict get $ends $name] {
             if {$t <= $t_last} {
@@ -127,7 +138,7 @@ proc startup::figures {table} {
     lassign [settling $table $ends $t_release] settle_us offset_mv
 
     set after {}
-    foreach t [lsort -real [concat [dict get $ends p1e] [dict get $ends p2e]]] {
+    foreach t [lsort -real [concat {*}[dict values $ends]]] {
         if {$t > $t_release && [llength $after] < $phases_after_release} {
             lappend after $t
         }
@@ -166,8 +177,16 @@ proc startup::free_figures {table} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     post::guard startup {
-        if {[llength $::argv] == 2} {
-            lassign $::argv path free_path
+        set arguments $::argv
+        if {[lindex $arguments 0] eq "-settled"} {
+            set startup::settled_part [lindex $arguments 1]
+            if {![string is double -strict $startup::settled_part] || !($startup::settled_part > 0)} {
+                error "the settled stretch '$startup::settled_part' is not a time in seconds"
+            }
+            set arguments [lrange $arguments 2 end]
+        }
+        if {[llength $arguments] == 2} {
+            lassign $arguments path free_path
         } else {
             set path [post::table_path {} startup_waves.txt]
             set free_path [post::table_path {} startup_free_waves.txt]

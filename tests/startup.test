@@ -164,4 +164,50 @@ test starts-in-band {a common mode that starts near its final level still reads 
     format %.2f [dict get [startup::figures [waveform::read_table [write_case [join $rows \n]]]] cm_settle_us]
 } -result 19.20
 
+
+# Three phases in turn, each 5 us as above, for Serapha3's table
+proc startup_table3 {tau} {
+    set rows [list "time cm sum_cm rst_n p1e p2e p3e vdda"]
+    for {set i 0} {$i <= 2000} {incr i} {
+        set t [expr {$i * 0.1}]
+        set cm [expr {0.6 * (1 - exp(-$t / $tau))}]
+        set vdda [expr {min(1.2, 0.12 * $t)}]
+        set rst_n [expr {$i >= 1500 ? 1.2 : 0.0}]
+        set slot [expr {($i / 50) % 3}]
+        set local [expr {$i % 50}]
+        set early {}
+        foreach phase {0 1 2} {
+            lappend early [expr {$slot == $phase && $local >= 1 && $local < 49 ? 1.2 : 0.0}]
+        }
+        lappend rows [format "%.6e %.9f %.6f %.3f %.3f %.3f %.3f %.4f" [expr {$t * 1e-6}] $cm 0.3 $rst_n {*}$early $vdda]
+    }
+    return [join $rows "\n"]
+}
+
+# With tau = 7 us the common mode comes within 10 mV of its final range
+# (whose lowest reading is 0.5994 V at 44.75 us) at 27.9 us. The 2 us
+# stretches end 0.1 us before each early edge falls, at 29.75 us and so on,
+# so 27.9 us is judged. 0.5 us stretches judge only 29.25 to 29.75 us there,
+# and the last point outside is 24.7 us, in phase 2's stretch.
+test three-phases {every early phase column is judged} -body {
+    format %.2f [dict get [figures [startup_table3 7.0]] cm_settle_us]
+} -result 27.90
+
+test short-stretch {a shorter settled stretch judges fewer points} -body {
+    set saved $startup::settled_part
+    set startup::settled_part 0.5e-6
+    set result [dict get [figures [startup_table3 7.0]] cm_settle_us]
+    set startup::settled_part $saved
+    format %.2f $result
+} -result 24.70
+
+test one-phase-column {a table with one early phase column fails} -body {
+    set text [string map {" p2e p3e " " q2 q3 "} [startup_table3 4.0]]
+    figures $text
+} -returnCodes error -match glob -result {*1 early phase columns*}
+
+test settled-option {a settled stretch that is no time fails} -body {
+    exec tclsh [file join [file dirname [info script]] .. benches startup.tcl] -settled zero a b
+} -returnCodes error -match glob -result {*not a time*}
+
 cleanupTests
