@@ -13,7 +13,7 @@
 * it gets the first 8 ns alone.
 
 * breakpoints ahead of, inside and at the end of each burst
-Vpace_rise pace_rise 0 pwl(0 0 0.5n 1 1n 0 4.5n 0 6n 0 9n 0 39n 0 {period} 0) td={t_clock - 2n} r=0
+Vpace_rise pace_rise 0 pwl(0 0 0.5n 1 1n 0 3n 0 4.5n 0 6n 0 9n 0 39n 0 {period} 0) td={t_clock - 2n} r=0
 Rpace_rise pace_rise 0 1k
 Vpace_fall pace_fall 0 pwl(0 0 0.5n 1 1n 0 9n 0 {period} 0) td={t_clock + period/2 - 2n} r=0
 Rpace_fall pace_fall 0 1k
