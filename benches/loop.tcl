@@ -18,11 +18,11 @@ proc loop::env {name} {
     return $::env($name)
 }
 
-# The run deck: signoff's header and netlists, then benches/loop.sp after its
-# title line, with $ROOT spelt out as a deck run through signoff would have it.
+# The run deck: signoff's header and netlists, then the loop deck (Serapha's
+# benches/loop.sp unless given) after its title line, with $ROOT spelt out as a deck run through signoff would have it.
 # A parameter that the header sets (vin_cm from --at) replaces the deck's own
 # default, because ngspice would take the later line.
-proc loop::write_deck {path header netlist} {
+proc loop::write_deck {path header netlist {deck benches/loop.sp}} {
     variable root
     set channel [open $header r]
     set given {}
@@ -30,7 +30,7 @@ proc loop::write_deck {path header netlist} {
         lappend given $name
     }
     close $channel
-    set channel [open [file join $root benches loop.sp] r]
+    set channel [open [file join $root $deck] r]
     set lines [split [read $channel] "\n"]
     close $channel
 

@@ -51,6 +51,13 @@ Rrst rst_src rst_n 50
 .include $ROOT/benches/serapha3/clock_pace.inc
 
 Xdut vdda vddd 0 inp inn vrefp vrefn ibias clk rst_n dout sclk serapha3
+
+* power-up state
+* The ring starts in state 001, so that phase 1 comes with the first rising
+* CLK edge. Cs1 has both plates open in phase 3, so its plates are set for
+* the operating point, which otherwise fails at slow.
+.ic v(xdut.xclock.xflop1.net5)=0 v(xdut.xclock.xflop2.net5)=0 v(xdut.xclock.xflop3.net5)={vddd}
+.ic v(xdut.xnet.c1tp)=0.3 v(xdut.xnet.c1tn)=0.3 v(xdut.xnet.c1bp)={vin_cm} v(xdut.xnet.c1bn)={vin_cm}
 Cdout dout 0 100f
 Csclk sclk 0 100f
 
