@@ -56,6 +56,24 @@ Xdut vdda vddd 0 inp inn vrefp vrefn ibias clk rst_n dout sclk serapha3
 Cdout dout 0 100f
 Csclk sclk 0 100f
 
+* DC paths for the sampling capacitors
+* In every phase one sampling capacitor has both plates open, and at slow the
+* operating point ran to NaN. Each of its plates goes to VREFN through 1 GOhm.
+* A capacitor is open only in the phase before it samples again, so its lost
+* charge is never used, and elsewhere the plates are driven.
+Rhold_c1tp xdut.xnet.c1tp vrefn 1g
+Rhold_c1bp xdut.xnet.c1bp vrefn 1g
+Rhold_c2tp xdut.xnet.c2tp vrefn 1g
+Rhold_c2bp xdut.xnet.c2bp vrefn 1g
+Rhold_c3tp xdut.xnet.c3tp vrefn 1g
+Rhold_c3bp xdut.xnet.c3bp vrefn 1g
+Rhold_c1tn xdut.xnet.c1tn vrefn 1g
+Rhold_c1bn xdut.xnet.c1bn vrefn 1g
+Rhold_c2tn xdut.xnet.c2tn vrefn 1g
+Rhold_c2bn xdut.xnet.c2bn vrefn 1g
+Rhold_c3tn xdut.xnet.c3tn vrefn 1g
+Rhold_c3bn xdut.xnet.c3bn vrefn 1g
+
 * ring state at power-up
 * The ring starts in state 001, so that phase 1 starts at the first rising CLK
 * edge. Each flip-flop's state is its slave latch node, which CLK, low at the
