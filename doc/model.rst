@@ -580,6 +580,177 @@ modulator that cannot convert, a failed SNDR rather than an error.
 The tt runs of commit 58aa93c, on an earlier circuit, parted between -1.0
 and -0.87 mV; that circuit's threshold was not measured.
 
+The third-order variant
+-----------------------
+
+Serapha3 runs three integrators on the same OTA, one in each third of the
+sample period, and its model is ``serapha3_model`` in ``model/serapha3.sv``.
+It takes CLK at 300 kHz and keeps its own ring of three phases, so SCLK rises
+at the CLK edge that starts phase 1 and DOUT changes 1 ns later, as the DAC
+register loads on late phase 3 falling. In units of the reference, period n
+runs
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - integrator
+     - ideal equation
+   * - 1
+     - third, Cf3
+     - x3[n] = x3[n-1] + 0.5 x2[n-1] - 0.5 d[n]
+   * - 2
+     - first, Cf1
+     - x1[n] = x1[n-1] + 0.25 u[n] - 0.25 d[n]
+   * - 3
+     - second, Cf2
+     - x2[n] = x2[n-1] + 0.125 x1[n] - 0.125 d[n]
+
+The comparator decides y[n] = sign(x3[n]) in the gap after phase 1, Cs1
+holds u[n] at the same edge, and d[n+1] = y[n]. Each phase is the charge
+balance of Serapha's model with its own Cs, Cf and the Cp term of the phase
+before, and it settles from where that phase left the OTA's output, after
+the drift over the gap. Phase 1 starts from x2 of the period before, phase 2
+from x3 and phase 3 from x1. The noise terms are Serapha's, with the kT/C of
+Cs3 (4kT/Cs3) added at x2 as Cs3 samples it.
+
+Every phase ends with its output clipped at the parameter ``output_range``
+(differential, in units of the reference). A clipped phase keeps no slope and
+loses the charge that it could not move, and the testbenches count such
+phases. The default range is unlimited, so that the ideal loop stays linear.
+
+With the default parameters x3 follows
+
+    L3(z) = z^-1 (0.5 - 0.921875 z^-1 + 0.4375 z^-2) / (1 - z^-1)^3
+
+and the model bench checks it on every run as it checks L(z) for Serapha,
+with ``model/serapha3_filter_tb.sv`` and ``model/filter3.tcl``
+(``model.impulse_error``, at most 1e-9). The paper's own phase order, in
+which x3 takes x2 of the same period, gives z^-1 (0.578125 - 1.0625 z^-1 +
+0.5 z^-2) / (1 - z^-1)^3 instead. ``tests/serapha3_model_filter.test``
+applies ``tests/cases/serapha3_paper_order.patch`` to a copy of the model
+(the first integrator in phase 1, the second in phase 2, the third in phase
+3) and that copy must miss L3(z) and follow the paper's filter within 1e-9.
+It misses L3(z) by 318 of the reference.
+
+The ideal loop gives 84.0 dB SQNR at 0.30 of the reference (model, default
+parameters, 65536 samples after 1024 with the bench's window and band, test
+``ideal-sqnr`` of ``tests/serapha3_model_run.test``). A floating-point run of
+the same equations in numpy gives the same 84.0 dB, against the 88.0 dB that
+the variant's architecture document quotes under "Loop equations". The mean
+of DOUT over 256 periods from reset at 0.25 is 0.2422.
+
+The new parameters against Serapha's model are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - taken from
+   * - cs3, cf3
+     - 0.125, 0.25 pF
+     - cap_cmim units of sc_network3 in the netlist, at the corner's density
+   * - ota_ugbw
+     - 1e300 Hz
+     - loop crossing of each of the three phases over its feedback factor, the slowest
+   * - ota_slew
+     - 1e300 V/s
+     - differential slew of ``benches/serapha3/model_slew.sp``, the slowest of six edges
+   * - output_range
+     - 1e300
+     - where an overdriven integrator stops in the same deck
+   * - t_phase1 to t_phase3, t_gap1 to t_gap3
+     - 3.318 us, 15 ns
+     - ``benches/serapha3/model_clock.sp``, as Serapha's clock deck measures them
+
+The bench
+~~~~~~~~~
+
+The variant's ``model`` bench (``model/bench3.tcl`` in
+``signoff/serapha3.toml``) runs its block decks from ``benches/serapha3/``
+behind the corner's header and netlist: the clock generator with the
+modulator's blocks on its lines, the noise deck on sc_network3 (first
+integrator in phase 2, the carry-over from phase 1), three small-signal
+copies of the OTA deck with each phase's capacitors, the slew deck, and
+Serapha's comparator deck. It prints every parameter, impulse_error, sndr_db
+for the sine of Serapha's bench, and two figures that no row judges yet:
+
+* ``stable_dc``, the largest DC input, on a grid of 0.01 from 0 to 0.9 of
+  either sign, below which every level runs 1024 periods from reset with no
+  clipped phase and a mean of its last 512 bits within 0.01 of the input
+  (``model/serapha3_range_tb.sv``, one model a level);
+* ``overload_recovery_us``, the time from a DC input of 0.9 returning to 0.3
+  at period 1024 until each state stays within a tenth above the largest
+  size that it takes over the second half of the record after the step. That
+  half must hold no clipped phase and a mean within 0.01 of 0.3, or the run
+  fails.
+
+In both the states are clipped at the OTA's range. The deck reads that range
+where the output of an integrator that asks for 1.8 V stops, which is wider
+than the range in which the OTA keeps its gain, so stable_dc is an upper
+figure. With a range of 1.2 of the reference the ideal loop holds to 0.56
+and recovers in 36 periods, and without a range it does not recover from
+0.9 at all. ``tests/serapha3_model_run.test`` holds these cases.
+
+.. list-table:: model bench of the variant, schematic blocks and extracted OTA
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - sndr_db
+     - 73.9
+     - 74.3
+     - 73.2
+   * - impulse_error
+     - 2.7e-11
+     - 2.7e-11
+     - 2.7e-11
+   * - stable_dc
+     - 0.71
+     - 0.67
+     - 0.71
+   * - overload_recovery_us
+     - 270
+     - 390
+     - 640
+   * - OTA unity-gain bandwidth (MHz)
+     - 1.47
+     - 1.56
+     - 1.34
+   * - slew (V/us)
+     - 0.52
+     - 0.48
+     - 0.52
+   * - output range (V, differential)
+     - 1.10
+     - 0.87
+     - 1.24
+   * - phase 1 length (us) and gap before phase 2 (ns)
+     - 3.311, 22
+     - 3.304, 30
+     - 3.316, 17
+
+The figures come from ``signoff sim signoff/serapha3.toml model --corner tt
+--samples 0 -j 1 --out /work/runs/model/uic_tt`` and the same command at
+slow and fast (``uic_slow``, ``uic_fast``), run on the model and decks of
+commit 17cb9f6 with the circuits of the variant's other leaves copied in.
+Each corner takes about 1.8 minutes of CPU. The operating point of the
+clock generator with its loads fails at slow (timestep too small at clk, or
+at vrefp with the whole modulator), so ``benches/serapha3/model_clock.sp``
+sets the ring to state 001 and starts with uic. The SNDR sits near 74 dB
+because the in-band circuit noise at the corners' own temperatures is about
+27 uVrms, under the 31 uVrms that the noise row takes at 70 C.
+
+The sinc3 bench of the variant (``benches/serapha3/sinc3.tcl`` and
+``sinc3_tb.sv``) runs ``rtl/sinc3.sv`` on SCLK around ``serapha3_model`` with
+the checks of Serapha's bench. SCLK rises just ahead of DOUT's change, so
+each edge takes the bit of the period before. It reads 0 failures, 330 words
+compared and 0 unknown outputs (``signoff sim signoff/serapha3.toml sinc3
+--corner tt --samples 0 -j 1 --out /work/runs/model/sinc3``).
+
 Error budget and plots
 ----------------------
 
