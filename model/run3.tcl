@@ -212,3 +212,42 @@ proc model_run3::recovery {rows step level {tolerance 0.01}} {
     }
     return [expr {$recovered - $step}]
 }
+
+# The model stepped over a transistor record (model/serapha3_step_tb.sv).
+# rows are d x1 x2 x3 u a period, in units of the reference. With step,
+# every period from 1 on starts from the record's previous period and bit.
+# Otherwise the model takes period 0 from the record and runs free on its
+# own decisions. Returns one row of d x1 x2 x3 y a period: the bit that the
+# period ran with, the model's states and its decision on x3.
+proc model_run3::steps {folder params rows step} {
+    if {[llength $rows] < 2} {
+        error "a record of [llength $rows] periods is too short to step"
+    }
+    set lines {}
+    foreach row $rows {
+        if {[llength $row] < 5} {
+            error "record row '$row' is not d x1 x2 x3 u"
+        }
+        lassign $row d x1 x2 x3 u
+        if {$d ne "1" && $d ne "-1"} {
+            error "record row '$row' has no bit of +-1"
+        }
+        foreach value [list $x1 $x2 $x3 $u] {
+            if {![string is double -strict $value] || [catch {expr {abs($value) < 1e3}} sane] || !$sane} {
+                error "record row '$row' holds no state"
+            }
+        }
+        lappend lines [format "%d %.17g %.17g %.17g %.17g" $d $x1 $x2 $x3 $u]
+    }
+    file mkdir $folder
+    set channel [open [file join $folder given.txt] w]
+    puts $channel [join $lines "\n"]
+    close $channel
+
+    set top serapha3_step_tb
+    set options [parameter_options $top $params]
+    lappend options -P$top.periods=[llength $rows] -P$top.step=[expr {$step ? 1 : 0}]
+    file delete [file join $folder steps.txt]
+    simulate $folder $top serapha3_step_tb $options
+    return [model_run::read_rows [file join $folder steps.txt] "stepped model table" {n d x1 x2 x3 y} [llength $rows]]
+}
