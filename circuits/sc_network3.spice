@@ -47,9 +47,15 @@ xcf2p4 f2sp f2op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
 xcf2p5 f2sp f2op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
 xcf2p6 f2sp f2op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
 xcf2p7 f2sp f2op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
-xcs3p0 c3tp c3bp cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs3 = 1 Cu
-xcf3p0 f3sp f3op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf3 = 2 Cu
-xcf3p1 f3sp f3op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf3 = 2 Cu
+* Cs3 and Cf3 are twice the plan's 1 and 2 units at the same ratio, which
+* raises the third integration's feedback factor from 0.45 to 0.53, so that
+* it settles within the phase at slow.
+xcs3p0 c3tp c3bp cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs3 = 2 Cu
+xcs3p1 c3tp c3bp cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs3 = 2 Cu
+xcf3p0 f3sp f3op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf3 = 4 Cu
+xcf3p1 f3sp f3op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf3 = 4 Cu
+xcf3p2 f3sp f3op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf3 = 4 Cu
+xcf3p3 f3sp f3op cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf3 = 4 Cu
 
 * P side first integrator, integrates in phase 2
 xninp c1bp P1 INP VSS sg13_lv_nmos w=1u l=0.3u ; mid-rail TG, 14k at 0.6 V slow, tau 11 ns on Cs1
@@ -81,8 +87,8 @@ xpd3hp c3bp D3PB VREFP VDDD sg13_lv_pmos w=2u l=0.3u ; 3.8k at 0.9 V slow
 xnd3lp c3bp D3N VREFN VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow
 xns3sp c3tp P1E SUMP VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
 xnf3sp f3sp P1E SUMP VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
-xnf3op f3op P1 OUTP VSS sg13_lv_nmos w=1u l=0.3u ; in series with 250 fF, 14k at 0.6 V slow, tau 4 ns
-xpf3op f3op P1B OUTP VDDD sg13_lv_pmos w=2u l=0.3u ; in series with 250 fF, 14k at 0.6 V slow, tau 4 ns
+xnf3op f3op P1 OUTP VSS sg13_lv_nmos w=1u l=0.3u ; in series with 500 fF, 14k at 0.6 V slow, tau 7 ns
+xpf3op f3op P1B OUTP VDDD sg13_lv_pmos w=2u l=0.3u ; in series with 500 fF, 14k at 0.6 V slow, tau 7 ns
 
 * P side reset
 xnrf1sp f1sp RST SUMP VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
@@ -133,9 +139,12 @@ xcf2n4 f2sn f2on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
 xcf2n5 f2sn f2on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
 xcf2n6 f2sn f2on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
 xcf2n7 f2sn f2on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf2 = 8 Cu
-xcs3n0 c3tn c3bn cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs3 = 1 Cu
-xcf3n0 f3sn f3on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf3 = 2 Cu
-xcf3n1 f3sn f3on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf3 = 2 Cu
+xcs3n0 c3tn c3bn cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs3 = 2 Cu
+xcs3n1 c3tn c3bn cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cs3 = 2 Cu
+xcf3n0 f3sn f3on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf3 = 4 Cu
+xcf3n1 f3sn f3on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf3 = 4 Cu
+xcf3n2 f3sn f3on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf3 = 4 Cu
+xcf3n3 f3sn f3on cap_cmim w=9.075u l=9.075u ; Cu 125 fF, Cf3 = 4 Cu
 
 * N side first integrator, integrates in phase 2
 xninn c1bn P1 INN VSS sg13_lv_nmos w=1u l=0.3u ; mid-rail TG, 14k at 0.6 V slow, tau 11 ns on Cs1
@@ -167,8 +176,8 @@ xnd3hn c3bn D3P VREFN VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow
 xpd3ln c3bn D3NB VREFP VDDD sg13_lv_pmos w=2u l=0.3u ; 3.8k at 0.9 V slow
 xns3sn c3tn P1E SUMN VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
 xnf3sn f3sn P1E SUMN VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
-xnf3on f3on P1 OUTN VSS sg13_lv_nmos w=1u l=0.3u ; in series with 250 fF, 14k at 0.6 V slow, tau 4 ns
-xpf3on f3on P1B OUTN VDDD sg13_lv_pmos w=2u l=0.3u ; in series with 250 fF, 14k at 0.6 V slow, tau 4 ns
+xnf3on f3on P1 OUTN VSS sg13_lv_nmos w=1u l=0.3u ; in series with 500 fF, 14k at 0.6 V slow, tau 7 ns
+xpf3on f3on P1B OUTN VDDD sg13_lv_pmos w=2u l=0.3u ; in series with 500 fF, 14k at 0.6 V slow, tau 7 ns
 
 * N side reset
 xnrf1sn f1sn RST SUMN VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least charge
@@ -183,11 +192,11 @@ xnrcmn SUMN RST VCMI VSS sg13_lv_nmos w=1u l=0.3u ; 2.6k at 0.3 V slow, least ch
 xnrout OUTP RST OUTN VSS sg13_lv_nmos w=1u l=0.3u ; 47k at 0.6 V slow, reset only
 
 * wire loads
-* Estimated until the array is drawn. The 84 units at a 12 um pitch fill 9 by
+* Estimated until the array is drawn. The 90 units at a 12 um pitch fill 9 by
 * 10 sites, about 110 by 120 um, and each plate net runs one 120 um trunk
 * across the array with a 6 um branch to each of its units, at about 0.1
 * fF/um: 26 fF for Cf1 (24 units), 17 fF for Cf2 (8), 16 fF for Cs1 (6),
-* 13 fF for Cf3 (2) and 13 fF each for Cs2 and Cs3.
+* 14 fF for Cf3 (4), 13 fF for Cs3 (2) and 13 fF for Cs2.
 xwc1tp c1tp VSS cparasitic c=16f
 xwc1bp c1bp VSS cparasitic c=16f
 xwf1sp f1sp VSS cparasitic c=26f
@@ -198,8 +207,8 @@ xwf2sp f2sp VSS cparasitic c=17f
 xwf2op f2op VSS cparasitic c=17f
 xwc3tp c3tp VSS cparasitic c=13f
 xwc3bp c3bp VSS cparasitic c=13f
-xwf3sp f3sp VSS cparasitic c=13f
-xwf3op f3op VSS cparasitic c=13f
+xwf3sp f3sp VSS cparasitic c=14f
+xwf3op f3op VSS cparasitic c=14f
 xwc1tn c1tn VSS cparasitic c=16f
 xwc1bn c1bn VSS cparasitic c=16f
 xwf1sn f1sn VSS cparasitic c=26f
@@ -210,6 +219,6 @@ xwf2sn f2sn VSS cparasitic c=17f
 xwf2on f2on VSS cparasitic c=17f
 xwc3tn c3tn VSS cparasitic c=13f
 xwc3bn c3bn VSS cparasitic c=13f
-xwf3sn f3sn VSS cparasitic c=13f
-xwf3on f3on VSS cparasitic c=13f
+xwf3sn f3sn VSS cparasitic c=14f
+xwf3on f3on VSS cparasitic c=14f
 .ends sc_network3

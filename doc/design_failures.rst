@@ -1283,3 +1283,74 @@ CI run of a9e2b7c stopped twice at slow with them: the start-up bench with
 "timestep too small" at 5.07 us at node ibias, and the first operating point
 of the quantiser deck, which had converged at slow with the 0.3 um switches.
 The switches went back to 1/0.3 um, and state_error stays open at fast.
+
+Serapha3: phase requests that cut each other off
+------------------------------------------------
+
+The first cut of the variant's clock generator requested a phase while its
+own ring bit was set and both other late phases were low. From a power-up
+state with two ring bits set, two requests then rise together and each
+removes the other after one RC delay, so they oscillate at about 30 MHz for
+up to two clocks. This was found by working the gates through by hand,
+before any run. Each request now also needs the previous ring bit clear, so
+that two set bits raise a single request.
+
+Serapha3: timing bench slowed by a breakpoint grid
+--------------------------------------------------
+
+The variant's first timing bench took Serapha's grid of breakpoints every
+25 ps around each decision and ran three sample periods in 597 s at tt,
+about 5,340 points a decision, because breakpoints 1 ps apart force steps
+of a few picoseconds. A 10 mV, 500 MHz sine pair on a spare capacitor now
+holds the step from 1 to 17 ns after each strobe edge, the comparator's
+latch is preset by ``.ic`` so that the first strobe counts too, and two
+periods serve. The bench runs in 281 s with the same figures within 0.03 ns.
+
+Serapha3: operating point lost with a sampling capacitor open on both plates
+----------------------------------------------------------------------------
+
+With three phases, one sampling capacitor has both plates open in every
+phase. The first ota and noise benches of the third integration, the
+settling bench at slow, the model's clock deck at slow and the loop bench at
+slow all lost their operating point ("timestep too small" at VREFP, or
+Newton iterates running to NaN). In the ota and noise benches both CMFB
+switch sets are also open in phase 1, so the refresh capacitors have no DC
+path either. The fixes are in the benches, not the circuit, because the
+open plates only matter for the solver's first point: the ota and noise
+benches hold the refresh set closed in their phase 1 copies, the settling
+bench ties each sampling plate to VREFN through 1 GOhm (each capacitor
+samples afresh in the next phase), and the loop and clock decks set the
+ring's power-up state and Cs1's plates with ``.ic`` for the operating point.
+
+Serapha3: third integration over its settling time at slow
+----------------------------------------------------------
+
+With the plan's Cs3 = 1 Cu and Cf3 = 2 Cu the third integration settled in
+2.70 us at slow, against 2.6 us, while the first and second took 2.08 and
+2.00 us (``signoff sim signoff/serapha3.toml settling --corner slow``,
+schematic with the extracted OTA). Its feedback factor Cf3/(Cf3 + Cs3 + Cp)
+is only 0.44 with the summing node's 0.185 pF, so its loop crosses unity at
+1.05 MHz at slow against 1.41 and 3.03 MHz for the other two. Cs3 = 2 Cu
+and Cf3 = 4 Cu keep a3 = b3 = 0.5 and raise the factor to 0.53, and the
+third integration then settled in 2.45 us at slow on a trial copy. The array
+grows from 84 to 90 units. The change was reviewed from the specification
+and the plan alone before it went in.
+
+Serapha3: loop runs stopped with a leaner clock pace
+----------------------------------------------------
+
+The variant's loop with Serapha's whole pace on every rising CLK edge and
+its first 8 ns on every falling edge costs about 495 time points a CLK
+period at tt, of which about 35 fall in the quiet part of each phase. Three
+leaner paces were tried on 6-cycle copies at tt, each giving the same bits
+and states within 10 uV: without the 500 MHz burst (0.96 of the points),
+with only 8 ns bursts on every edge (0.84), and with 8 ns bursts on rising
+edges alone (0.72). With no pace at all the run stopped at 24.3 us
+("timestep too small" at VREFP). The leanest of these stopped in its
+256-cycle runs, at tt 1.5 ns after a falling CLK edge at 66.0 us (at node
+clk) and at fast 2.6 ns after the first rising edge, so the loop kept the
+whole pace on rising edges and the first 8 ns on falling ones. With that
+pace the 256-cycle run at fast still stopped at 1.10 ms, 3.3 ns after a
+falling edge ("timestep too small" at VREFP), where the flip-flops' clock
+inverters cross, so the finer 500 MHz burst from 1 to 4 ns now follows
+falling edges too.

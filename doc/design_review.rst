@@ -468,3 +468,53 @@ not pass yet, or does not exist yet, and the item is listed in
        reads 572 mV at slow, 656 mV at tt and 750 mV at fast (limit 55 mV).
        A third of the loop's cost is not reached, and ``loop_runtime`` stays
        in ``signoff/pending``
+
+Review of Serapha3's third-integration capacitors
+-------------------------------------------------
+
+Serapha3 takes Cs3 = 2 Cu and Cf3 = 4 Cu in place of the plan's 1 and 2
+units, because the third integration settled in 2.70 us at slow against
+2.6 us (see the design failures). One fresh reviewer read the change against
+the specification and the plan alone, with hand work and short runs of the
+loop equations and no circuit run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix asked
+     - State
+   * - R1
+     - The margin was measured at the slow corner only (0 C). With the
+       bias current fixed, the input pair's gm falls by 16 to 21 percent
+       from 0 to 70 C, and a fit of the two measured settling times
+       estimates 2.69 to 2.79 us at 1.08 V and 70 C.
+     - serious
+     - Measure at 1.08 V and 70 C. The reviewer prefers Cs3 = 1 Cu with
+       Cf3 = 8 Cu, which gives the third integration the other two's
+       feedback factor and scales a3 and b3 to 0.125.
+     - open: see the settling run at slow and 70 C in the crossings
+       document; the specification's corners hold the row at 0 C only
+   * - R2
+     - The feedback factor of the change was given as 0.61; with the
+       summing node's 0.185 pF it is 0.535.
+     - minor
+     - Correct the figure.
+     - fixed in the network's comment and the design failures
+   * - R3
+     - The plan says that Cf3 typed as one unit leaves the bitstream
+       unchanged. That holds only without clipping: with the model's clip at
+       the OTA's range such a slip gives a3 = b3 = 2 and 46 dB of SQNR.
+     - minor
+     - Correct the text, and consider the slip as a planted fault.
+     - noted here; the planted fault stays the ring without its
+       self-correction, which the timing bench catches
+
+The reviewer found sound: L3(z) and the NTF, the state ranges (a3 = b3 only
+scales x3), the OTA's loads in each phase (phase 2 remains the heaviest),
+the Cf3 switch's series resistance below about 70 kOhm, slewing, the kT/C
+of Cs3 (about 0.2 uV input-referred), power (about 20 nW more), charge
+injection and matching.

@@ -48,7 +48,7 @@ test free-run {the free-running ideal model follows the equations' own bits} -bo
 # A Cs3 twice too large doubles each x3 step, a3 x2[n-1] - b3 d[n]
 test large-cs3 {a Cs3 twice too large shows in x3} -body {
     set rows [ideal_rows 40 0.25]
-    set steps [model_run3::steps [file join [temporaryDirectory] steps_cs3] {cs3 0.25e-12} $rows 1]
+    set steps [model_run3::steps [file join [temporaryDirectory] steps_cs3] {cs3 0.5e-12} $rows 1]
     set worst 0.0
     for {set n 1} {$n < 40} {incr n} {
         set expected [expr {0.5 * abs([lindex $rows [expr {$n - 1}] 2] - [lindex $rows $n 0])}]

@@ -8,7 +8,7 @@ OTA open-loop gain and phase margins in the three integrations of Serapha3
 .csparam vdd_dc={vdd}
 
 * unit widths of cap_cmim for the integrator capacitors
-.param w_cu=9.075u w_cf3=12.86u w_cf2=25.77u w_cs1=22.23u w_cf1=44.46u
+.param w_cu=9.075u w_cs3=12.86u w_cf3=18.15u w_cf2=25.77u w_cs1=22.23u w_cf1=44.46u
 
 * Summing-node capacitance of the network alone. Serapha's ota bench takes
 * 25 fF for its network, from 185 to 191 fF on the whole summing node less
@@ -191,13 +191,13 @@ xwcbn2 cbn2 0 cparasitic c=13f
 * Cs3 sampling the output, and the comparator input
 xldnp2 outp2 gate_on ldbp2 0 sg13_lv_nmos w=1u l=0.3u
 xldpp2 outp2 gnd_on ldbp2 gate_on sg13_lv_pmos w=2u l=0.3u
-xldp2 ldbp2 ldtp2 cap_cmim w={w_cu} l={w_cu}
+xldp2 ldbp2 ldtp2 cap_cmim w={w_cs3} l={w_cs3}
 xldtp2 ldtp2 gate_on vcmi2 0 sg13_lv_nmos w=1u l=0.3u
 xwldbp2 ldbp2 0 cparasitic c=13f
 xwldtp2 ldtp2 0 cparasitic c=13f
 xldnn2 outn2 gate_on ldbn2 0 sg13_lv_nmos w=1u l=0.3u
 xldpn2 outn2 gnd_on ldbn2 gate_on sg13_lv_pmos w=2u l=0.3u
-xldn2 ldbn2 ldtn2 cap_cmim w={w_cu} l={w_cu}
+xldn2 ldbn2 ldtn2 cap_cmim w={w_cs3} l={w_cs3}
 xldtn2 ldtn2 gate_on vcmi2 0 sg13_lv_nmos w=1u l=0.3u
 xwldbn2 ldbn2 0 cparasitic c=13f
 xwldtn2 ldtn2 0 cparasitic c=13f
@@ -256,7 +256,7 @@ xtgpp3 outp3 gnd_on fop3 gate_on sg13_lv_pmos w=2u l=0.3u
 xcfp3 fop3 fsp3 cap_cmim w={w_cf3} l={w_cf3}
 xsfp3 fsp3 gate_on retp3 0 sg13_lv_nmos w=1u l=0.3u
 xssp3 ctp3 gate_on retp3 0 sg13_lv_nmos w=1u l=0.3u
-xcsp3 ctp3 cbp3 cap_cmim w={w_cu} l={w_cu}
+xcsp3 ctp3 cbp3 cap_cmim w={w_cs3} l={w_cs3}
 xdacp3 cbp3 gnd_on vrefp3 gate_on sg13_lv_pmos w=2u l=0.3u
 xcpp3 retp3 0 cparasitic c={cp_network}
 lbleedp3 retp3 vcmi3 {lshort}
@@ -269,7 +269,7 @@ xtgpn3 outn3 gnd_on fon3 gate_on sg13_lv_pmos w=2u l=0.3u
 xcfn3 fon3 fsn3 cap_cmim w={w_cf3} l={w_cf3}
 xsfn3 fsn3 gate_on retn3 0 sg13_lv_nmos w=1u l=0.3u
 xssn3 ctn3 gate_on retn3 0 sg13_lv_nmos w=1u l=0.3u
-xcsn3 ctn3 cbn3 cap_cmim w={w_cu} l={w_cu}
+xcsn3 ctn3 cbn3 cap_cmim w={w_cs3} l={w_cs3}
 xdacn3 cbn3 gate_on vrefn3 0 sg13_lv_nmos w=1u l=0.3u
 xcpn3 retn3 0 cparasitic c={cp_network}
 lbleedn3 retn3 vcmi3 {lshort}

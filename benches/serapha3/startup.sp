@@ -42,6 +42,14 @@ Rrst rst_src rst_n 50
 * solver pace on the clock edges
 .include $ROOT/benches/serapha3/clock_pace.inc
 
+* solver pace through the supply ramp
+* The ring's flip-flops have no reset, so their latches snap to a state
+* somewhere in the ramp. At slow one such edge, taken in a long step, ran
+* the Newton iterates away at 5.7 us. A 25 MHz burst on a spare capacitor
+* holds the step near 2 ns until 2 us after the ramp.
+Bramp_pace ramp_pace 0 V = 0.01 * (time < t_ramp + 2u ? sin(2*pi*25meg*time) : 0)
+Cramp_pace ramp_pace 0 1n
+
 Xdut vdda vddd 0 inp inn vrefp vrefn ibias clk rst_n dout sclk serapha3
 Cdout dout 0 100f
 Csclk sclk 0 100f
