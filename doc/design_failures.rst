@@ -1353,4 +1353,6 @@ whole pace on rising edges and the first 8 ns on falling ones. With that
 pace the 256-cycle run at fast still stopped at 1.10 ms, 3.3 ns after a
 falling edge ("timestep too small" at VREFP), where the flip-flops' clock
 inverters cross, so the finer 500 MHz burst from 1 to 4 ns now follows
-falling edges too.
+falling edges too. The start-up run without reset stopped at slow 33 ns
+after a rising edge, where the next phase rises later than at tt, so the
+100 MHz burst runs on to 67 ns.

@@ -496,8 +496,10 @@ loop equations and no circuit run.
      - Measure at 1.08 V and 70 C. The reviewer prefers Cs3 = 1 Cu with
        Cf3 = 8 Cu, which gives the third integration the other two's
        feedback factor and scales a3 and b3 to 0.125.
-     - open: see the settling run at slow and 70 C in the crossings
-       document; the specification's corners hold the row at 0 C only
+     - checked: ``signoff sim signoff/serapha3.toml settling --corner slow
+       --at temp=70`` (schematic network, extracted OTA) read 2.41 us, with
+       the third integration still the slowest, against 2.45 us at the slow
+       corner's 0 C, so the estimate's gm loss did not show
    * - R2
      - The feedback factor of the change was given as 0.61; with the
        summing node's 0.185 pF it is 0.535.
