@@ -125,8 +125,8 @@ test short-comparison {periods that differ in number fail} -body {
     loop3::compare [lrange [echo_rows $rows] 0 38] $rows 0.0003
 } -returnCodes error -match glob -result {the model has 39 periods*}
 
-test tie-band {the variant's state_error row gives the tie band} -body {
-    loop::tie_band [file join $loop::root signoff serapha3.toml]
+test tie-band {Serapha's state_error row gives the variant's tie band} -body {
+    loop::tie_band [file join $loop::root $loop3::config]
 } -result 0.0003
 
 foreach folder {steps_ideal steps_free steps_cs3 steps_bad} {

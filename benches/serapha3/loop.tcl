@@ -9,7 +9,10 @@ source [file join [file dirname [info script]] .. .. model run3.tcl]
 namespace eval loop3 {
     variable cycles 256
     variable deck benches/serapha3/loop.sp
-    variable config signoff/serapha3.toml
+    # The variant's comparison figures are printed and not judged yet: the
+    # model document argues their limit for Serapha's two states only. The
+    # tie band is that of Serapha's state_error row.
+    variable config signoff/serapha.toml
 }
 
 proc loop3::run_transistors {dir} {
