@@ -1355,4 +1355,9 @@ falling edge ("timestep too small" at VREFP), where the flip-flops' clock
 inverters cross, so the finer 500 MHz burst from 1 to 4 ns now follows
 falling edges too. The start-up run without reset stopped at slow 33 ns
 after a rising edge, where the next phase rises later than at tt, so the
-100 MHz burst runs on to 67 ns.
+100 MHz burst runs on to 67 ns. The start-up run with reset held then
+stopped at slow at 203.4 us, 33 ns after a rising edge as the next phase
+rose in reset (at node ibias), with the pace's 0.35 ns steps there. A
+250 MHz burst from 20 to 50 ns after each rising edge carried a copy of the
+run past that point, and a 500 MHz one did too at more cost. The start-up
+deck takes the 250 MHz burst. The loop at slow ran its 256 cycles without it.

@@ -50,6 +50,16 @@ Rrst rst_src rst_n 50
 Bramp_pace ramp_pace 0 V = 0.01 * (time < t_ramp + 2u ? sin(2*pi*25meg*time) : 0)
 Cramp_pace ramp_pace 0 1n
 
+* finer pace while the next phase rises
+* In reset at slow a run stopped 33 ns after a rising CLK edge, as the next
+* late phase rose, with the clock pace's 0.35 ns steps there. A 250 MHz
+* burst from 20 to 50 ns after each rising edge carried the same run past it.
+Bphase_pace phase_pace 0 V = 0.01 * (
++ (time - t_clock - floor((time - t_clock)/period)*period) > 20n &&
++ (time - t_clock - floor((time - t_clock)/period)*period) < 50n ?
++ sin(2*pi*250meg*(time - t_clock - 20n - floor((time - t_clock)/period)*period)) : 0)
+Cphase_pace phase_pace 0 1n
+
 Xdut vdda vddd 0 inp inn vrefp vrefn ibias clk rst_n dout sclk serapha3
 Cdout dout 0 100f
 Csclk sclk 0 100f
