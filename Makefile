@@ -2,18 +2,20 @@
 
 BENCH ?= loop
 CORNER ?= tt
+CONFIG ?= signoff/serapha.toml
 MODEL_RUN ?= build/sim_model_tt/spec/model/tt
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: loop sim test layout layout-png flow signoff crossings model-plots error-budget results-table ci clean
 
 # the modulator loop at typical: bitstream mean, power and run time
+# (CONFIG=signoff/serapha3.toml for the third-order variant)
 loop: build/layout/ota.gds
-	tclsh scripts/sim.tcl loop tt
+	tclsh scripts/sim.tcl loop tt $(CONFIG)
 
 # one bench at one corner, e.g. make sim BENCH=ota CORNER=slow
 sim: build/layout/ota.gds
-	tclsh scripts/sim.tcl $(BENCH) $(CORNER)
+	tclsh scripts/sim.tcl $(BENCH) $(CORNER) $(CONFIG)
 
 # tests of the project's own measurements
 test:

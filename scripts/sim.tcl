@@ -12,12 +12,25 @@ proc sim::loop_summary {log corner minutes} {
         $corner [dict get $figures mean] [dict get $figures power_uw] $minutes]
 }
 
-proc sim::run {bench corner} {
-    set out [file join build sim_${bench}_$corner]
+# Serapha's runs go to build/sim_BENCH_CORNER, another configuration's to
+# build/sim_NAME_BENCH_CORNER.
+proc sim::folder {config bench corner} {
+    set name [file rootname [file tail $config]]
+    if {$name eq "serapha"} {
+        return [file join build sim_${bench}_$corner]
+    }
+    return [file join build sim_${name}_${bench}_$corner]
+}
+
+proc sim::run {bench corner {config signoff/serapha.toml}} {
+    if {![file readable $config]} {
+        error "no configuration $config"
+    }
+    set out [folder $config $bench $corner]
 
     # Rows with mismatch samples are left out, so this is the one nominal run.
     set start [clock milliseconds]
-    set failed [catch {exec signoff sim signoff/serapha.toml $bench --corner $corner --samples 0 --out $out >@stdout 2>@stderr}]
+    set failed [catch {exec signoff sim $config $bench --corner $corner --samples 0 --out $out >@stdout 2>@stderr}]
     set minutes [expr {([clock milliseconds] - $start) / 60000.0}]
 
     if {$bench eq "loop"} {
@@ -29,8 +42,8 @@ proc sim::run {bench corner} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: sim.tcl BENCH CORNER"
+    if {[llength $argv] < 2 || [llength $argv] > 3} {
+        puts stderr "usage: sim.tcl BENCH CORNER ?CONFIG?"
         exit 2
     }
     if {[catch {sim::run {*}$argv} failed]} {

@@ -19,4 +19,16 @@ test summary-no-log {a run that left no log fails} -body {
     sim::loop_summary /nowhere/loop_run.log tt 1.0
 } -returnCodes error -match glob -result {*no such file*}
 
+test folder-serapha {Serapha's runs keep their folder} -body {
+    sim::folder signoff/serapha.toml model tt
+} -result build/sim_model_tt
+
+test folder-variant {the variant's runs go to a folder of their own} -body {
+    sim::folder signoff/serapha3.toml loop slow
+} -result build/sim_serapha3_loop_slow
+
+test missing-config {a configuration that is not there fails} -body {
+    sim::run loop tt signoff/nokit.toml
+} -returnCodes error -match glob -result {no configuration*}
+
 cleanupTests
