@@ -6,7 +6,7 @@ CONFIG ?= signoff/serapha.toml
 MODEL_RUN ?= build/sim_model_tt/spec/model/tt
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: loop sim test layout layout-png flow signoff crossings model-plots error-budget results-table ci clean
+.PHONY: loop sim test layout layout-png flow signoff crossings model-plots error-budget results-table results-table3 ci clean
 
 # the modulator loop at typical: bitstream mean, power and run time
 # (CONFIG=signoff/serapha3.toml for the third-order variant)
@@ -65,6 +65,13 @@ RUN_LABEL ?= the signoff run in $(SIGNOFF_RUN)
 results-table:
 	tclsh scripts/results_table.tcl $(SIGNOFF_RUN) "$(RUN_LABEL)" > doc/results.rst.new
 	mv doc/results.rst.new doc/results.rst
+
+# the same for the third-order variant
+SIGNOFF_RUN3 ?= build/signoff/serapha3
+RUN_LABEL3 ?= the signoff run in $(SIGNOFF_RUN3)
+results-table3:
+	tclsh scripts/results_table.tcl $(SIGNOFF_RUN3) "$(RUN_LABEL3)" signoff/serapha3.toml > doc/results_serapha3.rst.new
+	mv doc/results_serapha3.rst.new doc/results_serapha3.rst
 
 ci: test signoff
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Datasheet results table from one signoff run of signoff/serapha.toml
-#   tclsh scripts/results_table.tcl RUN_FOLDER LABEL > doc/results.rst
+# Datasheet results table from one signoff run of signoff/serapha.toml or another configuration
+#   tclsh scripts/results_table.tcl RUN_FOLDER LABEL ?CONFIG? > doc/results.rst
 # RUN_FOLDER holds spec/values.csv (build/signoff/serapha of a whole run),
 # LABEL names that run in the table's heading.
 
@@ -148,13 +148,16 @@ proc results::table {rows values label} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 2} {
-        puts stderr "usage: results_table.tcl RUN_FOLDER LABEL"
+    if {[llength $::argv] < 2 || [llength $::argv] > 3} {
+        puts stderr "usage: results_table.tcl RUN_FOLDER LABEL ?CONFIG?"
         exit 2
     }
-    lassign $::argv run label
+    lassign $::argv run label config
+    if {$config eq {}} {
+        set config signoff/serapha.toml
+    }
     if {[catch {
-        set rows [results::spec_rows signoff/serapha.toml]
+        set rows [results::spec_rows $config]
         set values [results::read_values [file join $run spec values.csv]]
         puts [results::table $rows $values $label]
     } message]} {
