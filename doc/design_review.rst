@@ -342,8 +342,12 @@ not pass yet, or does not exist yet, and the item is listed in
        20 periods first, with only the edges that switch something paced,
        and no transistor mismatch run of the variant.
      - the variant's loop bench and the README's recorded loop and CI times
-     - open: the third-order variant is not built (``serapha3`` in
-       ``signoff/pending``)
+     - open: the variant's 256-cycle loop at tt took 57 minutes of CPU in a
+       ``signoff sim`` run beside other runs (1634352 Newton iterations on
+       385 MOS, 2.4 times the cost of Serapha's landed deck of 4bda174),
+       against 15 minutes; only rising CLK edges carry the whole pace, and
+       the attempts with leaner paces are in the design failures
+       (``serapha3_loop_runtime`` in ``signoff/pending``)
    * - DR27
      - A plain ring of three flip-flops does not start itself, and holding it
        in reset stops the clocks and the CMFB refresh.
@@ -352,7 +356,10 @@ not pass yet, or does not exist yet, and the item is listed in
        held by RST_N.
      - the variant's timing bench from each power-up state, and its planted
        plain-ring fault
-     - open: the variant is not built
+     - fixed: ``clock_ring`` reads 1 clock at tt, slow and fast (limit 2).
+       Each phase request also needs the previous ring bit clear, so a
+       plain ring with two bits set still runs one phase at a time; the
+       planted plain ring is caught from 000 and 111, where no phase runs
    * - DR28
      - DC inputs of 0.68 to 0.74 from reset drive the variant's x3 beyond the
        OTA's range, and at 0.80 the unclipped loop diverges.
@@ -360,21 +367,27 @@ not pass yet, or does not exist yet, and the item is listed in
      - The stable range is stated, and the model clips at the OTA's range
        and prints the overload recovery.
      - the variant model's DC-step and overload runs
-     - open: the variant is not built
+     - fixed: the model bench prints the stable DC range from reset (0.71 at
+       tt and fast, 0.67 at slow) and the recovery from an overload of 0.9
+       back to 0.3 (300, 390 and 640 us), with every state clipped at the
+       OTA's output range from the slew deck
    * - DR29
      - With Serapha's OTA noise the variant reads 72.0 dB at 0.30, so a 74 dB
        stretch could not be met.
      - minor
      - The variant's stretch row is 72 dB.
      - the variant's ``model_sndr_stretch`` row
-     - open: the variant is not built
+     - fixed: the stretch row is 72 dB and reads 74.0 dB at tt, 74.4 at slow
+       and 73.1 at fast on the model (``signoff sim`` runs of the model
+       bench)
    * - DR30
      - The planned slips of the variant move no model figure.
      - minor
      - The variant's planted slip is a ring without its self-correction,
        caught by the timing bench.
      - the variant's ``[[fault]]`` entry
-     - open: the variant is not built
+     - fixed: the plain ring is ``tests/faults/serapha3_plain_ring.patch``,
+       aimed at the timing bench's ``clock_ring`` row
    * - DR31
      - The variant's "exactly 0.25" was the mean of the decisions, while
        DOUT counted from reset gives 0.2422.
@@ -382,7 +395,9 @@ not pass yet, or does not exist yet, and the item is listed in
      - Model and bench count the same DOUT bits, as Serapha's loop bench
        does.
      - the variant's loop bench and its ``model_gap``
-     - open: the variant is not built
+     - fixed: the variant's loop bench counts DOUT over the first 256 full
+       periods after release, as Serapha's does, and the model's free run
+       starts from the transistors' first period and counts the same bits
    * - DR32
      - bits_differ and state_error compared two free-running loops from a
        start assumed equal. The ideal model started 0.0034 of the reference
