@@ -18,8 +18,9 @@ bench simulates its extracted netlist (capacitance only) with the other blocks
 as schematics with estimated wire loads. The real-number model of the loop
 takes its parameters from block runs at each corner and carries the SNDR
 rows, and the sinc3 decimator is built, with its testbench around the model
-and its OpenROAD flow. Everything that is not met or not built is listed in
-`signoff/pending`.
+and its OpenROAD flow. Serapha3, the third-order variant on the same OTA, is built beside it
+(section "Serapha3, the third-order variant" below). Everything that is not
+met or not built is listed in `signoff/pending`.
 
 ```
             VREFP VREFN                          VREFP VREFN
@@ -162,6 +163,111 @@ model in Icarus for the SNDR rows. The loop bench runs it for the same 256
 cycles as the transistors and compares the two period by period. With its
 default parameters the model is the ideal loop. `doc/model.rst` describes
 it, and the datasheet gives its error budget.
+
+## Serapha3, the third-order variant
+
+Serapha3 is the third-order release on the same drawn OTA and comparator,
+for the same ECG band, sample rate, supply and reference. Its one OTA
+performs three integrations in each 10 us sample period, one in each third:
+in phase 1 it closes the third integrator while Cs1 tracks the input, in
+phase 2 the first integrator while Cs2 samples its output, and in phase 3
+the second integrator while Cs3 samples its output. The comparator decides
+on x3 as phase 1 ends, and the DAC register loads the decision as late
+phase 3 falls, so each period runs on the decision of the one before. With
+a1 = b1 = 0.25, a2 = b2 = 0.125 and a3 = b3 = 0.5 the loop filter opened at
+the comparator is
+
+    L3(z) = z^-1 (0.5 - 0.921875 z^-1 + 0.4375 z^-2) / (1 - z^-1)^3
+
+The phases come from a ring of three kit flip-flops clocked by a 300 kHz CLK
+(D1 = NOR(Q1, Q2), D2 = Q1, D3 = Q2), which reaches a single set bit within
+two clocks from any power-up state and is never held by RST_N, so the OTA's
+CMFB keeps refreshing in reset. Each phase is requested while its own ring
+bit is set and the previous one is clear, and starts once both other late
+phases are low, through Serapha's RC delay and early-phase gates. SCLK, the
+100 kHz sample clock, rises at the CLK edge that starts phase 1, shortly
+ahead of DOUT's change, so the sinc3 decimator runs on it. Cs3 and Cf3 are
+2 and 4 units, twice the plan's, so that the third integration settles
+within its phase at slow (see the design failures and the review in
+`doc/design_review.rst`). The variant has no transistor mismatch run of its
+own, because its OTA, comparator and first two integrators are Serapha's.
+
+| port | direction | description |
+|---|---|---|
+| CLK | input | 300 kHz, 50 percent, three clocks a sample |
+| SCLK | output | the 100 kHz sample clock; DOUT changes shortly after its rising edge |
+| others | | as Serapha's |
+
+| file | block |
+|---|---|
+| `circuits/sc_network3.spice` | Serapha's two integrators with the phases remapped, Cs3 (2 units) and Cf3 (4 units), three DAC switch sets, the reset of all three integrators and estimated wire loads for a 90-unit array |
+| `circuits/clockgen3.spice` | self-correcting ring of three kit flip-flops, phase requests, RC delays, early phases, drivers, strobe, register load, SCLK and reset buffer (178 MOS) |
+| `circuits/dac_logic3.spice` | DAC register on LOAD and the gating of the three DAC switch sets |
+| `circuits/serapha3.spice` | the top level with Serapha's OTA (its CMFB refreshing in phase 3 and sharing in phase 2) and comparator |
+| `model/serapha3.sv` | real-number model of the three-phase loop, each phase starting from the OTA's output at the end of the previous one, every state clipped at the OTA's output range |
+
+Its benches are in `benches/serapha3/`, its configuration is
+`signoff/serapha3.toml`, and `make sim CONFIG=signoff/serapha3.toml BENCH=...`
+runs one of them.
+
+### Results of the variant
+
+The figures below come from `signoff sim signoff/serapha3.toml BENCH
+--corner C` runs of this release's circuits, one bench at one corner, with
+the OTA extracted and the other blocks as schematics with estimated wire
+loads; the loop runs at tt and slow had Cs3 and Cf3 at the plan's 1 and 2
+units, which scale x3 only. The clean-clone CI run that signs the variant
+off is recorded under "Running it".
+
+| row | limit | figure | worst corner | from |
+|---|---|---|---|---|
+| SNDR on the model | at least 64 dB | 73.1 dB (74.0 tt, 74.4 slow) | fast | model |
+| SNDR on the model, stretch | at least 72 dB | 73.1 dB | fast | model |
+| OTA DC gain | at least 60 dB | 71.2 dB (72.1 tt, 72.2 fast) | slow | extracted OTA |
+| OTA phase margin, first integration | at least 60 deg | 68.4 deg (85.4 tt, 95.8 slow) | fast | extracted OTA |
+| OTA phase margin, second integration | at least 60 deg | 79.4 deg (99.5 tt, 103.4 slow) | fast | extracted OTA |
+| OTA phase margin, third integration | at least 60 deg | 87.3 deg (104.3 tt, 120.2 slow) | fast | extracted OTA |
+| CMFB phase margin | at least 45 deg | 58.6 deg (69.7 tt, 80.3 slow) | fast | extracted OTA |
+| settling to 0.1 percent, slowest integration | at most 2.6 us | 2.45 us (2.03 tt, 1.60 fast), the third | slow | extracted OTA |
+| OTA start-up with CMFB | at most 200 us | 73.2 us fast, 63.2 us tt | | extracted OTA |
+| in-band noise at 70 C, an estimate from .noise | at most 40 uVrms | 30.0 uVrms (29.0 tt, 28.5 slow) | fast | extracted OTA |
+| bitstream mean at 0.25 from reset | 0.23 to 0.27 | 0.25 at tt and slow | | extracted OTA |
+| total power at 1.2 V, 27 C | at most 20 uW | 5.08 uW | tt | extracted OTA |
+| model against transistors, 256-cycle mean | at most 0.01 | 0 at tt | tt | model and extracted OTA |
+| non-overlap gap | 5 to 100 ns | 9.19 ns (11.87 tt, 16.04 slow) | fast | transistors |
+| early-phase lead | at least 3 ns | 8.10 ns | fast | transistors |
+| DAC margin before late phase 1 | at least 0 ns | 8.85 ns | fast | transistors |
+| decision margin before early phase 2 | at least 0 ns | 17.1 ns | fast | transistors |
+| clocks from any power-up state to one phase at a time | at most 2 | 1 | every corner | transistors |
+| loop filter against the variant's equations | at most 0.005 | 0.00095 at tt | | extracted OTA |
+| model's ideal loop filter against L3(z) | at most 1e-9 | 2.7e-11 | every corner | model |
+
+At 1.08 V and 70 C, outside the specification's corners, the third
+integration settled in 2.41 us. The model's stable DC range from reset is
+0.71 of the reference at tt and fast and 0.67 at slow, and it recovers from
+an overload of 0.9 back to 0.3 in 300, 390 and 640 us at tt, slow and fast.
+The model's ideal SQNR at 0.30 of the reference is 84.0 dB with the bench's
+window and bins, against the plan's 88.0 dB (`doc/model.rst`).
+
+The loop bench also steps the model one period at a time from the
+transistors' states, as Serapha's does, and prints bits_differ and
+state_error. They have no row for the variant, because the model document
+argues their limit for Serapha's two states only. On the tt loop run, with
+the model's parameters from the tt block runs of the model bench, no
+decision differed and the largest state difference was 0.0007 of the
+reference, in x3 (6.7e-5 in x1 and x2).
+
+| | Serapha | Serapha3 |
+|---|---|---|
+| SNDR on the model at tt, 0.30 of the reference | 71.2 dB | 74.0 dB |
+| in-band noise at tt and 70 C, an estimate | 29.1 uVrms | 29.0 uVrms |
+| total power at tt | 4.92 uW | 5.08 uW |
+| Schreier figure of merit, SNDR + 10 log10(390 Hz / power) | 150.2 dB | 152.8 dB |
+| loop run at tt, MOS and Newton iterations | 223, 829199 | 385, 1634352 |
+
+The variant's model spectrum and error budget are not drawn in this
+release: `make model-plots` and `make error-budget` read Serapha's model
+only.
 
 ## OTA layout
 
