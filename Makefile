@@ -6,7 +6,7 @@ CONFIG ?= signoff/serapha.toml
 MODEL_RUN ?= build/sim_model_tt/spec/model/tt
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: loop sim test layout layout-png flow signoff crossings model-plots error-budget results-table results-table3 ci clean
+.PHONY: loop sim test layout layout-png flow signoff crossings model-plots model-spectrum3 error-budget results-table results-table3 ci clean
 
 # the modulator loop at typical: bitstream mean, power and run time
 # (CONFIG=signoff/serapha3.toml for the third-order variant)
@@ -54,6 +54,12 @@ crossings: layout
 # signoff sim signoff/serapha.toml model --corner tt --out build/sim_model_tt
 model-plots:
 	tclsh scripts/model_figures.tcl plots $(MODEL_RUN)
+
+# Serapha3's model spectrum from one run of its model bench, e.g.
+# signoff sim signoff/serapha3.toml model --corner tt --out build/sim_serapha3_model_tt
+MODEL_RUN3 ?= build/sim_serapha3_model_tt/spec/model/tt
+model-spectrum3:
+	tclsh scripts/model_figures.tcl spectrum3 $(MODEL_RUN3)
 
 # in-band noise and SNDR losses of the model, each term alone
 error-budget:

@@ -299,7 +299,7 @@ proc model_params::source_line {} {
 
 # A model bench run named by its commit and the command that made it, from
 # the bench's log and its run folder (FOLDER/spec/model/CORNER)
-proc model_params::run_name {folder} {
+proc model_params::run_name {folder {config serapha}} {
     set path [file join $folder command.log]
     if {![file readable $path]} {
         error "no model bench log at $path"
@@ -316,12 +316,12 @@ proc model_params::run_name {folder} {
     }
     set corner [lindex $parts end]
     set out [lrange $parts 0 end-3]
-    if {[lrange $out end-2 end] eq {build signoff serapha}} {
-        set command "signoff run signoff/serapha.toml"
+    if {[lrange $out end-2 end] eq [list build signoff $config]} {
+        set command "signoff run signoff/$config.toml"
     } else {
         set first [lsearch -exact $out build]
         set out [expr {$first >= 0 ? [file join {*}[lrange $out $first end]] : [lindex $out end]}]
-        set command "signoff sim signoff/serapha.toml model --corner $corner --out $out"
+        set command "signoff sim signoff/$config.toml model --corner $corner --out $out"
     }
     return "commit $commit$changes, $command"
 }

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Datasheet figures of the model from the parameters of one model bench run
-#   tclsh scripts/model_figures.tcl plots|budget RUN_FOLDER
+#   tclsh scripts/model_figures.tcl plots|budget|spectrum3 RUN_FOLDER
+# spectrum3 takes a run of Serapha3's model bench.
 # RUN_FOLDER is the model bench's run folder, for example
 # build/sim_model_tt/spec/model/tt, whose command.log holds the parameters.
 
@@ -8,6 +9,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model params.tcl]
 source [file join $root model run.tcl]
 source [file join $root model spectrum.tcl]
+source [file join $root model params3.tcl]
+source [file join $root model run3.tcl]
 
 set fs 100e3
 set samples 65536
@@ -110,6 +113,46 @@ proc plots {run params scratch} {
     puts "doc/model_sndr_level.png written"
 }
 
+# Serapha3's output spectrum at 0.30 of the reference, beside Serapha's
+proc spectrum3 {run params scratch} {
+    global root fs samples frequency band seed
+    set name [model_params::run_name $run serapha3]
+    set comma [string first ", " $name]
+    set name "[string range $name 0 [expr {$comma - 1}]]\\n[string range $name [expr {$comma + 2}] end]"
+    set bits [model_run3::bits [file join $scratch sine3] $params $seed \
+        [dict create amplitude 0.30 frequency $frequency] $samples 0]
+    set result [spectrum::sndr $bits $fs {*}$band $frequency]
+    set scale [expr {4.0 / ($samples * [tcl::mathop::+ {*}[lmap w [spectrum::window $samples] {expr {$w * $w}}]])}]
+    set data [file join $scratch spectrum3.dat]
+    set channel [open $data w]
+    set k 0
+    foreach power [spectrum::powers $bits] {
+        if {$k > 0} {
+            puts $channel "[expr {$k * $fs / $samples}] [expr {10 * log10(max($power * $scale, 1e-30))}]"
+        }
+        incr k
+    }
+    close $channel
+    set sndr [format %.1f [dict get $result sndr_db]]
+    set output [file join $root doc model_spectrum_serapha3.png]
+    lassign $band low high
+    gnuplot [subst -nocommands {
+        set terminal pngcairo size 900,540 font "sans,10" noenhanced
+        set output '$output'
+        set logscale x
+        set xrange [1:50000]
+        set yrange [-180:0]
+        set grid
+        set xlabel 'frequency (Hz)'
+        set ylabel 'power per bin, dB of a full-scale sine'
+        set title "Serapha3 model output, 100 Hz sine at 0.30 of the reference, 65536 samples, SNDR $sndr dB\\nmodel, parameters of the model bench run of $name"
+        set object 1 rect from $low, graph 0 to $high, graph 1 fc rgb '#dde8f8' fs solid noborder behind
+        set label 1 'signal band, 0.5 to 390 Hz' at 2, -10
+        plot '$data' using 1:2 with lines lw 1 lc rgb '#1f4e9a' notitle
+    }]
+    puts "doc/model_spectrum_serapha3.png: SNDR $sndr dB"
+}
+
 # Each term alone on top of the ideal loop. The noise terms are the in-band
 # noise that they add in power to the quantisation noise, and gain and
 # settling the SNDR that they cost. Each noise term runs at ten times its rms
@@ -171,13 +214,17 @@ proc budget {run params scratch} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2 || [lindex $argv 0] ni {plots budget}} {
-        puts stderr "usage: tclsh scripts/model_figures.tcl plots|budget RUN_FOLDER"
+    if {[llength $argv] != 2 || [lindex $argv 0] ni {plots budget spectrum3}} {
+        puts stderr "usage: tclsh scripts/model_figures.tcl plots|budget|spectrum3 RUN_FOLDER"
         exit 2
     }
     lassign $argv mode run
     if {[catch {
-        set params [model_params::from_log [file join $run command.log]]
+        if {$mode eq "spectrum3"} {
+            set params [model_params3::from_log [file join $run command.log]]
+        } else {
+            set params [model_params::from_log [file join $run command.log]]
+        }
         set scratch [file join $root build model_figures]
         file mkdir $scratch
         $mode $run $params $scratch

@@ -230,4 +230,8 @@ test from-blocks-missing {a block folder without its comparator run fails} -body
 } -match glob -result {1 {no comparator run at *}}
 
 file delete -force [file join [temporaryDirectory] clone]
+test run-name-variant {a run of the variant's configuration names it} -body {
+    model_params::run_name [run_folder {build signoff serapha3} tt "model bench run of commit ff63f8f"] serapha3
+} -result {commit ff63f8f, signoff run signoff/serapha3.toml}
+
 cleanupTests
