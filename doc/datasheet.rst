@@ -292,3 +292,45 @@ falling edge, as its testbench does. The routed block meets timing at a
 20 MHz clock, two hundred times the modulator's, at both Liberty corners with
 a 5 percent derate. The kit's density rules were not run on the block alone,
 because they hold for the whole chip after its fill.
+
+Serapha3, the third-order variant
+---------------------------------
+
+Serapha3 runs the same OTA and comparator through three integrations a
+sample, each in one third of the 10 us period, from a 300 kHz CLK. The
+phases come from a self-correcting ring of three kit flip-flops that runs
+from power-up and through reset. The third integrator (Cs3 2 units, Cf3 4
+units, a3 = b3 = 0.5) feeds the comparator, and its loop filter opened at
+the comparator is
+
+.. math::
+
+   L_3(z) = \frac{z^{-1}(0.5 - 0.921875 z^{-1} + 0.4375 z^{-2})}{(1 - z^{-1})^3}
+
+Cs3 and Cf3 are twice the plan's 1 and 2 units, so that the third
+integration, whose feedback factor is the lowest of the three, settles
+within its phase at slow. The SCLK output gives the 100 kHz sample clock
+for the decimator, and DOUT changes shortly after its rising edge.
+
+============================================== ============== ==============
+quantity, at tt                                 Serapha        Serapha3
+============================================== ============== ==============
+SNDR on the model, 100 Hz at 0.30 of the ref.   71.2 dB        74.0 dB
+in-band noise at 70 C, an estimate from .noise  29.1 uVrms     29.0 uVrms
+total power at 1.2 V and 27 C                   4.92 uW        5.08 uW
+Schreier figure of merit, SNDR + 10 log(BW/P)   150.2 dB       152.8 dB
+============================================== ============== ==============
+
+Serapha's figures come from the clean-clone CI run of commit 6d13f37.
+Serapha3's come from ``signoff sim signoff/serapha3.toml`` runs of the
+model, noise and loop benches at tt (model and schematic with the extracted
+OTA; the loop run had Cs3 and Cf3 at 1 and 2 units, which scale x3 only).
+The variant's rows at every corner are in its results table, and the
+README gives the worst corner of each. The variant's error budget is not
+computed in this release.
+
+The plot comes from ``make model-spectrum3`` on the tt run of the variant's
+model bench, and its title names that run. The peak near 33 kHz is the
+loop's own out-of-band tone at a third of the sample rate.
+
+.. image:: model_spectrum_serapha3.png
