@@ -330,7 +330,7 @@ README gives the worst corner of each. The variant's error budget is not
 computed in this release.
 
 The plot comes from ``make model-spectrum3`` on the tt run of the variant's
-model bench, and its title names that run. The peak near 33 kHz is the
-loop's own out-of-band tone at a third of the sample rate.
+model bench, and its title names that run. The out-of-band peak near
+33 kHz, about a third of the sample rate, was not traced.
 
 .. image:: model_spectrum_serapha3.png
