@@ -649,7 +649,7 @@ The new parameters against Serapha's model are these.
      - default
      - taken from
    * - cs3, cf3
-     - 0.125, 0.25 pF
+     - 0.25, 0.5 pF
      - cap_cmim units of sc_network3 in the netlist, at the corner's density
    * - ota_ugbw
      - 1e300 Hz
@@ -766,3 +766,15 @@ gnuplot. Both below come from the tt run named above.
 .. image:: model_spectrum.png
 
 .. image:: model_sndr_level.png
+
+The variant's loop bench steps this model one period at a time from the
+transistors' recorded x1, x2, x3, bit and input (``model/serapha3_step_tb.sv``,
+which calls the filter's three phase tasks in the ring's order) and runs it
+free from their first period, as Serapha's bench does, and prints
+bits_differ, state_error and model_gap. Only model_gap has a row. The limit
+argued above for state_error covers Serapha's two states, and x3, with the
+smallest capacitors and the largest steps, has not been argued yet, so the
+variant's comparison figures are printed and not judged. On the 256-cycle tt
+loop run of ``signoff sim`` with the tt block runs of the model bench, no
+decision differed and the largest difference was 0.0007 of the reference in
+x3 and 6.7e-5 in x1 and x2.
