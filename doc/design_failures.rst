@@ -1339,7 +1339,11 @@ and the plan alone before it went in.
 Serapha3: loop runs stopped with a leaner clock pace
 ----------------------------------------------------
 
-The variant's loop with Serapha's whole pace on every rising CLK edge and
+The variant's loop deck was first timed on 20 periods at tt: with the
+reset it simulates 291 us, and it took 483 s of CPU beside other runs
+(42525 accepted and 13167 rejected points), so 256 periods would take about
+70 minutes against the 15 aimed at. The variant's loop with Serapha's whole
+pace on every rising CLK edge and
 its first 8 ns on every falling edge costs about 495 time points a CLK
 period at tt, of which about 35 fall in the quiet part of each phase. Three
 leaner paces were tried on 6-cycle copies at tt, each giving the same bits
