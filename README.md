@@ -229,7 +229,9 @@ off is recorded under "Running it".
 | OTA phase margin, third integration | at least 60 deg | 87.3 deg (104.3 tt, 120.2 slow) | fast | extracted OTA |
 | CMFB phase margin | at least 45 deg | 58.6 deg (69.7 tt, 80.3 slow) | fast | extracted OTA |
 | settling to 0.1 percent, slowest integration | at most 2.6 us | 2.45 us (2.03 tt, 1.60 fast), the third | slow | extracted OTA |
-| OTA start-up with CMFB | at most 200 us | 73.2 us fast, 63.2 us tt | | extracted OTA |
+| OTA start-up with CMFB | at most 200 us | 73.2 us (63.2 tt, 63.1 slow) | fast | extracted OTA |
+| start-up with the clock through the ramp and no reset | at most 200 us | 148.5 us (61.9 fast, 48.5 slow) | tt | extracted OTA |
+| summing-node common mode after reset release | 0.25 to 0.35 V | 0.289 to 0.318 V | | extracted OTA |
 | in-band noise at 70 C, an estimate from .noise | at most 40 uVrms | 30.0 uVrms (29.0 tt, 28.5 slow) | fast | extracted OTA |
 | bitstream mean at 0.25 from reset | 0.23 to 0.27 | 0.25 at tt and slow | | extracted OTA |
 | total power at 1.2 V, 27 C | at most 20 uW | 5.08 uW | tt | extracted OTA |
