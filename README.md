@@ -423,7 +423,17 @@ for serapha on a change that the design failures describe and that was then
 taken back; the first ran beside a few single-thread scratch runs. The
 clean-clone run of 708b2d7, whose product this release holds, took 1730 s of
 wall time and 192.5 minutes of CPU (11489 s of user time and 58 s of sys) and
-ended SIGNOFF OPEN on the two comparison rows. Most
+ended SIGNOFF OPEN on the two comparison rows. The first clean-clone run
+with Serapha3 beside it, of commit 9b28a97, ran both configurations side by
+side. It ended SIGNOFF PASS for the OTA and SIGNOFF OPEN for serapha on the
+same two rows, but the variant's start-up bench ran into signoff's default
+30-minute time-out at all three corners beside the ten loop runs, so
+serapha3 cannot end better than SIGNOFF FAIL there. The start-up bench now
+has 90 minutes, and the same deck passed its rows at slow alone in a
+`signoff sim` run (20.6 minutes of wall time). A clean-clone run of the
+variant that ends signed off is still to come, and the variant's loop runs
+set the CI time: each took more than 48 minutes of CPU and an hour of wall
+time in that run. Most
 of the time went to the seven loop runs (three
 corners and four mismatch samples) side by side, each 17.6 to 18.7 minutes
 of transient. The loop's cost is counted as MOS devices times Newton
