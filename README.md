@@ -216,8 +216,8 @@ The figures below come from `signoff sim signoff/serapha3.toml BENCH
 --corner C` runs of this release's circuits, one bench at one corner, with
 the OTA extracted and the other blocks as schematics with estimated wire
 loads; the loop runs at tt and slow had Cs3 and Cf3 at the plan's 1 and 2
-units, which scale x3 only. The clean-clone CI run that signs the variant
-off is recorded under "Running it".
+units, which scale x3 only. No clean-clone CI run has signed the variant
+off yet (see "Running it").
 
 | row | limit | figure | worst corner | from |
 |---|---|---|---|---|
