@@ -4,6 +4,9 @@
 namespace eval sinc3 {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable names {failures compared unknown_outputs}
+    variable model {model serapha.sv}
+    variable testbench {benches sinc3_tb.sv}
+    variable scratch sinc3
 }
 
 # Figures printed by the testbench. Every name must appear exactly once as
@@ -46,6 +49,8 @@ proc sinc3::figures {text} {
 # Compiles and runs the testbench on the given decimator sources
 proc sinc3::run {directory {decimator {}}} {
     variable root
+    variable model
+    variable testbench
     if {$decimator eq {}} {
         set decimator [list [file join $root rtl sinc3.sv]]
     }
@@ -53,8 +58,8 @@ proc sinc3::run {directory {decimator {}}} {
     set program [file join $directory sinc3_tb.vvp]
     file delete $program
     exec iverilog -g2012 -Wall -o $program \
-        [file join $root model serapha.sv] {*}$decimator \
-        [file join $root benches sinc3_tb.sv] 2>@1
+        [file join $root {*}$model] {*}$decimator \
+        [file join $root {*}$testbench] 2>@1
     set log [open [file join $directory sinc3.log] w]
     set status [catch {exec vvp -n $program 2>@1} output]
     puts $log $output
@@ -65,8 +70,9 @@ proc sinc3::run {directory {decimator {}}} {
     return [figures $output]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $sinc3::root build sinc3]}]
+proc sinc3::main {} {
+    global env
+    set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $sinc3::root build $sinc3::scratch]}]
     if {[catch {sinc3::run $directory} figures]} {
         puts stderr $figures
         exit 1
@@ -74,4 +80,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     dict for {name value} $figures {
         puts "$name = $value"
     }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    sinc3::main
 }

@@ -1,77 +1,12 @@
 #!/usr/bin/env tclsh
 # Serapha3 sinc3 bench: the decimator on SCLK around the variant's model, with its reset test
 
-namespace eval sinc3 {
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable names {failures compared unknown_outputs}
-}
+source [file join [file dirname [info script]] .. sinc3.tcl]
 
-# Figures printed by the testbench. Every name must appear exactly once as
-# a whole number, and the closing line must follow them.
-proc sinc3::figures {text} {
-    variable names
-    set figures [dict create]
-    set finished 0
-    foreach line [split $text "\n"] {
-        set line [string trim $line]
-        if {$line eq "sinc3 testbench finished"} {
-            set finished 1
-            continue
-        }
-        if {![regexp {^(\w+) = (.*)$} $line -> name value]} {
-            continue
-        }
-        if {$name ni $names} {
-            continue
-        }
-        if {![string is digit -strict $value]} {
-            error "sinc3: $name is not a count: $value"
-        }
-        if {[dict exists $figures $name]} {
-            error "sinc3: $name printed twice"
-        }
-        dict set figures $name [expr {$value}]
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "sinc3: the testbench printed no $name"
-        }
-    }
-    if {!$finished} {
-        error "sinc3: the testbench did not finish"
-    }
-    return $figures
-}
-
-# Compiles and runs the testbench on the given decimator sources
-proc sinc3::run {directory {decimator {}}} {
-    variable root
-    if {$decimator eq {}} {
-        set decimator [list [file join $root rtl sinc3.sv]]
-    }
-    file mkdir $directory
-    set program [file join $directory sinc3_tb.vvp]
-    file delete $program
-    exec iverilog -g2012 -Wall -o $program \
-        [file join $root model serapha3.sv] {*}$decimator \
-        [file join $root benches serapha3 sinc3_tb.sv] 2>@1
-    set log [open [file join $directory sinc3.log] w]
-    set status [catch {exec vvp -n $program 2>@1} output]
-    puts $log $output
-    close $log
-    if {$status} {
-        error "sinc3: vvp stopped: $output"
-    }
-    return [figures $output]
-}
+set sinc3::model {model serapha3.sv}
+set sinc3::testbench {benches serapha3 sinc3_tb.sv}
+set sinc3::scratch serapha3_sinc3
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $sinc3::root build serapha3_sinc3]}]
-    if {[catch {sinc3::run $directory} figures]} {
-        puts stderr $figures
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts "$name = $value"
-    }
+    sinc3::main
 }
