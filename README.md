@@ -432,8 +432,9 @@ serapha3 cannot end better than SIGNOFF FAIL there. The start-up bench now
 has 90 minutes, and the same deck passed its rows at slow alone in a
 `signoff sim` run (20.6 minutes of wall time). A clean-clone run of the
 variant that ends signed off is still to come, and the variant's loop runs
-set the CI time: each took more than 48 minutes of CPU and an hour of wall
-time in that run. Most
+set the CI time: at tt and slow each had taken 62 minutes of CPU and 78
+minutes of wall time in that run without finishing, with the pace that the
+design failures describe. Most
 of the time went to the seven loop runs (three
 corners and four mismatch samples) side by side, each 17.6 to 18.7 minutes
 of transient. The loop's cost is counted as MOS devices times Newton
