@@ -235,13 +235,13 @@ off yet (see "Running it").
 | in-band noise at 70 C, an estimate from .noise | at most 40 uVrms | 30.0 uVrms (29.0 tt, 28.5 slow) | fast | extracted OTA |
 | bitstream mean at 0.25 from reset | 0.23 to 0.27 | 0.25 at tt and slow | | extracted OTA |
 | total power at 1.2 V, 27 C | at most 20 uW | 5.08 uW | tt | extracted OTA |
-| model against transistors, 256-cycle mean | at most 0.01 | 0 at tt | tt | model and extracted OTA |
+| model against transistors, 256-cycle mean | at most 0.01 | 0 at tt and slow (clean-clone CI run of 9b28a97) | | model and extracted OTA |
 | non-overlap gap | 5 to 100 ns | 9.19 ns (11.87 tt, 16.04 slow) | fast | transistors |
 | early-phase lead | at least 3 ns | 8.10 ns | fast | transistors |
 | DAC margin before late phase 1 | at least 0 ns | 8.85 ns | fast | transistors |
 | decision margin before early phase 2 | at least 0 ns | 17.1 ns | fast | transistors |
 | clocks from any power-up state to one phase at a time | at most 2 | 1 | every corner | transistors |
-| loop filter against the variant's equations | at most 0.005 | 0.00095 at tt | | extracted OTA |
+| loop filter against the variant's equations | at most 0.005 | 0.00054 at tt, 0.00036 at slow (clean-clone CI run of 9b28a97) | | extracted OTA |
 | model's ideal loop filter against L3(z) | at most 1e-9 | 2.7e-11 | every corner | model |
 
 At 1.08 V and 70 C, outside the specification's corners, the third
@@ -257,7 +257,10 @@ state_error. They have no row for the variant, because the model document
 argues their limit for Serapha's two states only. On the tt loop run, with
 the model's parameters from the tt block runs of the model bench, no
 decision differed and the largest state difference was 0.0007 of the
-reference, in x3 (6.7e-5 in x1 and x2).
+reference, in x3 (6.7e-5 in x1 and x2). In the clean-clone CI run of
+9b28a97, with each corner's own block runs, no decision differed at tt or
+slow, and the largest state difference was 0.00035 at tt and 0.00018 at
+slow.
 
 | | Serapha | Serapha3 |
 |---|---|---|
@@ -265,7 +268,7 @@ reference, in x3 (6.7e-5 in x1 and x2).
 | in-band noise at tt and 70 C, an estimate | 29.1 uVrms | 29.0 uVrms |
 | total power at tt | 4.92 uW | 5.08 uW |
 | Schreier figure of merit, SNDR + 10 log10(390 Hz / power) | 150.2 dB | 152.8 dB |
-| loop run at tt, MOS and Newton iterations | 223, 829199 | 385, 1634352 |
+| loop run at tt, MOS and Newton iterations | 223, 829199 | 385, 1918468 (clean-clone CI run of 9b28a97) |
 
 The variant's model spectrum and error budget are not drawn in this
 release: `make model-plots` and `make error-budget` read Serapha's model
@@ -432,9 +435,10 @@ serapha3 cannot end better than SIGNOFF FAIL there. The start-up bench now
 has 90 minutes, and the same deck passed its rows at slow alone in a
 `signoff sim` run (20.6 minutes of wall time). A clean-clone run of the
 variant that ends signed off is still to come, and the variant's loop runs
-set the CI time: at tt and slow each had taken 62 minutes of CPU and 78
-minutes of wall time in that run without finishing, with the pace that the
-design failures describe. Most
+set the CI time: at tt and slow each took about 65 minutes of CPU and 80
+minutes of wall time in that run, with the pace that the design failures
+describe (1918468 Newton iterations on 385 MOS at tt, 2.8 times the cost of
+Serapha's landed deck of 4bda174), and both read a mean of 0.25. Most
 of the time went to the seven loop runs (three
 corners and four mismatch samples) side by side, each 17.6 to 18.7 minutes
 of transient. The loop's cost is counted as MOS devices times Newton
