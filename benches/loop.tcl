@@ -131,12 +131,14 @@ proc loop::tie_band {{path {}}} {
 }
 
 # Model against transistors, one period at a time. steps are the model's rows
-# (d x1 x2 y) stepped from the transistor rows (d x1 x2 u, in units of the
-# reference): row n holds the model's x1 and x2 from the transistors'
-# period n-1, and y its decision on that x2. state_error is the largest
-# difference of x1 and of x2 from period 1 on. A decision of the model that
-# differs from the transistors' next bit counts in bits_differ, unless the
-# transistors' x2 lies within tie of zero, where it counts as a tie.
+# (d, its states, y) stepped from the transistor rows (d, the same states, u,
+# in units of the reference): d x1 x2 y for Serapha and d x1 x2 x3 y for
+# Serapha3. Row n holds the model's states from the transistors' period n-1,
+# and y its decision on the last state, the one that the comparator sees.
+# state_error is the largest difference of any state from period 1 on. A
+# decision of the model that differs from the transistors' next bit counts in
+# bits_differ, unless the transistors' last state lies within tie of zero,
+# where it counts as a tie.
 proc loop::compare {steps transistors tie} {
     if {[llength $transistors] < 3 || [llength $steps] != [llength $transistors]} {
         error "the model has [llength $steps] periods and the transistors [llength $transistors]"
@@ -150,9 +152,14 @@ proc loop::compare {steps transistors tie} {
     set ties 0
     set last [expr {[llength $transistors] - 1}]
     for {set n 0} {$n <= $last} {incr n} {
-        lassign [lindex $steps $n] d x1 x2 y
-        lassign [lindex $transistors $n] d_t x1_t x2_t
-        foreach value [list $d $x1 $x2 $y $d_t $x1_t $x2_t] {
+        set step [lindex $steps $n]
+        set count [expr {[llength $step] - 2}]
+        set d [lindex $step 0]
+        set y [lindex $step end]
+        set states [lrange $step 1 $count]
+        set d_t [lindex $transistors $n 0]
+        set states_t [lrange [lindex $transistors $n] 1 $count]
+        foreach value [list $d $y $d_t {*}$states {*}$states_t] {
             if {![string is double -strict $value] || [catch {expr {$value + 0.0}}]} {
                 error "unparsed state '$value' in period $n"
             }
@@ -163,7 +170,10 @@ proc loop::compare {steps transistors tie} {
         if {$n == 0} {
             continue
         }
-        set error [expr {max(abs($x1 - $x1_t), abs($x2 - $x2_t))}]
+        set error 0.0
+        foreach state $states state_t $states_t {
+            set error [expr {max($error, abs($state - $state_t))}]
+        }
         if {$error > $worst} {
             set worst $error
             set worst_period $n
@@ -171,7 +181,7 @@ proc loop::compare {steps transistors tie} {
         if {$n == $last} {
             continue
         }
-        if {abs($x2_t) <= $tie} {
+        if {abs([lindex $states_t end]) <= $tie} {
             incr ties
         } elseif {$y != [lindex $transistors [expr {$n + 1}] 0]} {
             incr differ

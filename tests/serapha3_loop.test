@@ -35,7 +35,7 @@ proc echo_rows {rows} {
 test ideal-steps {the ideal model stepped from the loop equations repeats them} -body {
     set rows [ideal_rows 40 0.25]
     set steps [model_run3::steps [file join [temporaryDirectory] steps_ideal] {} $rows 1]
-    set result [loop3::compare $steps $rows 0.0003]
+    set result [loop::compare $steps $rows 0.0003]
     list [dict get $result bits_differ] [expr {[dict get $result state_error] < 1e-12}]
 } -result {0 1}
 
@@ -54,14 +54,14 @@ test large-cs3 {a Cs3 twice too large shows in x3} -body {
         set expected [expr {0.5 * abs([lindex $rows [expr {$n - 1}] 2] - [lindex $rows $n 0])}]
         set worst [expr {max($worst, abs(abs([lindex $steps $n 3] - [lindex $rows $n 3]) - $expected))}]
     }
-    expr {$worst < 1e-9 && [dict get [loop3::compare $steps $rows 0.0003] state_error] > 0.01}
+    expr {$worst < 1e-9 && [dict get [loop::compare $steps $rows 0.0003] state_error] > 0.01}
 } -result 1
 
 test x2-error {an x2 off by 2e-3 in one period reads 2e-3} -body {
     set rows [ideal_rows 40 0.25]
     set steps [echo_rows $rows]
     lset steps 17 2 [expr {[lindex $steps 17 2] + 2e-3}]
-    format %.4f [dict get [loop3::compare $steps $rows 0.0003] state_error]
+    format %.4f [dict get [loop::compare $steps $rows 0.0003] state_error]
 } -result 0.0020
 
 test larger-of-two {the larger of two errors is the figure, in either order} -body {
@@ -72,10 +72,10 @@ test larger-of-two {the larger of two errors is the figure, in either order} -bo
     set second [echo_rows $rows]
     lset second 5 1 [expr {[lindex $second 5 1] + 3e-3}]
     lset second 9 3 [expr {[lindex $second 9 3] - 1e-3}]
-    list [format %.4f [dict get [loop3::compare $first $rows 0.0003] state_error]] \
-        [dict get [loop3::compare $first $rows 0.0003] worst_period] \
-        [format %.4f [dict get [loop3::compare $second $rows 0.0003] state_error]] \
-        [dict get [loop3::compare $second $rows 0.0003] worst_period]
+    list [format %.4f [dict get [loop::compare $first $rows 0.0003] state_error]] \
+        [dict get [loop::compare $first $rows 0.0003] worst_period] \
+        [format %.4f [dict get [loop::compare $second $rows 0.0003] state_error]] \
+        [dict get [loop::compare $second $rows 0.0003] worst_period]
 } -result {0.0030 9 0.0030 5}
 
 test flipped-decision {a decision of the wrong sign away from zero counts} -body {
@@ -87,7 +87,7 @@ test flipped-decision {a decision of the wrong sign away from zero counts} -body
         }
     }
     lset steps $n 4 [expr {-[lindex $steps $n 4]}]
-    dict get [loop3::compare $steps $rows 0.0003] bits_differ
+    dict get [loop::compare $steps $rows 0.0003] bits_differ
 } -result 1
 
 test tie {a flipped decision on an x3 within the band is a tie} -body {
@@ -95,8 +95,8 @@ test tie {a flipped decision on an x3 within the band is a tie} -body {
     lset rows 12 3 0.0001
     set steps [echo_rows $rows]
     lset steps 12 4 [expr {-[lindex $steps 12 4]}]
-    set before [dict get [loop3::compare [echo_rows $rows] $rows 0.0003] ties]
-    set result [loop3::compare $steps $rows 0.0003]
+    set before [dict get [loop::compare [echo_rows $rows] $rows 0.0003] ties]
+    set result [loop::compare $steps $rows 0.0003]
     list [dict get $result bits_differ] [expr {[dict get $result ties] - $before}]
 } -result {0 0}
 
@@ -104,14 +104,14 @@ test other-bit {a model that ran another bit fails} -body {
     set rows [ideal_rows 40 0.25]
     set steps [echo_rows $rows]
     lset steps 3 0 [expr {-[lindex $steps 3 0]}]
-    loop3::compare $steps $rows 0.0003
+    loop::compare $steps $rows 0.0003
 } -returnCodes error -match glob -result {*period 3 with a bit*}
 
 test garbled-state {an unparsed state fails} -body {
     set rows [ideal_rows 40 0.25]
     set steps [echo_rows $rows]
     lset steps 4 2 nan
-    loop3::compare $steps $rows 0.0003
+    loop::compare $steps $rows 0.0003
 } -returnCodes error -match glob -result {unparsed state*}
 
 test garbled-record {a record row with no state fails} -body {
@@ -122,7 +122,7 @@ test garbled-record {a record row with no state fails} -body {
 
 test short-comparison {periods that differ in number fail} -body {
     set rows [ideal_rows 40 0.25]
-    loop3::compare [lrange [echo_rows $rows] 0 38] $rows 0.0003
+    loop::compare [lrange [echo_rows $rows] 0 38] $rows 0.0003
 } -returnCodes error -match glob -result {the model has 39 periods*}
 
 test tie-band {Serapha's state_error row gives the variant's tie band} -body {

@@ -30,58 +30,6 @@ proc loop3::run_transistors {dir} {
     return [loop::read_figures $log {mean power_uw}]
 }
 
-# Model against transistors, one period at a time, as Serapha's bench
-# compares them (loop::compare), with x3 the quantised state. steps are the
-# model's rows (d x1 x2 x3 y) stepped from the transistor rows (d x1 x2 x3 u).
-# A decision of the model that differs from the transistors' next bit counts
-# in bits_differ, unless the transistors' x3 lies within tie of zero.
-proc loop3::compare {steps transistors tie} {
-    if {[llength $transistors] < 3 || [llength $steps] != [llength $transistors]} {
-        error "the model has [llength $steps] periods and the transistors [llength $transistors]"
-    }
-    if {![string is double -strict $tie] || $tie < 0} {
-        error "tie band '$tie' is not a distance"
-    }
-    set worst 0.0
-    set worst_period 0
-    set differ 0
-    set ties 0
-    set last [expr {[llength $transistors] - 1}]
-    for {set n 0} {$n <= $last} {incr n} {
-        lassign [lindex $steps $n] d x1 x2 x3 y
-        lassign [lindex $transistors $n] d_t x1_t x2_t x3_t
-        foreach value [list $d $x1 $x2 $x3 $y $d_t $x1_t $x2_t $x3_t] {
-            if {![string is double -strict $value] || [catch {expr {$value + 0.0}}]} {
-                error "unparsed state '$value' in period $n"
-            }
-        }
-        if {$d != $d_t} {
-            error "the model ran period $n with a bit of $d, the transistors with $d_t"
-        }
-        if {$n == 0} {
-            continue
-        }
-        set error [expr {max(abs($x1 - $x1_t), abs($x2 - $x2_t), abs($x3 - $x3_t))}]
-        if {$error > $worst} {
-            set worst $error
-            set worst_period $n
-        }
-        if {$n == $last} {
-            continue
-        }
-        if {abs($x3_t) <= $tie} {
-            incr ties
-        } elseif {$y != [lindex $transistors [expr {$n + 1}] 0]} {
-            incr differ
-        }
-    }
-    return [dict create bits_differ $differ ties $ties state_error $worst worst_period $worst_period]
-}
-
-proc loop3::rows_mean {rows} {
-    return [model_run::mean [lmap row $rows {lindex $row 0}]]
-}
-
 # Every figure of the bench from the deck's figures, its state rows, the
 # stepped model and the free-running model
 proc loop3::figures {figures states steps free tie} {
@@ -89,17 +37,17 @@ proc loop3::figures {figures states steps free tie} {
     if {[llength $states] != $cycles} {
         error "the loop run recorded [llength $states] periods, $cycles expected"
     }
-    if {abs([rows_mean $states] - [dict get $figures mean]) > 1e-5} {
+    if {abs([loop::rows_mean $states] - [dict get $figures mean]) > 1e-5} {
         error "the loop run's state table and its mean disagree"
     }
     if {[llength $free] != $cycles || [lindex $free 0 0] != [lindex $states 0 0]} {
         error "the free-running model does not start from the transistors' first bit"
     }
     dict set figures filter_error [loop_filter3::worst_residual $states]
-    set model_mean [rows_mean $free]
+    set model_mean [loop::rows_mean $free]
     dict set figures model_mean $model_mean
     dict set figures model_gap [loop::gap [dict get $figures mean] $model_mean]
-    return [dict merge $figures [compare $steps $states $tie]]
+    return [dict merge $figures [loop::compare $steps $states $tie]]
 }
 
 proc loop3::judge {figures states params out} {
