@@ -1365,3 +1365,21 @@ rose in reset (at node ibias), with the pace's 0.35 ns steps there. A
 250 MHz burst from 20 to 50 ns after each rising edge carried a copy of the
 run past that point, and a 500 MHz one did too at more cost. The start-up
 deck takes the 250 MHz burst. The loop at slow ran its 256 cycles without it.
+
+Serapha3: the faulted ring's timing run stopped at fast
+-------------------------------------------------------
+
+The variant's planted fault, the ring without its self-correction, must
+fail clock_ring in the timing bench. In the clean-clone CI run of ef22b28
+its timing run at fast gave no value: "Timestep too small" at node clk at
+2.669 us, about 2.3 ns after the first falling CLK edge, where the
+flip-flops' clock inverters cross. A run that gives no value is no fail, so
+the fault went uncaught. The timing deck and the model bench's clock deck
+still took Serapha's pace, which has no fine burst after falling edges:
+the same stop that the variant's pace cured in the loop. Both decks now
+include the variant's pace. With it (``signoff sim signoff/serapha3.toml
+timing --corner fast`` on a copy with the fault's patch applied) the faulted
+ring read clock_ring 7 against at most 2, and the clean timing runs at tt,
+slow and fast gave clock_ring 1 and the same gap, lead and margins as
+before, to 0.01 ns. The model bench at tt read model_sndr 74.0 dB, as
+before.

@@ -31,7 +31,7 @@ Vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release + 5n} {vddd})
 Rrst rst_src rst_n 50
 
 * solver pace on the clock edges
-.include $ROOT/benches/clock_pace.inc
+.include $ROOT/benches/serapha3/clock_pace.inc
 
 * clock generator with the modulator's loads on its lines
 * The blocks are placed one by one, as in Serapha's clock deck, because the

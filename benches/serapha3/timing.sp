@@ -54,7 +54,7 @@ Vdecide_end decide_end 0 pwl(0 0 0.5n 1 1n 0 {sample} 0) td={t_clock + period + 
 Rdecide_end decide_end 0 1k
 
 * solver pace on the clock edges
-.include $ROOT/benches/clock_pace.inc
+.include $ROOT/benches/serapha3/clock_pace.inc
 
 * blocks under test
 * The generator starts in ring state 001, one clock ahead of phase 1.
