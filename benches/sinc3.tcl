@@ -6,6 +6,8 @@ namespace eval sinc3 {
     variable names {failures compared unknown_outputs}
     variable model {model serapha.sv}
     variable testbench {benches sinc3_tb.sv}
+    # Icarus options that pick the testbench's modulator
+    variable defines {}
     variable scratch sinc3
 }
 
@@ -51,13 +53,14 @@ proc sinc3::run {directory {decimator {}}} {
     variable root
     variable model
     variable testbench
+    variable defines
     if {$decimator eq {}} {
         set decimator [list [file join $root rtl sinc3.sv]]
     }
     file mkdir $directory
     set program [file join $directory sinc3_tb.vvp]
     file delete $program
-    exec iverilog -g2012 -Wall -o $program \
+    exec iverilog -g2012 -Wall {*}$defines -o $program \
         [file join $root {*}$model] {*}$decimator \
         [file join $root {*}$testbench] 2>@1
     set log [open [file join $directory sinc3.log] w]

@@ -1,4 +1,5 @@
-// Testbench of the sinc3 decimator around the modulator model
+// Testbench of the sinc3 decimator around the modulator model: Serapha's,
+// or with SERAPHA3 defined Serapha3's, whose decimator runs on SCLK
 `timescale 1ns / 1ps
 
 module sinc3_tb;
@@ -11,6 +12,9 @@ module sinc3_tb;
     localparam int full_scale = ratio * ratio * ratio;
     localparam int reset_cycles = 4;
     localparam real period = 10000.0;
+`ifdef SERAPHA3
+    localparam real clock_half = 1666.667;
+`endif
     localparam real amplitude = 0.30;
     localparam real frequency = 50.0;
     localparam real pi = 3.141592653589793;
@@ -23,6 +27,9 @@ module sinc3_tb;
     logic rst_n = 1'b0;
     real u = 0.0;
     logic dout;
+`ifdef SERAPHA3
+    logic sclk;
+`endif
     logic decimator_clk;
     logic bitstream;
     logic [21:0] word;
@@ -42,6 +49,28 @@ module sinc3_tb;
     logic recorded = 1'b0;
     logic [22:0] unknown_mask = '0;
 
+`ifdef SERAPHA3
+    // CLK at 300 kHz, three clocks a sample
+    always #(clock_half) clk = ~clk;
+
+    // input sine, changed away from the sampling edge
+    always @(negedge sclk) begin
+        sample = sample + 1;
+        u = amplitude * $sin(2.0 * pi * frequency * sample * period * 1e-9);
+    end
+
+    serapha3_model modulator (
+        .clk(clk),
+        .rst_n(rst_n),
+        .u(u),
+        .dout(dout),
+        .sclk(sclk)
+    );
+
+    // The decimator runs on SCLK, whose rising edge comes just ahead of
+    // DOUT's change, so each edge takes the bit of the period before.
+    assign decimator_clk = sclk;
+`else
     always #(period / 2) clk = ~clk;
 
     // input sine, changed away from the sampling edge
@@ -58,11 +87,14 @@ module sinc3_tb;
     );
 
     // DOUT changes just after the rising clock edge, so the decimator takes
-    // it on the falling edge. Its input is unknown for as long as the reset
-    // is held, to show that the reset clears every register on its own.
-    // After the sine comes a record of 512 ones, which makes at least one
-    // word of exactly 2^21, and then 512 zeros.
+    // it on the falling edge.
     assign decimator_clk = ~clk;
+`endif
+
+    // The decimator's input is unknown for as long as the reset is held, to
+    // show that the reset clears every register on its own. After the sine
+    // comes a record of 512 ones, which makes at least one word of exactly
+    // 2^21, and then 512 zeros.
     assign bitstream = !rst_n ? 1'bx : (from_record ? recorded : dout);
 
     always @(negedge decimator_clk) begin
@@ -95,11 +127,22 @@ module sinc3_tb;
                 kernel[k] += twice[j] * once[k - j];
     end
 
+`ifdef SERAPHA3
+    // reset held over a few samples, then released in the middle of phase 3,
+    // between SCLK edges
+    initial begin
+        repeat (reset_cycles) @(posedge sclk);
+        repeat (2) @(posedge clk);
+        #(clock_half);
+        rst_n = 1'b1;
+    end
+`else
     // reset held over a few clocks, then released between edges
     initial begin
         #(reset_cycles * period + period / 4);
         rst_n = 1'b1;
     end
+`endif
 
     // bits as the decimator takes them
     always @(posedge decimator_clk) begin

@@ -744,12 +744,15 @@ sets the ring to state 001 and starts with uic. The SNDR sits near 74 dB
 because the in-band circuit noise at the corners' own temperatures is about
 27 uVrms, under the 31 uVrms that the noise row takes at 70 C.
 
-The sinc3 bench of the variant (``benches/serapha3/sinc3.tcl`` and
-``sinc3_tb.sv``) runs ``rtl/sinc3.sv`` on SCLK around ``serapha3_model`` with
-the checks of Serapha's bench. SCLK rises just ahead of DOUT's change, so
+The sinc3 bench of the variant (``benches/serapha3/sinc3.tcl``, which
+compiles Serapha's ``benches/sinc3_tb.sv`` with SERAPHA3 defined) runs
+``rtl/sinc3.sv`` on SCLK around ``serapha3_model`` with the checks of
+Serapha's bench. SCLK rises just ahead of DOUT's change, so
 each edge takes the bit of the period before. It reads 0 failures, 330 words
 compared and 0 unknown outputs (``signoff sim signoff/serapha3.toml sinc3
---corner tt --samples 0 -j 1 --out /work/runs/model/sinc3``).
+--corner tt --samples 0 -j 1 --out /work/runs/model/sinc3``), and the same
+with the one testbench for both configurations (``signoff sim
+signoff/serapha3.toml sinc3`` on 91c30fe with the two testbenches merged).
 
 Error budget and plots
 ----------------------

@@ -47,11 +47,10 @@ test bench-clean {the decimator on SCLK passes every comparison} -body {
 } -result {failures 0 compared 330 unknown_outputs 0}
 
 test bench-variant-model {the bench runs Serapha3's model on SCLK} -body {
-    set channel [open [file join $sinc3::root benches serapha3 sinc3_tb.sv] r]
-    set text [read $channel]
-    close $channel
-    list [regexp {serapha3_model modulator} $text] [regexp {assign decimator_clk = sclk;} $text]
-} -result {1 1}
+    set text [exec iverilog -E {*}$sinc3::defines -o - [file join $sinc3::root {*}$sinc3::testbench]]
+    list [regexp {serapha3_model modulator} $text] [regexp {assign decimator_clk = sclk;} $text] \
+        [regexp {serapha_model modulator} $text]
+} -result {1 1 0}
 
 test bench-off-by-one {a word one too high is one failure} -body {
     bench_run off_by_one [list [clean_copy] [file join $cases sinc3_off_by_one.sv]]

@@ -55,6 +55,12 @@ test bench-clean {the decimator passes every comparison} -body {
     bench_run clean {}
 } -result {failures 0 compared 330 unknown_outputs 0}
 
+test bench-serapha-model {without a define the bench runs Serapha's model on the falling clock} -body {
+    set text [exec iverilog -E {*}$sinc3::defines -o - [file join $sinc3::root {*}$sinc3::testbench]]
+    list [regexp {serapha_model modulator} $text] [regexp {assign decimator_clk = ~clk;} $text] \
+        [regexp {serapha3_model} $text]
+} -result {1 1 0}
+
 test bench-off-by-one {a word one too high is one failure} -body {
     bench_run off_by_one [list [clean_copy] [file join $cases sinc3_off_by_one.sv]]
 } -result {failures 1 compared 330 unknown_outputs 0}

@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] .. sinc3.tcl]
 
 set sinc3::model {model serapha3.sv}
-set sinc3::testbench {benches serapha3 sinc3_tb.sv}
+set sinc3::defines {-DSERAPHA3}
 set sinc3::scratch serapha3_sinc3
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
