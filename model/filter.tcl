@@ -1,4 +1,6 @@
-# Loop filter of the model against L(z), from its response to a bit sequence
+# Loop filter of the model against L(z), from its response to a bit sequence.
+# The procedures take the loop's order from its numerator, so Serapha3's
+# check (model/filter3.tcl) runs on them too.
 
 namespace eval model_filter {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -6,15 +8,16 @@ namespace eval model_filter {
     variable numerator {0.125 -0.09375}
 }
 
-# Reads n y_a y_b x2_a x2_b rows, as model/filter_tb.sv writes them.
-proc model_filter::read_response {path} {
+# Reads n y_a y_b x_a x_b rows, as model/filter_tb.sv writes them with x2
+# for x (state names the last integrator), and needs at least least rows.
+proc model_filter::read_response {path {state x2} {least 16}} {
     if {![file readable $path]} {
         error "no filter response at $path"
     }
     set channel [open $path r]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
-    if {[lindex $lines 0] ne "n y_a y_b x2_a x2_b"} {
+    if {[lindex $lines 0] ne "n y_a y_b ${state}_a ${state}_b"} {
         error "unexpected header in $path: [lindex $lines 0]"
     }
     set rows {}
@@ -34,40 +37,82 @@ proc model_filter::read_response {path} {
         }
         lappend rows $line
     }
-    if {[llength $rows] < 16} {
-        error "filter response at $path holds [llength $rows] periods, at least 16 needed"
+    if {[llength $rows] < $least} {
+        error "filter response at $path holds [llength $rows] periods, at least $least needed"
     }
     return $rows
 }
 
-# Largest difference between the model and x2 = -L(z) y, where y[n] is the
-# decision at the end of period n. Two parts: the impulse response
-# (x2_b - x2_a) / (y_b - y_a) at the flipped decision against that of L(z),
-# and x2_a against the recursion
+# Coefficients a1 .. aN of the denominator's recursion, x[n] = a1 x[n-1] +
+# ... + aN x[n-N] + input, for (1 - z^-1)^N: 2 -1 for N = 2, 3 -3 1 for N = 3
+proc model_filter::recursion {order} {
+    set row {1}
+    for {set k 0} {$k < $order} {incr k} {
+        set next {}
+        foreach left [concat $row 0] right [concat 0 $row] {
+            lappend next [expr {$left - $right}]
+        }
+        set row $next
+    }
+    return [lmap a [lrange $row 1 end] {expr {-$a}}]
+}
+
+# Impulse response of -N(z) z^-1 / (1 - z^-1)^N at lags 0 to count - 1,
+# where N is the numerator's number of coefficients
+proc model_filter::impulse {numerator count} {
+    set order [llength $numerator]
+    set taps [recursion $order]
+    set response [lrepeat $order 0.0]
+    for {set lag 0} {$lag < $count} {incr lag} {
+        set value 0.0
+        foreach a $taps past [lreverse [lrange $response end-[expr {$order - 1}] end]] {
+            set value [expr {$value + $a * $past}]
+        }
+        if {$lag >= 1 && $lag <= $order} {
+            set value [expr {$value - [lindex $numerator [expr {$lag - 1}]]}]
+        }
+        lappend response $value
+    }
+    return [lrange $response $order end]
+}
+
+# Largest difference between the model and x = -L(z) y, where x is the last
+# integrator and y[n] the decision at the end of period n. Two parts: the
+# impulse response (x_b - x_a) / (y_b - y_a) at the flipped decision against
+# that of L(z), and x_a against the recursion, for the second order
 #   x2[n] = 2 x2[n-1] - x2[n-2] - c0 y[n-1] - c1 y[n-2]
-# driven by y_a. The recursion starts from the model's own first two periods
-# after reset, because the decision held through reset reaches x2 alone and
-# not x1.
+# driven by y_a. The recursion starts from the model's own first N periods
+# after reset, because the decision held through reset reaches the last
+# integrator alone and not the others.
 proc model_filter::worst_error {rows {numerator {}}} {
     if {$numerator eq {}} {
         set numerator $model_filter::numerator
     }
-    lassign $numerator c0 c1
+    set order [llength $numerator]
+    if {$order < 1} {
+        error "a loop filter needs a numerator"
+    }
+    set taps [recursion $order]
+    set first [expr {$order - 1}]
     set flipped {}
-    set x2_ref {}
+    set x_ref {}
     set y_ref {}
     set worst 0.0
+    set response [impulse $numerator [llength $rows]]
     foreach row $rows {
-        lassign $row n y_a y_b x2_a x2_b
-        if {$n >= 2} {
-            lassign [lrange $x2_ref end-1 end] x2_2 x2_1
-            lassign [lrange $y_ref end-1 end] y_2 y_1
-            set expected [expr {2 * $x2_1 - $x2_2 - $c0 * $y_1 - $c1 * $y_2}]
-            set worst [expr {max($worst, abs($x2_a - $expected))}]
+        lassign $row n y_a y_b x_a x_b
+        if {$n >= $order} {
+            set expected 0.0
+            foreach a $taps c $numerator \
+                    x_past [lreverse [lrange $x_ref end-$first end]] \
+                    y_past [lreverse [lrange $y_ref end-$first end]] {
+                set expected [expr {$expected + $a * $x_past - $c * $y_past}]
+            }
+            set worst [expr {max($worst, abs($x_a - $expected))}]
         } else {
-            set expected $x2_a
+            set expected $x_a
         }
-        lappend x2_ref $expected
+        lappend x_ref $expected
         lappend y_ref $y_a
         if {$y_a != $y_b} {
             if {$flipped ne {}} {
@@ -77,10 +122,9 @@ proc model_filter::worst_error {rows {numerator {}}} {
             set step [expr {$y_b - $y_a}]
         }
         if {$flipped ne {} && $n > $flipped} {
-            set lag [expr {$n - $flipped}]
-            set impulse [expr {-($c0 + ($c0 + $c1) * ($lag - 1))}]
-            set worst [expr {max($worst, abs(($x2_b - $x2_a) / $step - $impulse))}]
-        } elseif {$x2_a != $x2_b} {
+            set expected [lindex $response [expr {$n - $flipped}]]
+            set worst [expr {max($worst, abs(($x_b - $x_a) / $step - $expected))}]
+        } elseif {$x_a != $x_b} {
             error "the two runs differ at period $n, before the flipped decision"
         }
     }
@@ -90,9 +134,10 @@ proc model_filter::worst_error {rows {numerator {}}} {
     return $worst
 }
 
-# Runs model/filter_tb.sv on the given model source in folder and returns
-# its rows.
-proc model_filter::simulate {folder {source {}}} {
+# Runs a filter testbench (model/filter_tb.sv unless given) on the given
+# model source in folder and returns its rows, read with state and least as
+# read_response takes them.
+proc model_filter::simulate {folder {source {}} {testbench filter_tb.sv} {state x2} {least 16}} {
     variable root
     if {$source eq {}} {
         set source [file join $root model serapha.sv]
@@ -106,7 +151,7 @@ proc model_filter::simulate {folder {source {}}} {
     set output [file join $folder filter_response.txt]
     file delete $output
     exec iverilog -g2012 -o [file join $folder filter_tb.vvp] $source \
-        [file join $root model filter_tb.sv] 2>@1
+        [file join $root model $testbench] 2>@1
     set here [pwd]
     cd $folder
     set failed [catch {exec vvp -n filter_tb.vvp > filter_tb.log 2>@1} message]
@@ -114,5 +159,5 @@ proc model_filter::simulate {folder {source {}}} {
     if {$failed} {
         error "vvp failed: $message"
     }
-    return [read_response $output]
+    return [read_response $output $state $least]
 }

@@ -86,6 +86,14 @@ test model-without-register {a copy of the model without the DAC register fails 
         [expr {[model_filter::worst_error $rows $paper] <= 1e-9}]
 } -result {1 1 1}
 
+test recursion-orders {the recursion of (1 - z^-1)^N for N = 2 and 3} -body {
+    list [model_filter::recursion 2] [model_filter::recursion 3]
+} -result {{2 -1} {3 -3 1}}
+
+test impulse-second-order {L(z)'s impulse is -(c0 + (c0 + c1)(lag - 1)) from lag 1} -body {
+    lmap h [model_filter::impulse $model_filter::numerator 5] {format %.6f $h}
+} -result {0.000000 -0.125000 -0.156250 -0.187500 -0.218750}
+
 test missing-response {a missing response fails} -body {
     model_filter::read_response [file join [temporaryDirectory] no_such_response.txt]
 } -returnCodes error -match glob -result {no filter response*}
