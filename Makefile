@@ -6,7 +6,7 @@ CONFIG ?= signoff/serapha.toml
 MODEL_RUN ?= build/sim_model_tt/spec/model/tt
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: loop sim test layout layout-png flow signoff crossings model-plots model-spectrum3 error-budget results-table results-table3 ci clean
+.PHONY: loop sim test layout layout-png flow signoff crossings model-plots model-spectrum3 error-budget error-budget3 tones3 results-table results-table3 ci clean
 
 # the modulator loop at typical: bitstream mean, power and run time
 # (CONFIG=signoff/serapha3.toml for the third-order variant)
@@ -64,6 +64,14 @@ model-spectrum3:
 # in-band noise and SNDR losses of the model, each term alone
 error-budget:
 	tclsh scripts/model_figures.tcl budget $(MODEL_RUN)
+
+# the same for Serapha3's model, from a run of its model bench
+error-budget3:
+	tclsh scripts/model_figures.tcl budget3 $(MODEL_RUN3)
+
+# where Serapha3's output power steps up at high frequency, for three sines
+tones3:
+	tclsh scripts/model_figures.tcl tones3 $(MODEL_RUN3)
 
 # the datasheet's results table from one whole signoff run
 SIGNOFF_RUN ?= build/signoff/serapha
