@@ -322,15 +322,64 @@ Schreier figure of merit, SNDR + 10 log(BW/P)   150.2 dB       152.8 dB
 ============================================== ============== ==============
 
 Serapha's figures come from the clean-clone CI run of commit 6d13f37.
-Serapha3's come from ``signoff sim signoff/serapha3.toml`` runs of the
-model, noise and loop benches at tt (model and schematic with the extracted
-OTA; the loop run had Cs3 and Cf3 at 1 and 2 units, which scale x3 only).
-The variant's rows at every corner are in its results table, and the
-README gives the worst corner of each. The variant's error budget is not
-computed in this release.
+Serapha3's come from the clean-clone CI run of commit 87df219, which ended
+SIGNOFF PASS for the variant (model, and schematic with the extracted OTA).
+The variant's rows at every corner are in its results table below, and the
+README gives the worst corner of each.
+
+.. include:: results_serapha3.rst
+
+The variant's error budget comes from ``make error-budget3`` on the tt
+parameters of the clean-clone CI run of commit 87df219 (run folder
+build/signoff/serapha3 of that clone), in the same way as Serapha's: the
+model with one term at a time over the ideal loop, the mean noise power over
+seeds 1 to 8 (1 to 4 for the noise terms), 65536 samples each, with 10 uV
+of dither.
+
+.. list-table:: Serapha3's error budget at tt, model, 100 Hz sine at 0.30 of the reference
+   :header-rows: 1
+
+   * - Term alone over the ideal loop
+     - In-band noise, input-referred
+     - SNDR
+   * - quantisation, ideal loop with dither
+     - 7.6 uVrms
+     - 84.5 dB
+   * - kT/C of Cs1 in phase 1, of Cs2 and of Cs3
+     - 9.0 uVrms
+     - 80.7 dB
+   * - OTA thermal and leakage, sampled
+     - 20.0 uVrms
+     - 75.5 dB
+   * - OTA flicker
+     - 13.2 uVrms
+     - 78.4 dB
+   * - finite gain
+     -
+     - 0.2 dB lost
+   * - settling and slew, each phase from the previous phase's output
+     -
+     - 0.1 dB lost
+   * - every term, as in the model bench
+     - 27.4 uVrms
+     - 73.4 dB
+
+The third-order loop's quantisation noise lies 11 dB under Serapha's, and
+its ideal loop moves by only 0.3 dB between seeds (84.3 to 84.6 dB), so the
+variant's SNDR is set by the circuit: the sampled OTA thermal noise, the
+flicker and the kT/C, in that order, as in Serapha. The gain and settling
+losses lie within that spread and are not resolved. The total leaves about
+9 dB above the 64 dB row and 1.4 dB above the 72 dB stretch.
 
 The plot comes from ``make model-spectrum3`` on the tt run of the variant's
-model bench, and its title names that run. The out-of-band peak near
-33 kHz, about a third of the sample rate, was not traced.
+model bench in the same CI run, and its title names that run. The output
+power steps up by about 7 dB at 35 kHz. These are the pattern tones of a
+1-bit loop: an input that dwells at u makes the bitstream repeat with tones
+at fs (1 - |u|) / 2 and above, and the sine of 0.30 dwells at its peaks, so
+its tones start at 35 kHz. ``make tones3`` on the same run finds the step at
+35, 40 and 45 kHz for sines of 0.30, 0.20 and 0.10, where fs (1 - A) / 2
+reads 35, 40 and 45 kHz. The tones lie far above the 390 Hz band, and the
+sinc3 decimator's nulls at multiples of 781 Hz and its 60 dB a decade take
+them down before the output word.
 
 .. image:: model_spectrum_serapha3.png

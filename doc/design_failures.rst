@@ -1382,4 +1382,5 @@ timing --corner fast`` on a copy with the fault's patch applied) the faulted
 ring read clock_ring 7 against at most 2, and the clean timing runs at tt,
 slow and fast gave clock_ring 1 and the same gap, lead and margins as
 before, to 0.01 ns. The model bench at tt read model_sndr 74.0 dB, as
-before.
+before. In the clean-clone CI run of 87df219 the fault read clock_ring 7 at
+tt, slow and fast and was caught.

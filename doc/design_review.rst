@@ -347,7 +347,10 @@ not pass yet, or does not exist yet, and the item is listed in
        385 MOS, 2.4 times the cost of Serapha's landed deck of 4bda174),
        against 15 minutes; only rising CLK edges carry the whole pace, and
        the attempts with leaner paces are in the design failures
-       (``serapha3_loop_runtime`` in ``signoff/pending``)
+       (``serapha3_loop_runtime`` in ``signoff/pending``); in the
+       clean-clone CI run of 87df219 the three loop runs spent 5274 to
+       5678 s in their transients side by side, and CI took 112 minutes of
+       wall time on 8 cores (``ci_time`` in ``signoff/pending``)
    * - DR27
      - A plain ring of three flip-flops does not start itself, and holding it
        in reset stops the clocks and the CMFB refresh.
@@ -387,7 +390,9 @@ not pass yet, or does not exist yet, and the item is listed in
        caught by the timing bench.
      - the variant's ``[[fault]]`` entry
      - fixed: the plain ring is ``tests/faults/serapha3_plain_ring.patch``,
-       aimed at the timing bench's ``clock_ring`` row
+       aimed at the timing bench's ``clock_ring`` row; it read 7 clocks at
+       tt, slow and fast (limit 2) in the clean-clone CI run of 87df219,
+       after the timing deck took the variant's pace (the design failures)
    * - DR31
      - The variant's "exactly 0.25" was the mean of the decisions, while
        DOUT counted from reset gives 0.2422.

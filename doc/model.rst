@@ -770,6 +770,16 @@ gnuplot. Both below come from the tt run named above.
 
 .. image:: model_sndr_level.png
 
+``make error-budget3`` does the same for Serapha3's model with the
+parameters of one run of its model bench (``MODEL_RUN3``); its kT/C term
+holds Cs3 too, and its settling term the third phase and gap. ``make
+tones3`` runs the variant's model on sines of 0.30, 0.20 and 0.10 and
+prints where the output power, in 1 kHz slices from 20 to 50 kHz, rises
+most from one slice to the next: the start of the loop's pattern tones,
+which lie at fs (1 - |u|) / 2 and above for an input that dwells at u. On
+the tt run of the clean-clone CI run of 87df219 it read 35, 40 and 45 kHz,
+as that formula gives. The datasheet gives both.
+
 The variant's loop bench steps this model one period at a time from the
 transistors' recorded x1, x2, x3, bit and input (``model/serapha3_step_tb.sv``,
 which calls the filter's three phase tasks in the ring's order) and runs it

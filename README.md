@@ -212,12 +212,11 @@ runs one of them.
 
 ### Results of the variant
 
-The figures below come from `signoff sim signoff/serapha3.toml BENCH
---corner C` runs of this release's circuits, one bench at one corner, with
-the OTA extracted and the other blocks as schematics with estimated wire
-loads; the loop runs at tt and slow had Cs3 and Cf3 at the plan's 1 and 2
-units, which scale x3 only. No clean-clone CI run has signed the variant
-off yet (see "Running it").
+The figures below come from the clean-clone CI run of 87df219, which ended
+SIGNOFF PASS for serapha3 (see "Running it"), with the OTA extracted and
+the other blocks as schematics with estimated wire loads. Its table at
+every corner is `doc/results_serapha3.rst`, written by `make
+results-table3` from that run.
 
 | row | limit | figure | worst corner | from |
 |---|---|---|---|---|
@@ -233,16 +232,16 @@ off yet (see "Running it").
 | start-up with the clock through the ramp and no reset | at most 200 us | 148.5 us (61.9 fast, 48.5 slow) | tt | extracted OTA |
 | summing-node common mode after reset release | 0.25 to 0.35 V | 0.289 to 0.318 V | | extracted OTA |
 | in-band noise at 70 C, an estimate from .noise | at most 40 uVrms | 30.0 uVrms (29.0 tt, 28.5 slow) | fast | extracted OTA |
-| bitstream mean at 0.25 from reset | 0.23 to 0.27 | 0.25 at tt and slow | | extracted OTA |
+| bitstream mean at 0.25 from reset | 0.23 to 0.27 | 0.25 at tt, slow and fast | | extracted OTA |
 | total power at 1.2 V, 27 C | at most 20 uW | 5.08 uW | tt | extracted OTA |
-| model against transistors, 256-cycle mean | at most 0.01 | 0 at tt and slow (clean-clone CI run of 9b28a97) | | model and extracted OTA |
+| model against transistors, 256-cycle mean | at most 0.01 | 0 at tt, slow and fast | | model and extracted OTA |
 | non-overlap gap | 5 to 100 ns | 9.19 ns (11.87 tt, 16.04 slow) | fast | transistors |
 | early-phase lead | at least 3 ns | 8.10 ns | fast | transistors |
 | DAC margin before late phase 1 | at least 0 ns | 8.85 ns | fast | transistors |
 | decision margin before early phase 2 | at least 0 ns | 17.1 ns | fast | transistors |
 | clocks from any power-up state to one phase at a time | at most 2 | 1 | every corner | transistors |
-| loop filter against the variant's equations | at most 0.005 | 0.00054 at tt, 0.00036 at slow (clean-clone CI run of 9b28a97) | | extracted OTA |
-| model's ideal loop filter against L3(z) | at most 1e-9 | 2.7e-11 | every corner | model |
+| loop filter against the variant's equations | at most 0.005 | 0.0016 (0.00054 tt, 0.00036 slow) | fast | extracted OTA |
+| model's ideal loop filter against L3(z) | at most 1e-9 | 7.0e-11 | every corner | model |
 
 At 1.08 V and 70 C, outside the specification's corners, the third
 integration settled in 2.41 us. The model's stable DC range from reset is
@@ -258,9 +257,15 @@ argues their limit for Serapha's two states only. On the tt loop run, with
 the model's parameters from the tt block runs of the model bench, no
 decision differed and the largest state difference was 0.0007 of the
 reference, in x3 (6.7e-5 in x1 and x2). In the clean-clone CI run of
-9b28a97, with each corner's own block runs, no decision differed at tt or
-slow, and the largest state difference was 0.00035 at tt and 0.00018 at
-slow.
+87df219, with each corner's own block runs, no decision differed at tt or
+slow and one at fast, and the largest state difference was 0.00035 at tt,
+0.00018 at slow and 0.0014 at fast (period 11). The decision that differs
+at fast, at period 58, was taken on an x3 of -0.32 mV in the transistors,
+which decided +1, and of -0.65 mV in the model, which decided -1 at the
+comparator's own offset. Both lie between zero and the loop threshold of
+about -1.4 mV that Serapha's quantiser deck measures at fast for the same
+comparator, the cause of Serapha's open bits_differ row; the variant's
+threshold was not measured.
 
 | | Serapha | Serapha3 |
 |---|---|---|
@@ -268,11 +273,17 @@ slow.
 | in-band noise at tt and 70 C, an estimate | 29.1 uVrms | 29.0 uVrms |
 | total power at tt | 4.92 uW | 5.08 uW |
 | Schreier figure of merit, SNDR + 10 log10(390 Hz / power) | 150.2 dB | 152.8 dB |
-| loop run at tt, MOS and Newton iterations | 223, 829199 | 385, 1918468 (clean-clone CI run of 9b28a97) |
+| loop run at tt, MOS and Newton iterations | 223, 829199 | 385, 1918468 (the same in the clean-clone CI runs of 9b28a97 and 87df219) |
 
-The variant's model spectrum and error budget are not drawn in this
-release: `make model-plots` and `make error-budget` read Serapha's model
-only.
+The variant's model spectrum (`doc/model_spectrum_serapha3.png`, from
+`make model-spectrum3`) and its error budget (`make error-budget3`) come
+from the tt run of its model bench in the clean-clone CI run of 87df219,
+and the datasheet gives both. On the model the variant's ideal loop reads
+84.5 dB at 0.30 of the reference, 11 dB above Serapha's, and every term
+together 73.4 dB: the sampled OTA thermal noise (20.0 uVrms), flicker
+(13.2) and kT/C (9.0) set it, as in Serapha. The output power steps up at
+35 kHz, where the pattern tones of a 1-bit loop start for a sine of 0.30
+(`make tones3`).
 
 ## OTA layout
 
@@ -410,7 +421,8 @@ One bench at one corner while designing, for example `make sim BENCH=ota CORNER=
 `make layout` draws the OTA into `build/layout/ota.gds`, and `make signoff`
 runs it first. `make model-plots` and `make error-budget` take the parameters
 of one model bench run, `build/sim_model_tt/spec/model/tt` unless
-`MODEL_RUN` names another.
+`MODEL_RUN` names another; `make model-spectrum3`, `make error-budget3` and
+`make tones3` take one of Serapha3's, named by `MODEL_RUN3`.
 `make signoff` runs `signoff run` on every configuration in `signoff/` and
 prints the open items, and `.ci/run` installs what it needs, runs the tests
 and then `make signoff`.
@@ -424,22 +436,28 @@ machine, of e1dec87, a9e2b7c and 6f502b3, took 1986 s, 1889 s and 1928 s of
 wall time and 200, 203 and 200 minutes of CPU, and each ended SIGNOFF FAIL
 for serapha on a change that the design failures describe and that was then
 taken back; the first ran beside a few single-thread scratch runs. The
-clean-clone run of 708b2d7, whose product this release holds, took 1730 s of
+clean-clone run of 708b2d7, whose Serapha circuits this release still holds, took 1730 s of
 wall time and 192.5 minutes of CPU (11489 s of user time and 58 s of sys) and
 ended SIGNOFF OPEN on the two comparison rows. The first clean-clone run
-with Serapha3 beside it, of commit 9b28a97, ran both configurations side by
-side. It ended SIGNOFF PASS for the OTA and SIGNOFF OPEN for serapha on the
-same two rows, but the variant's start-up bench ran into signoff's default
-30-minute time-out at all three corners beside the ten loop runs, so
-serapha3 cannot end better than SIGNOFF FAIL there. The start-up bench now
-has 90 minutes, and the same deck passed its rows at slow alone in a
-`signoff sim` run (20.6 minutes of wall time). A clean-clone run of the
-variant that ends signed off is still to come, and the variant's loop runs
-set the CI time: at tt and slow each took about 65 minutes of CPU and 80
-minutes of wall time in that run, with the pace that the design failures
-describe (1918468 Newton iterations on 385 MOS at tt, 2.8 times the cost of
-Serapha's landed deck of 4bda174), and both read a mean of 0.25. Most
-of the time went to the seven loop runs (three
+with Serapha3 beside it, of commit 9b28a97, ended SIGNOFF FAIL for serapha3,
+because the variant's start-up bench ran into signoff's default 30-minute
+time-out at all three corners beside the ten loop runs; the start-up bench
+now has 90 minutes. The run of ef22b28 passed all 28 of the variant's rows
+but ended SIGNOFF FAIL on its planted fault, whose timing run at fast
+stopped (the design failures). The clean-clone run of 87df219, whose
+product this release holds, took 6726 s (112 minutes) of wall time and
+33718 s (562 minutes) of CPU, user plus sys (33614 s of user time and
+104 s of sys), on the same 8-core machine, with two single-thread model
+runs of about 8 minutes beside it near its end, and ended SIGNOFF PASS for the
+OTA and for serapha3 and SIGNOFF OPEN for serapha on the same two rows.
+That is far over the 30 minutes of wall time and 180 minutes of CPU aimed
+at with the variant, and both stand in `signoff/pending`. The variant's
+three loop runs set the time: side by side they spent 88 to 95 minutes in
+their transients (5274 s at fast to 5678 s at slow), with the pace that the
+design failures describe (1918468 Newton iterations on 385 MOS at tt, 2.8
+times the cost of Serapha's landed deck of 4bda174, the same count as in
+the run of 9b28a97), and all three read a mean of 0.25. In the run of
+708b2d7 most of the time went to Serapha's seven loop runs (three
 corners and four mismatch samples) side by side, each 17.6 to 18.7 minutes
 of transient. The loop's cost is counted as MOS devices times Newton
 iterations, because wall times on a shared machine are noisy:
