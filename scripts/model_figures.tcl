@@ -208,13 +208,12 @@ proc largest_step {slices} {
 # at u makes its pattern tones at fs (1 - |u|) / 2 and above, so the power
 # steps up at fs (1 - A) / 2 for a sine of amplitude A.
 proc tones3 {run params scratch} {
-    global fs samples frequency seed
+    global fs
     puts "high-frequency step of Serapha3's model output, 100 Hz sines, 1 kHz slices from 20 to 50 kHz, parameters of the model bench run of [model_params::run_name $run serapha3]"
     puts [format "%-10s %12s %16s" amplitude "step (kHz)" "fs (1 - A) / 2"]
     foreach amplitude {0.30 0.20 0.10} {
-        set bits [model_run3::bits [file join $scratch tones3] $params $seed \
-            [dict create amplitude $amplitude frequency $frequency] $samples 0]
-        set step [largest_step [slice_levels [spectrum::powers $bits] $fs 20e3 50e3 1e3]]
+        set result [run_sine [file join $scratch tones3] $params $amplitude model_run3::bits]
+        set step [largest_step [slice_levels [dict get $result powers] $fs 20e3 50e3 1e3]]
         puts [format "%-10.2f %12.0f %16.0f" $amplitude [expr {$step / 1e3}] [expr {$fs * (1 - $amplitude) / 2e3}]]
     }
 }

@@ -24,10 +24,14 @@ test added-negative {a negative figure fails} -body {
     added_uvrms -1.0 18.0
 } -returnCodes error -result {negative noise figure}
 
-# 65 bins of 0 to 32 kHz at fs = 64 kHz, 1 Hz^2 a bin below 20 kHz and
-# 100 from there on
+# 65 bins of 0 to 32 kHz at fs = 64 kHz, a power of 1 a bin below 20 kHz
+# and 100 from there on
 proc step_powers {} {
-    lmap k [lrepeat 65 0] i [lsearch -all [lrepeat 65 0] 0] {expr {$i < 40 ? 1.0 : 100.0}}
+    set powers {}
+    for {set bin 0} {$bin < 65} {incr bin} {
+        lappend powers [expr {$bin < 40 ? 1.0 : 100.0}]
+    }
+    return $powers
 }
 
 test slices-known {slices of 4 kHz over a step at 20 kHz read 0 and 20 dB} -body {
