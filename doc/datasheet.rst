@@ -378,8 +378,8 @@ power steps up by about 7 dB at 35 kHz. These are the pattern tones of a
 at fs (1 - |u|) / 2 and above, and the sine of 0.30 dwells at its peaks, so
 its tones start at 35 kHz. ``make tones3`` on the same run finds the step at
 35, 40 and 45 kHz for sines of 0.30, 0.20 and 0.10, where fs (1 - A) / 2
-reads 35, 40 and 45 kHz. The tones lie far above the 390 Hz band, and the
-sinc3 decimator's nulls at multiples of 781 Hz and its 60 dB a decade take
-them down before the output word.
+reads 35, 40 and 45 kHz. The tones lie far above the 390 Hz band, in the
+sinc3 decimator's stop band; their level after the decimator was not
+computed.
 
 .. image:: model_spectrum_serapha3.png
