@@ -70,8 +70,10 @@ Ports
      - one substrate ground
    * - INP, INN
      - input
-     - differential input, full scale +-0.6 V differential, at a 0.6 V common
-       mode (0.5 to 0.7 V accepted)
+     - differential input, run up to 0.70 of the reference (0.42 V
+       differential), at a 0.6 V common mode (0.5 to 0.7 V accepted). At
+       0.7 V and the fast corner an input of 0.70 of the reference fails the
+       loop-filter row
    * - VREFP, VREFN
      - input
      - 0.9 V and 0.3 V. VREFN is also VCMI, the summing-node common mode, on
@@ -147,6 +149,16 @@ The benches drive the references through 100 Ohm and CLK through 50 Ohm with
 5 ns edges. The three corners of the results are tt (1.2 V, 27 C), slow (ss,
 1.08 V, 0 C, resistors, capacitors and HBTs at wcs) and fast (ff, 1.32 V,
 70 C, all at bcs).
+
+The 0.5 and 0.7 V input common modes were run only at slow, in the loop
+with a DC input of 0.25, on the circuits before this release's leaner
+switches (see Crossings). At 0.7 V and the fast corner an input of 0.70 of
+the reference fails the loop-filter row, at up to 0.0093 of the reference in
+a run of the whole top level outside CI (extracted OTA, the other blocks
+schematic). It fails because the summing nodes settle near 0.22 V at that
+common mode and the DAC step pulls them to -93 mV, below ground, where the
+off switches and junctions on them conduct and the first integrator loses
+charge.
 
 Results
 -------

@@ -1384,3 +1384,35 @@ slow and fast gave clock_ring 1 and the same gap, lead and margins as
 before, to 0.01 ns. The model bench at tt read model_sndr 74.0 dB, as
 before. In the clean-clone CI run of 87df219 the fault read clock_ring 7 at
 tt, slow and fast and was caught.
+
+Summing nodes below ground at a 0.7 V input common mode
+--------------------------------------------------------
+
+A run of the whole top level at fast outside CI (the extracted OTA, the
+other blocks schematic with their wire loads) drove INP and INN through
+1 kOhm at a 0.7 V common mode with a DC input of 0.70 of the reference, and
+compared each x1 step over the 20 periods after release with the loop
+equations. The step after each -1 decision fell 2.2 percent short, an error
+of up to 0.0093 of the reference against the loop-filter row's 0.005. With
+bottom-plate sampling the summing nodes settle near 0.22 V at that common
+mode, and the DAC step pulls them to -93 mV. The off NMOS switches and the
+junctions on SUMP and SUMN then conduct, most when fast and hot. Runs of
+the same set-up read the errors below, in units of the reference, and every
+decision in them was right.
+
+==============  ========  ===========  ======
+corner          input CM  DC input     error
+==============  ========  ===========  ======
+fast            0.7 V     0.70         0.0093
+fast            0.6 V     0.90         0.0051
+fast            0.7 V     0.50         0.0036
+fast            0.6 V     0.70         0.0018
+fast            0.7 V     0.30         0.0014
+fast            0.5 V     0.70         0.0008
+tt, 70 C        0.7 V     0.70         0.0035
+tt              0.7 V     0.70         0.0010
+==============  ========  ===========  ======
+
+The circuit stays as it is. The port tables now give the inputs
+that the benches run, up to 0.70 of the reference, and name this case as
+failing, and the loop-filter row names its own conditions.

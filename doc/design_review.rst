@@ -439,9 +439,9 @@ not pass yet, or does not exist yet, and the item is listed in
        linear swing against the model's peak states at the top of that range
        and a short transistor run at slow there.
      - a row of the OTA's swing at every corner; the datasheet's input range
-     - open: not built in this release. The README and the datasheet still
-       give the full scale of the plan, and no row covers the OTA's swing at
-       the top of the input range
+     - open: the port tables give inputs run up to 0.70 of the reference,
+       and say that 0.70 at a 0.7 V common mode and fast fails the
+       loop-filter row. No row covers the OTA's swing
    * - DR34
      - With the 135 kOhm nulling resistor the Miller zero sits under the
        phase 1 crossing at slow, which moves from 1.65 MHz at tt to 5.45 MHz

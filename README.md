@@ -99,7 +99,7 @@ and the reset behaviour that the design review asked for.
 | decision margin before early phase 2, 1 mV from the OTA | at least 0 ns | 16.6 ns | fast |
 | comparator wrong decisions at 1 mV, driven by the OTA | 0 | 0 | every corner |
 | comparator hold margin at precharge, above the output buffer's trip point | at least 55 mV | 572 mV (656 tt, 750 fast) | slow |
-| loop filter against the loop equations, in units of the reference | at most 0.005 | 0.00045 (0.00016 slow, 0.00018 tt) | fast |
+| loop filter against the loop equations, in units of the reference, at a DC input of 0.25 and a 0.6 V common mode | at most 0.005 | 0.00045 (0.00016 slow, 0.00018 tt) | fast |
 | summing-node common mode after reset release | 0.25 to 0.35 V | 0.288 to 0.315 V | fast |
 | start-up offset from the CMFB target, reset held | at most 50 mV | 31.3 mV | fast |
 | start-up with the clock through the ramp and no reset | at most 200 us | 56.9 us | fast |
@@ -374,7 +374,7 @@ The flow took about 3 minutes of wall time on two cores.
 | VDDA | supply | 1.08 to 1.32 V for the OTA, bias and comparator |
 | VDDD | supply | the same voltage for the clock generator, switch drivers and DAC register |
 | VSS | ground | one substrate ground |
-| INP, INN | input | differential input at a 0.6 V common mode (0.5 to 0.7 V accepted), full scale +-0.6 V differential |
+| INP, INN | input | differential input, run up to 0.70 of the reference (0.42 V differential), at a 0.6 V common mode (0.5 to 0.7 V accepted). At 0.7 V and the fast corner an input of 0.70 of the reference fails the loop-filter row |
 | VREFP, VREFN | input | 0.9 V and 0.3 V from the bench. VREFN is also VCMI, the summing-node common mode, on its own line |
 | IBIAS | input | 500 nA fed from VDDA into a diode-connected NMOS |
 | CLK | input | 100 kHz, 50 percent. CLK high is phase 1 |
