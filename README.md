@@ -454,7 +454,10 @@ That is far over the 30 minutes of wall time and 180 minutes of CPU aimed
 at with the variant, and both stand in `signoff/pending`. A second
 clean-clone run, of a044e38 (the same circuits, benches and model with the
 documents brought up to date), took 6307 s of wall time and 32831 s of CPU,
-user plus sys, alone on the machine, and ended the same way. The variant's
+user plus sys, alone on the machine, and ended the same way. A third, of
+9a5eb97 (the documents alone changed), took 4151 s of wall time and 21627 s
+of CPU, user plus sys, alone on the machine, and ended the same way with
+397 tests passed. The variant's
 three loop runs set the time: side by side they spent 88 to 95 minutes in
 their transients (5274 s at fast to 5678 s at slow), with the pace that the
 design failures describe (1918468 Newton iterations on 385 MOS at tt, 2.8
